@@ -1,0 +1,84 @@
+# krait build, simulation and sign-off
+
+CORNER ?= tt
+VDD ?= 1.2
+TEMP ?= 27
+RSENS ?= 10k
+export PDK_ROOT ?= /opt/pdk
+
+BUILD := build
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := rtl/krait_control.sv rtl/krait_control_cosim.sv
+COSIM := $(BUILD)/rtl/krait_control_cosim.vvp
+
+.PHONY: all build sim test logic review review-comparator review-ladder review-pins bad-inputs \
+	layout pex model flow datasheet clean
+
+all: build
+
+# LOGIC
+build: $(COSIM)
+
+$(COSIM): $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -s krait_control_cosim -o $@ $(RTL)
+
+logic: build
+	tclsh scripts/logic.tcl
+	ngspice -b tests/cases/cosim_smoke.sp > $(BUILD)/logic/cosim_smoke.log 2>&1
+	grep -q "^cosim_smoke = pass" $(BUILD)/logic/cosim_smoke.log
+	grep "^count_error_clk\|^cosim_smoke" $(BUILD)/logic/cosim_smoke.log
+
+# WHOLE CIRCUIT
+sim: build
+	tclsh scripts/sim.tcl bench/conversion.sp $(BUILD)/sim/$(CORNER)-$(VDD)V-$(TEMP)C-$(RSENS) \
+		$(CORNER) $(VDD) $(TEMP) rsens=$(RSENS)
+
+# RECORDED RUNS
+# Design-review runs outside CI, one bench at one corner each.
+REVIEW := $(BUILD)/review
+SIM := tclsh scripts/sim.tcl
+
+review: review-comparator review-ladder review-pins bad-inputs
+
+review-comparator:
+	for rsens in 10k 75k; do \
+		$(SIM) bench/comparator.sp $(REVIEW)/comparator-tt-1.32V-125C-$$rsens tt 1.32 125 rsens=$$rsens || exit 1; \
+	done
+
+review-ladder:
+	for scale in 0.5 1 2; do \
+		copy=$(REVIEW)/ladder-x$$scale; rm -rf $$copy; mkdir -p $$copy; cp -r spice bench $$copy/; \
+		sed -i "s/l=53u/l=`awk "BEGIN { print 53 * $$scale }"`u/" $$copy/spice/krait_ladder.sp; \
+		$(SIM) $$copy/bench/ratio.sp $$copy/run tt 1.2 27 rsens=10k || exit 1; \
+	done
+
+review-pins:
+	$(SIM) bench/ratio.sp $(REVIEW)/pins-0.5p-75k tt 1.2 27 rsens=75k cpin_s=0.5p cpin_r=0.5p
+	for rsens in 10k 75k; do \
+		$(SIM) bench/ratio.sp $(REVIEW)/pins-rsns+0.2p-$$rsens tt 1.2 27 rsens=$$rsens cpin_s=0.2p || exit 1; \
+		$(SIM) bench/ratio.sp $(REVIEW)/pins-rref+0.2p-$$rsens tt 1.2 27 rsens=$$rsens cpin_r=0.2p || exit 1; \
+	done
+
+bad-inputs: build
+	for rsens in 1G 1; do \
+		$(SIM) bench/conversion.sp $(REVIEW)/conversion-rsens-$$rsens tt 1.2 27 rsens=$$rsens || exit 1; \
+	done
+
+# SIGN-OFF
+test: build logic
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "== open items (signoff/pending)"; \
+	cat signoff/pending; \
+	exit $$status
+
+# NOT BUILT YET
+layout pex model flow datasheet:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,25 @@
+krait ratio bench: one sensor and one reference interval, edge-timed
+.param rsens=10k rref=20k cpin_s=0.1p cpin_r=0.1p
+.include ../spice/krait_macro.sp
+.include pins.sp
+.include channel.sp
+
+XCH hi lo cx vdd krait_channel vs={vdd} rs={rsens} rr={rref} cs={cpin_s} cr={cpin_r}
+VHALF half 0 {vdd/2}
+
+.tran 0.2n {tstop}
+
+* EDGES
+.meas tran ths when v(hi)=v(half) rise=1 td={t3}
+.meas tran tls when v(lo)=v(half) rise=1 td={t3}
+.meas tran thr when v(hi)=v(half) rise=1 td={t7}
+.meas tran tlr when v(lo)=v(half) rise=1 td={t7}
+
+* RATIO
+.meas tran interval_s_ns param='(tls - ths)*1e9'
+.meas tran interval_r_ns param='(tlr - thr)*1e9'
+.meas tran error_signed_pct param='((tls - ths)/(tlr - thr)/(rsens/rref) - 1)*100'
+.meas tran error_pct param='abs(error_signed_pct)'
+
+.save v(hi) v(lo) v(half) v(cx)
+.end

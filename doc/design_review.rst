@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had only the
+specification and the plan. The table keeps each fault that held, with the
+test or run that covers it. Figures from those runs are in the results section
+of the README, each with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Complementary pairs with drains tied at the summing node clamp it at
+       the active pair's common source, so at 1.32 V and 125 C one comparator
+       never trips, and at tt the two delays differ by a factor of 1.8.
+     - blocking
+     - Each pair loads diode-connected devices that are mirrored onto the
+       summing node by current-source outputs. The node is clamped near the
+       second stage's trip point.
+     - ``comparator`` bench at tt, slow and fast, and at tt with 1.32 V and
+       125 C, with the 10 and 75 kOhm slopes. Both comparators must trip.
+       Then the ``conversion`` bench at fast.
+   * - R2
+     - The LO pair's gate charge through the ladder tap gives a delay that
+       does not cancel: 3.3 ns with a 10 uA ladder.
+     - serious
+     - Ladder at 20 uA (tap impedance 10.5 kOhm), LO pair under 60 um of gate
+       width, tap time constant about 5 ns.
+     - ``comparator`` bench prints VL at rest and at the LO crossing and
+       d_LO - d_HI. ``make review-ladder`` runs the ratio bench at 10 kOhm with
+       the ladder units scaled by 0.5 and 2.
+   * - R3
+     - The idle channel's floating node (0.55 pF) gives -0.25% at 75 kOhm,
+       budgeted only at 10 kOhm.
+     - serious
+     - Signed budget at both ends, idle node held near 0.3 pF (switch drain
+       38 fF), route capacitance limit in the datasheet, idle branch in the
+       model.
+     - ``ratio`` bench at 10, 30 and 75 kOhm at every corner. ``make
+       review-pins`` runs 75 kOhm with 0.5 pF at each pin end.
+   * - R4
+     - Comparators sized for 4 ns with the summing node at a rail need 290 to
+       400 uA against 240 uA.
+     - serious
+     - Summing node clamped near the trip point, delay target 6 ns matched by
+       the gm-times-slope rule, current budget with the mirrors counted.
+     - ``comparator`` bench prints each comparator's delay and current at
+       every corner. ``supply_current`` row on the ``conversion`` bench.
+   * - R5
+     - The wake-up wait (512 cycles) was shorter than the bias start-up
+       allowance, and start-up from EN was never tested.
+     - serious
+     - Bias settles within 2 us of an EN step or a supply ramp. The control
+       waits 1024 cycles. The start-up device carries under 1% once settled.
+     - ``startup`` bench from a 10 us ramp with every node at 0 V and from an
+       EN step, at every corner. The ``conversion`` bench ends with FAULT low,
+       so the first interval's HI was low at the end of its precharge.
+   * - R6
+     - Alternating S R S R leaves a linear drift of 0.59 us times its rate.
+     - minor
+     - The order S R R S, repeated, gives both phases the same mean time.
+     - The control's testbench checks the order on every conversion. The
+       drift run on the model is not built yet and is listed as open.
+   * - Second review, case 1
+     - Only the idle resistor's bottom node loads CX, so unequal pin
+       capacitance on RSNS and RREF gives (C_RREF - C_RSNS)/C at every sensor
+       value: -1.0% for 0.5 pF against 0.3 pF.
+     - serious
+     - The datasheet limits the difference between the RSNS and RREF route
+       capacitances as well as the largest one.
+     - ``make review-pins`` runs the ratio bench with 0.2 pF more on RSNS,
+       then on RREF, at 10 and 75 kOhm.
+   * - Second review, case 2
+     - No configuration checks the drawn core or simulates its extraction,
+       so the extracted-core rows would pass on the schematic.
+     - serious
+     - ``signoff/krait_core.toml`` is a configuration of kind analog for
+       krait_core. Its rows ratio_corners and comparator_delay stay open until
+       the core is drawn and extracted.
+     - ``signoff run signoff/krait_core.toml`` in CI.

@@ -1,0 +1,56 @@
+* krait_switch
+.subckt krait_switch VDD VSS PRE SEL_S SEL_R CX RSNS RREF
+
+* PRECHARGE DRIVER
+* Three stages give gpre = not PRE. The last stage pulls up hard and down
+* softly, so the gate turns off faster than it turns on.
+XPD1N npre1 PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPD1P npre1 PRE VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPD2N npre2 npre1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPD2P npre2 npre1 VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPD3N gpre npre2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; slow turn-on
+XPD3P gpre npre2 VDD VDD sg13_lv_pmos w=6u l=0.13u ; fast turn-off
+
+* PRECHARGE SWITCH
+* Thick oxide, because a thin-oxide PMOS of the same Ron leaks about
+* 0.6 uA at 125 C. An NMOS half would not conduct above 0.3 V with a
+* 0.7 V threshold, so the gate is PMOS only.
+XMPRE CX gpre VDD VDD sg13_hv_pmos w=64u l=0.4u ng=8 ; 220 Ohm at tt
+
+* SENSOR SELECT DRIVER
+* Two stages give gsel_s = SEL_S, with a strong pull-down for a fast
+* turn-off.
+XSS1N nsel_s SEL_S VSS VSS sg13_lv_nmos w=1u l=0.13u
+XSS1P nsel_s SEL_S VDD VDD sg13_lv_pmos w=2u l=0.13u
+XSS2N gsel_s nsel_s VSS VSS sg13_lv_nmos w=6u l=0.13u ; fast turn-off
+XSS2P gsel_s nsel_s VDD VDD sg13_lv_pmos w=2u l=0.13u ; slower turn-on
+
+* SENSOR T-SWITCH
+* The upper device has shared-drain fingers, so RSNS sees one narrow
+* drain stripe per finger pair. When off, mid_s is pulled to VDD and the
+* upper device sits at negative Vgs.
+XMSU RSNS gsel_s mid_s VSS sg13_lv_nmos w=60u l=0.13u ng=8 ; 10 Ohm
+XMSL mid_s gsel_s VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; 7.5 Ohm
+XMSM mid_s gsel_s VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* REFERENCE SELECT DRIVER
+XSR1N nsel_r SEL_R VSS VSS sg13_lv_nmos w=1u l=0.13u
+XSR1P nsel_r SEL_R VDD VDD sg13_lv_pmos w=2u l=0.13u
+XSR2N gsel_r nsel_r VSS VSS sg13_lv_nmos w=6u l=0.13u ; fast turn-off
+XSR2P gsel_r nsel_r VDD VDD sg13_lv_pmos w=2u l=0.13u ; slower turn-on
+
+* REFERENCE T-SWITCH
+XMRU RREF gsel_r mid_r VSS sg13_lv_nmos w=60u l=0.13u ng=8 ; 10 Ohm
+XMRL mid_r gsel_r VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; 7.5 Ohm
+XMRM mid_r gsel_r VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* WIRING
+XCW1 gpre VSS cparasitic c=5f
+XCW2 gsel_s VSS cparasitic c=5f
+XCW3 gsel_r VSS cparasitic c=5f
+XCW4 mid_s VSS cparasitic c=5f
+XCW5 mid_r VSS cparasitic c=5f
+XCW6 RSNS VSS cparasitic c=5f
+XCW7 RREF VSS cparasitic c=5f
+XCW8 CX VSS cparasitic c=10f
+.ends krait_switch

@@ -1,0 +1,25 @@
+# Design failures
+
+Each failure met while building krait, with its cause and the fix that went in.
+
+## Comparator
+
+- **No gain at the summing node.** The first clamp bias sat in triode and both clamps conducted within about 0.1 V of the trip point, so X had a gain near 1.2 and LO tripped 45 to 49 mV off balance (30 ns early at 10 kOhm). The lower clamp now runs at 1/24 of its bias diode and the upper clamp's gate sits on the trip-point replica.
+- **Wide current sources did not scale from the bias unit.** A 36 um single-finger PMOS tail gave 5.6 uA instead of 45 uA, and an 8 um NMOS tail 30 uA instead of 20 uA, because narrow and wide devices differ in threshold. Every current source is now built from unit-width fingers (ng).
+- **Idle fold diode pulled below ground.** With its pair off, the diode's Cgd coupled the falling CX into its drain (-0.2 V), so LO started its transition cold. A 2.5 uA bleed now keeps each fold diode conducting.
+- **Channel-length modulation in the fold mirror.** The NMOS fold copy ran 22% high (drain at 0.69 V against 0.37 V on the diode), about 12 mV of LO offset, and at fast its mirrors fell near triode. Diode and copy are now cascoded alike from their own cascode bias.
+
+## Bias
+
+- **Bias leaked when off.** With EN low, 323 nA flowed at ff, 125 C, because the 1 um devices have a low threshold and the resistor-side NMOS conducted with its gate at 0 V. A series NMOS switch now opens that branch and the start-up device is minimum length; the off current is 23 nA.
+
+## Switch network
+
+- **Precharge too slow at the slow corner.** With a 40 um thick-oxide PMOS, CX was 1.75 mV short of VDD after 128 ns, because the device is current-limited for the first 80 ns and its time constant alone understated the settling. The device is now 64 um wide (7 uV short, settled by 88 ns), which raised the fast-corner leakage from 4.5 to 6.7 nA.
+- **Driver skew reversed.** In the first sizing, turn-off at half VDD was slower than turn-on, so break-before-make inside the block failed. The last driver stages were reskewed (turn-off about 0.15 ns, turn-on about 0.5 ns).
+
+## Benches and co-simulation
+
+- **Measures evaluated twice.** The ratio bench first ran its transient from a `.control` block, and ngspice evaluated the `.meas ... param` lines a second time after the run, failing with "insertnumber fails". The ratio and shift benches now run their `.tran` without a `.control` block.
+- **Conversion bench too slow for CI.** The first whole-circuit run simulated 1.5 us in 9 minutes. ngspice cuts trtol to 1 where XSPICE parts are present, and the clocked flip-flop loads and the clock buffer put every clock edge into the analog solution. The bench restores trtol 7 (`set xtrtol=7`), drives the logic's clock from the source through 50 Ohm, and holds the load flip-flops' clocks low.
+- **A d_cosim output wider than 32 bits never completed.** The Icarus shim passes one 32-bit word a port, so the wrapper has an input vector and two output vectors (status and counts).
