@@ -1,7 +1,7 @@
 krait conversion bench: the macro with its control logic, eight intervals a phase
 .param rsens=10k rref=20k
 .param period=4n
-.param tstop={5.2u + 8*(0.4u + 24p*(min(rsens, 100k) + rref))}
+.param tstop={6u + 8*(0.5u + 26p*(min(rsens, 100k) + rref))}
 .include ../spice/krait_macro.sp
 .include pins.sp
 
@@ -53,7 +53,7 @@ ACOUNT [cr15_d cr14_d cr13_d cr12_d cr11_d cr10_d cr9_d cr8_d cr7_d cr6_d cr5_d 
 +  cs15 cs14 cs13 cs12 cs11 cs10 cs9 cs8 cs7 cs6 cs5 cs4 cs3 cs2 cs1 cs0] to_bit
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model control d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/krait_control_cosim.vvp"] delay=10p)
-.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)
 .model to_bit dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)
 
 * OUTPUT DRIVERS
@@ -74,7 +74,10 @@ BCOUNTR count_r 0 V = 1*v(cr0) + 2*v(cr1) + 4*v(cr2) + 8*v(cr3) + 16*v(cr4) + 32
 .save v(cx) v(hi) v(lo) v(pre) v(sel_s) v(sel_r) v(en) v(busy) v(done) v(fault) v(half)
 + v(count_s) v(count_r) i(vsup) v(rsns) v(rref) v(ideal)
 
-.tran 50p {tstop} 0 1n
+* Every node starts at 0 V, as at power-up. With the macro powered down,
+* the slow corner's operating point does not converge, and the event loop of
+* the co-simulation repeats it without end.
+.tran 50p {tstop} 0 1n uic
 
 .control
 set num_threads=1
@@ -91,6 +94,9 @@ let count_s_end = v(count_s)[last]
 let count_r_end = v(count_r)[last]
 let done_end = v(done)[last] gt v(half)[last]
 let fault = v(fault)[last] gt v(half)[last]
+let pre_end = v(pre)[last] gt v(half)[last]
+let sel_s_end = v(sel_s)[last] gt v(half)[last]
+let sel_r_end = v(sel_r)[last] gt v(half)[last]
 let ideal = v(ideal)[0]
 let t_start = 60n
 
@@ -108,7 +114,7 @@ while index le 16
   let t_rel = -1
   let t_hi = -1
   let t_lo = -1
-  meas tran t_rel when v(pre)=v(half) fall=$&index
+  meas tran t_rel when v(pre)=v(half) fall=$&index td=$&t_start
   if t_rel gt 0
     meas tran t_hi when v(hi)=v(half) rise=1 td=$&t_rel
     meas tran t_lo when v(lo)=v(half) rise=1 td=$&t_rel
@@ -151,6 +157,9 @@ echo "count_s = $&count_s_end"
 echo "count_r = $&count_r_end"
 echo "done = $&done_end"
 echo "fault = $&fault"
+echo "pre_end = $&pre_end"
+echo "sel_s_end = $&sel_s_end"
+echo "sel_r_end = $&sel_r_end"
 echo "missing_intervals = $&missing"
 echo "t_done_us = $&t_done_us"
 echo "ratio_edges = $&ratio_edges"

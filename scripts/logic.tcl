@@ -53,6 +53,8 @@ foreach bench $benches {
     if {[regexp "^${figure} = (\\d+)\$" $line]} {
       puts $line
       set found 1
+    } elseif {[string match "FAIL *" $line]} {
+      puts $line
     }
   }
   if {!$found} {

@@ -99,7 +99,9 @@ set log [read $handle]
 close $handle
 set errors [list]
 foreach line [split $log "\n"] {
-    if {[regexp -nocase {^\s*(error|fatal)\M|timestep too small|simulation\(s\) aborted} $line]} {
+    # A measure that finds no event is the deck's to report, as in a faulted conversion.
+    if {[regexp -nocase {^\s*(error|fatal)\M|timestep too small|simulation\(s\) aborted} $line]
+            && ![regexp -nocase {^\s*error: measure} $line]} {
         lappend errors [string trim $line]
     }
 }

@@ -2,8 +2,9 @@
 .subckt krait_switch VDD VSS PRE SEL_S SEL_R CX RSNS RREF
 
 * PRECHARGE DRIVER
-* Three stages give gpre = not PRE. The last stage pulls up hard and down
-* softly, so the gate turns off faster than it turns on.
+* Three stages give gpre = not PRE for the PMOS, and npre2 = PRE drives the
+* NMOS. The last stage pulls up hard and down softly, so the PMOS turns off
+* faster than it turns on.
 XPD1N npre1 PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPD1P npre1 PRE VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPD2N npre2 npre1 VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -11,11 +12,13 @@ XPD2P npre2 npre1 VDD VDD sg13_lv_pmos w=2u l=0.13u
 XPD3N gpre npre2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; slow turn-on
 XPD3P gpre npre2 VDD VDD sg13_lv_pmos w=6u l=0.13u ; fast turn-off
 
-* PRECHARGE SWITCH
+* PRECHARGE TRANSMISSION GATE
 * Thick oxide, because a thin-oxide PMOS of the same Ron leaks about
-* 0.6 uA at 125 C. An NMOS half would not conduct above 0.3 V with a
-* 0.7 V threshold, so the gate is PMOS only.
+* 0.6 uA at 125 C. The PMOS carries the precharge. The NMOS half, with a
+* 0.7 V threshold, conducts only while CX is below about 0.35 V, at the
+* start of a precharge.
 XMPRE CX gpre VDD VDD sg13_hv_pmos w=64u l=0.4u ng=8 ; 220 Ohm at tt
+XMPREN VDD npre2 CX VSS sg13_hv_nmos w=10u l=0.45u ng=2
 
 * SENSOR SELECT DRIVER
 * Two stages give gsel_s = SEL_S, with a strong pull-down for a fast

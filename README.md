@@ -1,0 +1,80 @@
+# krait
+
+krait is a resistive-sensor readout macro on IHP SG13G2. It measures the ratio of a thermistor-type sensor (10 to 75 kOhm) to an external 20 kOhm reference by timing RC discharges of one 20 pF capacitor. The capacitor node CX is precharged to VDD and released into the selected resistor, and two matched comparators fire where CX crosses 0.75 VDD (HI) and 0.25 VDD (LO). Each interval is R C ln 3, so the ratio of the sensor and reference counts is Rsens/Rref. Supply, thresholds, comparator offsets and any charge kicked into CX at a fixed instant cancel in the ratio. There is no trim.
+
+The analog blocks are hand-written SPICE on the kit's devices, the control logic is synthesisable SystemVerilog, and the benches are plain ngspice decks.
+
+## Block diagram
+
+```
+VDD ─┬──────────────┬────────────────[precharge PMOS]─┐
+     │              │                                 │ CX (pin)
+ [krait_bias]  [krait_ladder]                         ├── [krait_capacitor 20 pF] ── VSS
+     │ IBN/IBP     │ VH=0.75 VDD  VL=0.25 VDD         ├── Rsens ── RSNS (pin) ──[SEL_S T-switch]── VSS
+     │             ▼              ▼                   └── Rref  ── RREF (pin) ──[SEL_R T-switch]── VSS
+     └────────► [comparator HI]  [comparator LO] ◄── CX
+                     │ HI             │ LO
+                     ▼                ▼
+          krait_control (clk 250 MHz) ──► COUNT_S[15:0], COUNT_R[15:0], DONE, FAULT
+                     │ EN, PRE, SEL_S, SEL_R
+                     └──► krait_switch (drivers, precharge gate, select switches)
+```
+
+| Block | File | Contents |
+|---|---|---|
+| krait_ladder | spice/krait_ladder.sp | Four 14 kOhm rppd units (21 uA at 1.2 V), 0.45 pF MIM on each tap, opened at both ends by EN |
+| krait_bias | spice/krait_bias.sp | Beta multiplier (K = 4, rppd) with start-up and power-down, gate-voltage outputs IBN and IBP |
+| krait_comparator | spice/krait_comparator.sp | Complementary input pairs folded onto a clamped summing node, common-source second stage, output inverter |
+| krait_switch | spice/krait_switch.sp | Thick-oxide PMOS precharge gate, low-side NMOS T-switches, drivers with break-before-make |
+| krait_capacitor | spice/krait_capacitor.sp | 16 cap_cmim units of 1.25 pF |
+| krait_core | spice/krait_core.sp | Both comparators and the switch network (the part to be drawn) |
+| krait_macro | spice/krait_macro.sp | All five blocks |
+| krait_control | rtl/krait_control.sv | Sequencer and counters, with a vector wrapper for ngspice's d_cosim |
+
+### Macro ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| EN | input | Powers up the bias and the ladder |
+| PRE | input | Precharges CX to VDD |
+| SEL_S, SEL_R | input | Connects the sensor or the reference to VSS at its bottom end |
+| CX | analog | Capacitor node, joined to the top ends of both resistors |
+| RSNS, RREF | analog | Bottom ends of the sensor and the reference |
+| HI, LO | output | High while CX is below 0.75 VDD or 0.25 VDD |
+
+A conversion is started by `start`. The control raises EN, waits 1024 cycles, and runs sixteen intervals in the order S R R S, repeated. Each interval is 32 cycles of precharge, one cycle with every switch off, and the discharge of the phase, counted from the first synchronised HI to the first synchronised LO. COUNT_S and COUNT_R hold the sums at DONE. FAULT ends a conversion with every switch off when CX stays high after precharge, when HI or LO does not come within 2048 or 8192 cycles of release, or when an interval counts fewer than 8 cycles.
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`. `make` and Tcl come from Debian and are installed by `.ci/run`.
+
+| Command | What it does |
+|---|---|
+| `make sim CORNER=tt VDD=1.2 TEMP=27 RSENS=10k` | The whole circuit in ngspice with the control logic through d_cosim (Icarus). Prints both counts, each interval's count against its edge-timed length, the edge-timed ratio error and the supply current. CORNER is tt, ss or ff; passives follow it. |
+| `make test` | Builds the logic, runs its Icarus testbenches and the co-simulation smoke test, then `signoff run` on each configuration in signoff/, then prints signoff/pending. |
+| `make review` | The recorded design-review runs, one bench at one corner each (doc/results.md). |
+| `make logic` | The Icarus testbench, the reset test and the co-simulation smoke test. |
+
+`make layout`, `make pex`, `make model`, `make flow` and `make datasheet` are not built yet and fail with a message. They are listed in signoff/pending.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool, installed on the machine (`signoff help`). It runs the benches at the typical, slow and fast corners, holds each figure to the specification, and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending.
+
+| Configuration | Kind | Holds |
+|---|---|---|
+| signoff/krait.toml | models | Every row of the specification on the transistor schematics, the logic rows, and the planted faults |
+| signoff/krait_core.toml | analog | The extracted-core rows on krait_core, open until the core is drawn |
+
+CI (`.ci/run`) installs the Debian packages it uses and runs `make test`. It fails on SIGNOFF FAIL, on SIGNOFF ERROR and on any test that can't run.
+
+CI_TIME
+
+## Open items
+
+OPEN_ITEMS
