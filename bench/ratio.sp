@@ -7,7 +7,10 @@ krait ratio bench: one sensor and one reference interval, edge-timed
 XCH hi lo cx vdd krait_channel vs={vdd} rs={rsens} rr={rref} cs={cpin_s} cr={cpin_r}
 VHALF half 0 {vdd/2}
 
-.tran 0.2n {tstop}
+* Every node starts at 0 V, and the bias settles within the first 1 us.
+* The operating point with the macro at rest did not converge in every run
+* at -40 C.
+.tran 0.2n {tstop} uic
 
 * EDGES
 .meas tran ths when v(hi)=v(half) rise=1 td={t3}

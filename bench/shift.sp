@@ -11,7 +11,10 @@ XHIGH hih loh cxh vddh krait_channel vs={1.1*vdd} rs={rsens} rr={rref}
 VHALFL halfl 0 {0.45*vdd}
 VHALFH halfh 0 {0.55*vdd}
 
-.tran 0.2n {tstop}
+* Every node starts at 0 V, and the bias settles within the first 1 us.
+* The operating point with the macro at rest did not converge in every run
+* at -40 C.
+.tran 0.2n {tstop} uic
 
 * EDGES
 .meas tran thsl when v(hil)=v(halfl) rise=1 td={t3}

@@ -45,6 +45,13 @@ VDD ─┬──────────────┬────────�
 
 A conversion is started by `start`. The control raises EN, waits 1024 cycles, and runs sixteen intervals in the order S R R S, repeated. Each interval is 32 cycles of precharge, one cycle with every switch off, and the discharge of the phase, counted from the first synchronised HI to the first synchronised LO. COUNT_S and COUNT_R hold the sums at DONE. FAULT ends a conversion with every switch off when CX stays high after precharge, when HI or LO does not come within 2048 or 8192 cycles of release, or when an interval counts fewer than 8 cycles.
 
+## Integration
+
+- The sensor and the reference are joined at their top ends to CX, and at their bottom ends to RSNS and RREF. The bench models each connection as a short on-die route of 5 Ohm with 0.1 pF at each end, and the figures below are taken with it. Route resistance counts against the ratio error.
+- The idle resistor's bottom node loads CX, so the capacitance on RSNS and on RREF enters the ratio to first order as (C_RREF - C_RSNS)/C. Keep the two routes within 20 fF of each other. In `make review-pins`, 0.2 pF more on one side moved the ratio error by about 1% (doc/results.md).
+- Keep each route under 0.2 pF at each end. With 0.5 pF at each end of both routes the 75 kOhm error grew by 0.33% in `make review-pins`.
+- Each comparator selects its input pair from the level of its reference input: the NMOS pair at 0.75 VDD, the PMOS pair at 0.25 VDD. Both instances are the same circuit.
+
 ## Results
 
 RESULTS_TABLE
