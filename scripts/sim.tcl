@@ -108,6 +108,8 @@ foreach line [split $log "\n"] {
 foreach line [split $log "\n"] {
     if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)} $line -> name value] && ![string match "* bytes*" $line]} {
         puts "$name = $value"
+    } elseif {[regexp {^interval \d+:} $line]} {
+        puts $line
     }
 }
 if {$status || [llength $errors]} {

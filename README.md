@@ -54,7 +54,29 @@ A conversion is started by `start`. The control raises EN, waits 1024 cycles, an
 
 ## Results
 
-RESULTS_TABLE
+Figures from `make test` on commit a531be7 (the sign-off runs `signoff run signoff/krait.toml` and `signoff run signoff/krait_core.toml`, 2026-12-20). Every figure is from the transistor schematics with estimated wire loads. No block is drawn yet, so none is extracted. The worst case over the row's corners and conditions is given. doc/results.md has the figures behind each row.
+
+| Row of the specification | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| Interval-ratio error at 10, 30 and 75 kOhm, typical | 0.5% | 0.196% | tt, 10 kOhm | met |
+| The same, every corner, extracted core | 1.0% | 0.230% | slow, 10 kOhm | met on the schematic, open for the extracted core |
+| Worst of 20 mismatch samples at 10 kOhm, typical | 1.2% | 0.235% | tt, sample 20 | met |
+| Ratio shift between 1.08 and 1.32 V, at -40 and 125 C | 0.4% | 0.044% | 10 kOhm, -40 C | met |
+| Comparator delay at either threshold, 10 kOhm slope, every corner, extracted | 12 ns | 8.55 ns (8.61 ns in krait_core) | slow, LO | met on the schematic, open for the extracted core |
+| Average supply current over a conversion, 10 kOhm, typical | 240 uA | 165.9 uA | tt | met |
+| Resistance ENOB from the model, slow corner | 7.0 bit | | | open: the model is not built |
+| Whole-circuit conversion, edge-timed ratio error, typical | 0.5% | 0.193% | tt, 10 kOhm | met |
+| The same, every corner | 1.0% | 0.229% | slow, 10 kOhm | met |
+| Each interval's count against its edge-timed interval | 1 clock | 0.63 clock | slow, 10 kOhm | met |
+| Bias settling after a supply ramp or an EN step, every corner | 2 us | 0.23 us | slow, EN step | met |
+| Model against transistors | 0.3% | | | open: the model is not built |
+| Logic bench around the model (Icarus) | 0 failures | | | open: the bench runs around a behavioural stand-in |
+| Outputs unknown after reset (Icarus) | 0 | 0 | | met |
+| Flow slack at slow and fast, routing violations | 0 ns, 0 | | | open: the flow is not set up |
+| Stretch: extracted-core ratio error, every corner | 0.6% | 0.230% | slow, 10 kOhm | met on the schematic |
+| Stretch: ENOB | 8.0 bit | | | open: the model is not built |
+
+The planted logic fault (a precharge one cycle short, tests/faults/short_precharge.patch) is caught by the control's testbench in the same run.
 
 ## Using it
 
@@ -80,8 +102,13 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim
 
 CI (`.ci/run`) installs the Debian packages it uses and runs `make test`. It fails on SIGNOFF FAIL, on SIGNOFF ERROR and on any test that can't run.
 
-CI_TIME
+`make test` took 15 min 42 s on 8 cores in the work tree for the figures above.
 
 ## Open items
 
-OPEN_ITEMS
+signoff/pending lists every row that is not met and every part not built yet, each with its reason. In short:
+
+- The timed real-number model is not built, so ENOB, the model's agreement, the logic bench around the model and the drift run of design review R6 are open.
+- krait_core is not drawn, so the extracted-core rows stand in signoff/krait_core.toml as open, with the schematic judged beside them.
+- `make layout`, `make pex`, `make flow` and `make datasheet` are not built.
+- Three of the four planted faults (two in circuits, one in the layout) are not built. The logic fault is.

@@ -9,6 +9,8 @@ Each failure met while building krait, with its cause and the fix that went in.
 - **Idle fold diode pulled below ground.** With its pair off, the diode's Cgd coupled the falling CX into its drain (-0.2 V), so LO started its transition cold. A 2.5 uA bleed now keeps each fold diode conducting.
 - **Channel-length modulation in the fold mirror.** The NMOS fold copy ran 22% high (drain at 0.69 V against 0.37 V on the diode), about 12 mV of LO offset, and at fast its mirrors fell near triode. Diode and copy are now cascoded alike from their own cascode bias.
 
+- **Comparators over the current budget.** The first cut drew about 125 uA in each comparator at tt, so the two alone exceeded the 240 uA of the whole macro. Both pairs conducted for much of every interval (the NMOS pair of LO while CX was high, the PMOS pair of HI once CX was low), and each pair's current was mirrored twice more. Each comparator now selects its pair from the level of its reference input and switches the other tail off, the tails are halved (10 and 22.5 uA) with 1:1 mirrors onto X, and the upper clamp is gone. The macro averages 166 uA over a conversion at tt.
+
 ## Bias
 
 - **Bias leaked when off.** With EN low, 323 nA flowed at ff, 125 C, because the 1 um devices have a low threshold and the resistor-side NMOS conducted with its gate at 0 V. A series NMOS switch now opens that branch and the start-up device is minimum length; the off current is 23 nA.
@@ -22,4 +24,6 @@ Each failure met while building krait, with its cause and the fix that went in.
 
 - **Measures evaluated twice.** The ratio bench first ran its transient from a `.control` block, and ngspice evaluated the `.meas ... param` lines a second time after the run, failing with "insertnumber fails". The ratio and shift benches now run their `.tran` without a `.control` block.
 - **Conversion bench too slow for CI.** The first whole-circuit run simulated 1.5 us in 9 minutes. ngspice cuts trtol to 1 where XSPICE parts are present, and the clocked flip-flop loads and the clock buffer put every clock edge into the analog solution. The bench restores trtol 7 (`set xtrtol=7`), drives the logic's clock from the source through 50 Ohm, and holds the load flip-flops' clocks low.
+- **Operating point at the slow corner.** With the macro powered down at the start of a conversion, the operating point at -40 C did not converge, and the co-simulation's event loop repeated it without end. The shift bench failed its operating point once at -40 C in the same way. The conversion, ratio and shift benches now start from 0 V on every node (`uic`), as at power-up, and the bias settles within their first microsecond.
+- **The first interval was misread after power-up.** Starting from 0 V, PRE passes VDD/2 once at 22 ps, which the measure took as the first release. Releases are now counted from 60 ns, after the reset.
 - **A d_cosim output wider than 32 bits never completed.** The Icarus shim passes one 32-bit word a port, so the wrapper has an input vector and two output vectors (status and counts).

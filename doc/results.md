@@ -1,0 +1,119 @@
+# Results
+
+Every figure here comes from the transistor schematics with the kit's models and the wire loads estimated in the netlists. No block is drawn yet, so nothing here is extracted. Each table names the run that printed it. Runs named `make test` are the sign-off runs of commit a531be7 in the work tree (`signoff run signoff/krait.toml` and `signoff run signoff/krait_core.toml`), whose logs are under build/signoff/krait/spec/BENCH/POINT/run.log. Runs named `make review-*` are the recorded runs outside CI, one bench at one corner, under build/review/.
+
+Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs).
+
+## Interval ratio
+
+Signed ratio error of one sensor and one reference interval, timed from the HI and LO edges (`ratio` bench, `make test`).
+
+| Corner | 10 kOhm | 30 kOhm | 75 kOhm |
+|---|---|---|---|
+| tt | +0.196% | -0.073% | -0.176% |
+| slow | +0.230% | -0.088% | -0.215% |
+| fast | +0.225% | -0.074% | -0.137% |
+
+The error changes sign between 10 and 75 kOhm, as the budget expects, since every term vanishes at Rsens = Rref. At 10 kOhm the series resistance (about 18 Ohm of switch and 10 Ohm of pins) gives +0.14% of it.
+
+Mismatch, 20 fixed-seed samples at tt and 10 kOhm (`ratio` bench, `make test`): 0.162% to 0.235%, limit 1.2%.
+
+Supply shift, ratio at 1.32 V against 1.08 V, tt process (`shift` bench, `make test`):
+
+| Temperature | 10 kOhm | 30 kOhm | 75 kOhm |
+|---|---|---|---|
+| -40 C | 0.044% | 0.016% | 0.034% |
+| 125 C | 0.021% | 0.007% | 0.012% |
+
+## Whole circuit
+
+krait_macro with krait_control in d_cosim, sixteen intervals at 10 kOhm (`conversion` bench, `make test`). The ratio error is taken from the summed edge-timed intervals. The count ratio carries the clock quantisation, which repeats in every interval of a phase because releases are synchronous.
+
+| Corner | Ratio error (edges) | Worst count against edges | Supply current | COUNT_S / COUNT_R | DONE at |
+|---|---|---|---|---|---|
+| tt | 0.193% | 0.61 clock | 165.9 uA | 456 / 896 | 13.45 us |
+| slow | 0.229% | 0.63 clock | 115.6 uA | 504 / 1000 | 14.21 us |
+| fast | 0.225% | 0.54 clock | 248.3 uA | 400 / 808 | 12.65 us |
+
+The supply-current row is set at tt (240 uA). At the fast corner the bias runs 62% above tt by design (constant gm), and the average is 248 uA.
+
+Bad inputs at tt (`make bad-inputs`):
+
+| Sensor | Result |
+|---|---|
+| 1 GOhm (open) | FAULT and DONE at 12.46 us, 2048 cycles after the first release. PRE, SEL_S and SEL_R low at the end. |
+| 1 Ohm (shorted) | FAULT and DONE at 4.29 us, in the first interval, which counted 0. PRE, SEL_S and SEL_R low at the end. |
+
+## Comparators
+
+HI and LO on the real bias and ladder with the 10 kOhm discharge, each loaded by a flip-flop's D input (`comparator` bench, `make test`). Delays run from CX crossing the tap to OUT crossing VDD/2. Currents are each comparator's average from release to the LO crossing, with CX at VDD before release, and with CX at 0 V.
+
+| Corner | d_HI | d_LO | d_LO - d_HI | VL at rest / at crossing | I_HI (discharge, at VDD, at 0 V) | I_LO (discharge, at VDD, at 0 V) |
+|---|---|---|---|---|---|---|
+| tt | 4.93 ns | 4.44 ns | -0.49 ns | 302.1 / 301.9 mV | 41.7, 55.0, 38.1 uA | 64.5, 64.0, 73.6 uA |
+| slow | 7.02 ns | 8.55 ns | +1.53 ns | 271.9 / 271.7 mV | 25.5, 33.9, 23.2 uA | 41.6, 41.4, 45.9 uA |
+| fast | 1.70 ns | -0.08 ns | -1.78 ns | 333.3 / 333.0 mV | 71.2, 90.4, 65.1 uA | 98.8, 95.4, 122.2 uA |
+
+The same delays with both comparators and the switch network inside krait_core (`comparator` bench of signoff/krait_core.toml, `make test`) are at most 8.61 ns, at slow.
+
+A negative delay is a trip before the crossing: the comparator's own offset divided by the slope. It acts as a threshold shift and cancels in the ratio. d_LO - d_HI is over the 1 ns of the plan's budget at slow and fast, but the ratio rows hold with margin, so the plan's split of the budget is not followed there.
+
+With the 75 kOhm slope (`signoff sim signoff/krait.toml comparator --at rsens=75k`, one run a corner, outside CI), where the slope at VL is 0.2 mV/ns and 1 mV of offset moves an edge by 5 ns:
+
+| Corner | d_HI | d_LO | d_LO - d_HI |
+|---|---|---|---|
+| tt | 11.11 ns | 6.72 ns | -4.40 ns |
+| slow | 20.40 ns | 29.83 ns | +9.43 ns |
+| fast | -8.64 ns | -23.41 ns | -14.77 ns |
+
+These are mostly the comparators' offsets divided by the slope. Such a term grows in proportion to R, as a threshold shift does, and cancels in the ratio. The 75 kOhm ratio errors above (-0.14% to -0.22%) include it. The delay row is set at the 10 kOhm slope.
+
+Design review R1, both comparators at tt process with 1.32 V and 125 C (`make review-comparator`):
+
+| Slope | d_HI | d_LO | Both trip |
+|---|---|---|---|
+| 10 kOhm | 2.67 ns | 1.33 ns | yes |
+| 75 kOhm | -3.58 ns | -14.08 ns | yes |
+
+## Bias and ladder
+
+From a 10 us supply ramp with every node at 0 V, and from an EN step at steady supply, with both comparators as load (`startup` bench, `make test`).
+
+| Corner | Settling (ramp, EN step) | Reference current | Start-up device, settled | VH / VL |
+|---|---|---|---|---|
+| tt | 0, 0.17 us | 5.15 uA | 3.4e-17 A | 0.897 / 0.302 V |
+| slow | 0, 0.23 us | 3.39 uA | 7.7e-24 A | 0.807 / 0.272 V |
+| fast | 0, 0.15 us | 8.35 uA | 5.4e-13 A | 0.988 / 0.333 V |
+
+The bias current tracks the 10 us ramp and is inside its 2% band when the ramp ends, so the ramp's settling reads 0.
+
+## Switch network
+
+Switch bench, one run a corner (`signoff sim signoff/krait.toml switch`, after the NMOS half of the precharge gate was added). It is not a sign-off row.
+
+| Corner | Select Ron | Precharge Ron | CX settled to 1 mV | Net leakage on CX | Switch capacitance on RSNS | Gap between PRE and SEL |
+|---|---|---|---|---|---|---|
+| tt | 17.8 Ohm | 222 Ohm | 45 ns | 0.13 nA | 38 fF | 3.93 ns |
+| slow | 20.3 Ohm | 344 Ohm | 88 ns | 0.01 nA | 40 fF | 3.92 ns |
+| fast | 20.0 Ohm | 180 Ohm | 32 ns | 6.7 nA | 37 fF | 4.03 ns |
+
+## Design-review runs
+
+All at tt with the `ratio` bench through `tclsh scripts/sim.tcl`, run by the make targets named.
+
+Design review R2, the ladder units scaled so that its current and tap impedance change by a factor of 2 each way, at 10 kOhm (`make review-ladder`). The error moves by 0.023% over the whole range, against 0.06% allowed:
+
+| Ladder units | 0.5 x | 1 x | 2 x |
+|---|---|---|---|
+| Ratio error | +0.187% | +0.196% | +0.210% |
+
+Design review R3, 0.5 pF at each end of every route in place of 0.1 pF, at 75 kOhm (`make review-pins`): -0.510%, against -0.176% with the bench's routes. The idle node's quadratic term is 0.33% larger.
+
+Second review, case 1: 0.2 pF at each end of one route in place of 0.1 pF, so 0.2 pF more on its node, at 10 and 75 kOhm (`make review-pins`). The shift is about 1% at every sensor value, with the sign of C_RREF - C_RSNS, as the first-order term (C_RREF - C_RSNS)/C predicts for 20 pF:
+
+| Route with 0.2 pF more | 10 kOhm | 75 kOhm | Shift from the plain bench |
+|---|---|---|---|
+| RSNS | -0.776% | -1.247% | -0.97%, -1.07% |
+| RREF | +1.227% | +0.796% | +1.03%, +0.97% |
+
+So a difference of 20 fF between the two routes costs about 0.1%, which is why the integration notes in the README limit it there.
