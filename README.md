@@ -76,7 +76,7 @@ Figures from `make test` on commit a531be7 (the sign-off runs `signoff run signo
 | Stretch: extracted-core ratio error, every corner | 0.6% | 0.230% | slow, 10 kOhm | met on the schematic |
 | Stretch: ENOB | 8.0 bit | | | open: the model is not built |
 
-The planted logic fault (a precharge one cycle short, tests/faults/short_precharge.patch) is caught by the control's testbench in the same run.
+Two planted faults are caught by `signoff run` (faults check, `signoff run signoff/krait.toml --only faults` on the commit after a531be7): a precharge one cycle short (tests/faults/short_precharge.patch), caught by the control's testbench, and a comparator PMOS tail of one bias unit where nine are meant (tests/faults/pmos_tail_one_unit.patch), caught by the comparator_delay row.
 
 ## Using it
 
@@ -111,4 +111,4 @@ signoff/pending lists every row that is not met and every part not built yet, ea
 - The timed real-number model is not built, so ENOB, the model's agreement, the logic bench around the model and the drift run of design review R6 are open.
 - krait_core is not drawn, so the extracted-core rows stand in signoff/krait_core.toml as open, with the schematic judged beside them.
 - `make layout`, `make pex`, `make flow` and `make datasheet` are not built.
-- Three of the four planted faults (two in circuits, one in the layout) are not built. The logic fault is.
+- Two of the four planted faults are not built: the circuit fault that must move a figure of the model, and the layout fault.
