@@ -39,9 +39,9 @@ of the README, each with the run that made it.
      - The idle channel's floating node (0.55 pF) gives -0.25% at 75 kOhm,
        budgeted only at 10 kOhm.
      - serious
-     - Signed budget at both ends, idle node held near 0.3 pF (switch drain
-       38 fF), route capacitance limit in the datasheet, idle branch in the
-       model.
+     - Signed budget at both ends, idle node held near 0.3 pF (the switch
+       adds 38 fF, doc/results.md), route capacitance limit in the README's
+       integration notes and later the datasheet, idle branch in the model.
      - ``ratio`` bench at 10, 30 and 75 kOhm at every corner. ``make
        review-pins`` runs 75 kOhm with 0.5 pF at each pin end.
    * - R4

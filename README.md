@@ -22,7 +22,7 @@ VDD ─┬──────────────┬────────�
 
 | Block | File | Contents |
 |---|---|---|
-| krait_ladder | spice/krait_ladder.sp | Four 14 kOhm rppd units (21 uA at 1.2 V), 0.45 pF MIM on each tap, opened at both ends by EN |
+| krait_ladder | spice/krait_ladder.sp | Four rppd units of 53 squares, 0.45 pF MIM on each tap, opened at both ends by EN |
 | krait_bias | spice/krait_bias.sp | Beta multiplier (K = 4, rppd) with start-up and power-down, gate-voltage outputs IBN and IBP |
 | krait_comparator | spice/krait_comparator.sp | Complementary input pairs folded onto a clamped summing node, common-source second stage, output inverter |
 | krait_switch | spice/krait_switch.sp | Thick-oxide PMOS precharge gate, low-side NMOS T-switches, drivers with break-before-make |

@@ -97,6 +97,8 @@ Switch bench, one run a corner (`signoff sim signoff/krait.toml switch`, after t
 | slow | 20.3 Ohm | 344 Ohm | 88 ns | 0.01 nA | 40 fF | 3.92 ns |
 | fast | 20.0 Ohm | 180 Ohm | 32 ns | 6.7 nA | 37 fF | 4.03 ns |
 
+The idle channel was read once at tt and 75 kOhm, 2.5 us into the sensor interval with CX near 0.5 V (a copy of the `ratio` bench that also reads the route nodes, run by `scripts/sim.tcl` outside the repository). RREF follows CX 1.5 mV above it, which is Cp Rref dV/dt for about 0.24 pF on the idle node. The selected RSNS sits at 0.12 mV, the drop across 18 Ohm.
+
 ## Design-review runs
 
 All at tt with the `ratio` bench through `tclsh scripts/sim.tcl`, run by the make targets named.
