@@ -97,18 +97,20 @@ set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
 set handle [open run.log]
 set log [read $handle]
 close $handle
+# A measure that finds no event fails the run, unless the deck itself reports
+# an incomplete conversion, as a faulted one is.
+set incomplete [regexp -line {^conversion did not complete} $log]
 set errors [list]
 foreach line [split $log "\n"] {
-    # A measure that finds no event is the deck's to report, as in a faulted conversion.
     if {[regexp -nocase {^\s*(error|fatal)\M|timestep too small|simulation\(s\) aborted} $line]
-            && ![regexp -nocase {^\s*error: measure} $line]} {
+            && !($incomplete && [regexp -nocase {^\s*error: measure} $line])} {
         lappend errors [string trim $line]
     }
 }
 foreach line [split $log "\n"] {
     if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)} $line -> name value] && ![string match "* bytes*" $line]} {
         puts "$name = $value"
-    } elseif {[regexp {^interval \d+:} $line]} {
+    } elseif {[regexp {^interval \d+:|^conversion did not complete} $line]} {
         puts $line
     }
 }
