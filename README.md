@@ -7,7 +7,7 @@ The analog blocks are hand-written SPICE on the kit's devices, the control logic
 ## Block diagram
 
 ```
-VDD ─┬──────────────┬────────────────[precharge PMOS]─┐
+VDD ─┬──────────────┬──────────────────[precharge TG]─┐
      │              │                                 │ CX (pin)
  [krait_bias]  [krait_ladder]                         ├── [krait_capacitor 20 pF] ── VSS
      │ IBN/IBP     │ VH=0.75 VDD  VL=0.25 VDD         ├── Rsens ── RSNS (pin) ──[SEL_S T-switch]── VSS
@@ -25,7 +25,7 @@ VDD ─┬──────────────┬────────�
 | krait_ladder | spice/krait_ladder.sp | Four rppd units of 53 squares, 0.45 pF MIM on each tap, opened at both ends by EN |
 | krait_bias | spice/krait_bias.sp | Beta multiplier (K = 4, rppd) with start-up and power-down, gate-voltage outputs IBN and IBP |
 | krait_comparator | spice/krait_comparator.sp | Complementary input pairs folded onto a clamped summing node, common-source second stage, output inverter |
-| krait_switch | spice/krait_switch.sp | Thick-oxide PMOS precharge gate, low-side NMOS T-switches, drivers with break-before-make |
+| krait_switch | spice/krait_switch.sp | Thick-oxide precharge transmission gate, low-side NMOS T-switches, drivers with break-before-make |
 | krait_capacitor | spice/krait_capacitor.sp | 16 cap_cmim units of 1.25 pF |
 | krait_core | spice/krait_core.sp | Both comparators and the switch network (the part to be drawn) |
 | krait_macro | spice/krait_macro.sp | All five blocks |
