@@ -76,7 +76,7 @@ Figures from `make test` on commit a531be7 (the sign-off runs `signoff run signo
 | Stretch: extracted-core ratio error, every corner | 0.6% | 0.230% | slow, 10 kOhm | met on the schematic |
 | Stretch: ENOB | 8.0 bit | | | open: the model is not built |
 
-Two planted faults are caught by `signoff run` (faults check, `signoff run signoff/krait.toml --only faults` on the commit after a531be7): a precharge one cycle short (tests/faults/short_precharge.patch), caught by the control's testbench, and a comparator PMOS tail of one bias unit where nine are meant (tests/faults/pmos_tail_one_unit.patch), caught by the comparator_delay row.
+Two planted faults are caught by `signoff run` (faults check of the `.ci/run` of commit 96b55f2): a precharge one cycle short (tests/faults/short_precharge.patch), caught by the control's testbench, and a comparator PMOS tail of one bias unit where nine are meant (tests/faults/pmos_tail_one_unit.patch), caught by the comparator_delay row.
 
 ## Using it
 
@@ -102,7 +102,7 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim
 
 CI (`.ci/run`) installs the Debian packages it uses and runs `make test`. It fails on SIGNOFF FAIL, on SIGNOFF ERROR and on any test that can't run.
 
-`make test` took 15 min 42 s on 8 cores in the work tree for the figures above.
+`.ci/run` took 16 min 53 s on 8 cores in a fresh clone of commit 96b55f2, with shared/ beside it and an empty HOME. Its sign-off figures equal those above to the last digit, and both configurations ended SIGNOFF OPEN.
 
 ## Open items
 
