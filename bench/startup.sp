@@ -72,6 +72,7 @@ let out_r = abs(i(vmonr) - fin_r) gt 0.02 * abs(fin_r)
 let out_e = abs(i(vmone) - fin_e) gt 0.02 * abs(fin_e)
 let tlast_r = vecmax(time * out_r)
 let tlast_e = vecmax(time * out_e)
+* tramp and ten again, as numbers, because .control does not expand {param}.
 let settle_ramp_us = max(tlast_r - 10e-6, 0) * 1e6
 let settle_en_us = max(tlast_e - 5e-6, 0) * 1e6
 let settle_us = max(settle_ramp_us, settle_en_us)

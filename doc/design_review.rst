@@ -30,8 +30,8 @@ of the README, each with the run that made it.
      - The LO pair's gate charge through the ladder tap gives a delay that
        does not cancel: 3.3 ns with a 10 uA ladder.
      - serious
-     - Ladder at 20 uA (tap impedance 10.5 kOhm), LO pair under 60 um of gate
-       width, tap time constant about 5 ns.
+     - Ladder sized for 20 uA, LO pair of 48 um of gate width, small tap
+       decoupling (a 17.3 um square of MIM on each tap).
      - ``comparator`` bench prints VL at rest and at the LO crossing and
        d_LO - d_HI. ``make review-ladder`` runs the ratio bench at 10 kOhm with
        the ladder units scaled by 0.5 and 2.

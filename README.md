@@ -22,11 +22,11 @@ VDD ─┬──────────────┬────────�
 
 | Block | File | Contents |
 |---|---|---|
-| krait_ladder | spice/krait_ladder.sp | Four rppd units of 53 squares, 0.45 pF MIM on each tap, opened at both ends by EN |
+| krait_ladder | spice/krait_ladder.sp | Four rppd units of 53 squares, a 17.3 um square of MIM on each tap, opened at both ends by EN |
 | krait_bias | spice/krait_bias.sp | Beta multiplier (K = 4, rppd) with start-up and power-down, gate-voltage outputs IBN and IBP |
 | krait_comparator | spice/krait_comparator.sp | Complementary input pairs folded onto a clamped summing node, common-source second stage, output inverter |
 | krait_switch | spice/krait_switch.sp | Thick-oxide precharge transmission gate, low-side NMOS T-switches, drivers with break-before-make |
-| krait_capacitor | spice/krait_capacitor.sp | 16 cap_cmim units of 1.25 pF |
+| krait_capacitor | spice/krait_capacitor.sp | 16 cap_cmim units of 28.8 um square, 20 pF nominal |
 | krait_core | spice/krait_core.sp | Both comparators and the switch network (the part to be drawn) |
 | krait_macro | spice/krait_macro.sp | All five blocks |
 | krait_control | rtl/krait_control.sv | Sequencer and counters, with a vector wrapper for ngspice's d_cosim |

@@ -1,29 +1,32 @@
 # Design failures
 
-Each failure met while building krait, with its cause and the fix that went in.
+Each failure met while building krait, with its cause and the fix that went in. The figures before a fix come from the run named with it, made while designing. Those runs were not kept, and the figures after each fix are in doc/results.md where a bench measures them.
 
 ## Comparator
 
-- **No gain at the summing node.** The first clamp bias sat in triode and both clamps conducted within about 0.1 V of the trip point, so X had a gain near 1.2 and LO tripped 45 to 49 mV off balance (30 ns early at 10 kOhm). The lower clamp now runs at 1/24 of its bias diode and the upper clamp's gate sits on the trip-point replica.
-- **Wide current sources did not scale from the bias unit.** A 36 um single-finger PMOS tail gave 5.6 uA instead of 45 uA, and an 8 um NMOS tail 30 uA instead of 20 uA, because narrow and wide devices differ in threshold. Every current source is now built from unit-width fingers (ng).
-- **Idle fold diode pulled below ground.** With its pair off, the diode's Cgd coupled the falling CX into its drain (-0.2 V), so LO started its transition cold. A 2.5 uA bleed now keeps each fold diode conducting.
-- **Channel-length modulation in the fold mirror.** The NMOS fold copy ran 22% high (drain at 0.69 V against 0.37 V on the diode), about 12 mV of LO offset, and at fast its mirrors fell near triode. Diode and copy are now cascoded alike from their own cascode bias.
+- **No gain at the summing node.** The first clamp bias sat in triode and both clamps conducted within about 0.1 V of the trip point, so X had a gain near 1.2 and LO tripped 45 to 49 mV off balance, 30 ns early at 10 kOhm (DC sweeps of the comparator alone and the `comparator` bench, tt). The lower clamp now runs at 1/24 of its bias diode and the upper clamp's gate sits on the trip-point replica.
+- **Wide current sources did not scale from the bias unit.** A 36 um single-finger PMOS tail gave 5.6 uA instead of 45 uA, and an 8 um NMOS tail 30 uA instead of 20 uA (operating point of the comparator alone, tt), because narrow and wide devices differ in threshold. Every current source is now built from unit-width fingers (ng).
+- **Idle fold diode pulled below ground.** With its pair off, the diode's Cgd coupled the falling CX into its drain (-0.2 V in a transient of the comparator alone, tt), so LO started its transition cold. A 2.5 uA bleed now keeps each fold diode conducting.
+- **Channel-length modulation in the fold mirror.** The NMOS fold copy ran 22% high (drain at 0.69 V against 0.37 V on the diode), about 12 mV of LO offset, and at fast its mirrors fell near triode (DC sweeps of the comparator alone, tt and fast). Diode and copy are now cascoded alike from their own cascode bias.
 
-- **Comparators over the current budget.** The first cut drew about 125 uA in each comparator at tt, so the two alone exceeded the 240 uA of the whole macro. Both pairs conducted for much of every interval (the NMOS pair of LO while CX was high, the PMOS pair of HI once CX was low), and each pair's current was mirrored twice more. Each comparator now selects its pair from the level of its reference input and switches the other tail off, the tails are halved (10 and 22.5 uA) with 1:1 mirrors onto X, and the upper clamp is gone. The macro averages 166 uA over a conversion at tt.
+- **Comparators over the current budget.** The first cut drew about 125 uA in each comparator at tt (`comparator` bench, tt, 10 kOhm), so the two alone exceeded the 240 uA of the whole macro. Both pairs conducted for much of every interval (the NMOS pair of LO while CX was high, the PMOS pair of HI once CX was low), and each pair's current was mirrored twice more. Each comparator now selects its pair from the level of its reference input and switches the other tail off, the tails are halved (10 and 22.5 uA) with 1:1 mirrors onto X, and the upper clamp is gone. The macro averages 166 uA over a conversion at tt (`conversion` bench, `make test`).
 
 ## Bias
 
-- **Bias leaked when off.** With EN low, 323 nA flowed at ff, 125 C, because the 1 um devices have a low threshold and the resistor-side NMOS conducted with its gate at 0 V. A series NMOS switch now opens that branch and the start-up device is minimum length; the off current is 23 nA.
+- **Bias leaked when off.** With EN low, 323 nA flowed at ff, 125 C (bias alone, fast, a scratch deck), because the 1 um devices have a low threshold and the resistor-side NMOS conducted with its gate at 0 V. A series NMOS switch now opens that branch and the start-up device is minimum length; the off current is 23 nA in the same run.
 
 ## Switch network
 
-- **Precharge too slow at the slow corner.** With a 40 um thick-oxide PMOS, CX was 1.75 mV short of VDD after 128 ns, because the device is current-limited for the first 80 ns and its time constant alone understated the settling. The device is now 64 um wide (7 uV short, settled by 88 ns), which raised the fast-corner leakage from 4.5 to 6.7 nA.
-- **Driver skew reversed.** In the first sizing, turn-off at half VDD was slower than turn-on, so break-before-make inside the block failed. The last driver stages were reskewed (turn-off about 0.15 ns, turn-on about 0.5 ns).
+- **Precharge too slow at the slow corner.** With a 40 um thick-oxide PMOS, CX was 1.75 mV short of VDD after 128 ns (`switch` bench, slow), because the device is current-limited for the first 80 ns and its time constant alone understated the settling. The device is now 64 um wide (7 uV short, settled by 88 ns), which raised the fast-corner leakage from 4.5 to 6.7 nA (`switch` bench, fast).
+- **Driver skew reversed.** In the first sizing, turn-off at half VDD was slower than turn-on (`switch` bench, tt), so break-before-make inside the block failed. The last driver stages were reskewed (turn-off about 0.15 ns, turn-on about 0.5 ns).
 
 ## Benches and co-simulation
 
-- **Measures evaluated twice.** The ratio bench first ran its transient from a `.control` block, and ngspice evaluated the `.meas ... param` lines a second time after the run, failing with "insertnumber fails". The ratio and shift benches now run their `.tran` without a `.control` block.
-- **Conversion bench too slow for CI.** The first whole-circuit run simulated 1.5 us in 9 minutes. ngspice cuts trtol to 1 where XSPICE parts are present, and the clocked flip-flop loads and the clock buffer put every clock edge into the analog solution. The bench restores trtol 7 (`set xtrtol=7`), drives the logic's clock from the source through 50 Ohm, and holds the load flip-flops' clocks low.
-- **Operating point at the slow corner.** With the macro powered down at the start of a conversion, the operating point at -40 C did not converge, and the co-simulation's event loop repeated it without end. The shift bench failed its operating point once at -40 C in the same way. The conversion, ratio and shift benches now start from 0 V on every node (`uic`), as at power-up, and the bias settles within their first microsecond.
-- **The first interval was misread after power-up.** Starting from 0 V, PRE passes VDD/2 once at 22 ps, which the measure took as the first release. Releases are now counted from 60 ns, after the reset.
-- **A d_cosim output wider than 32 bits never completed.** The Icarus shim passes one 32-bit word a port, so the wrapper has an input vector and two output vectors (status and counts).
+- **Measures evaluated twice.** The ratio bench first ran its transient from a `.control` block, and ngspice evaluated the `.meas ... param` lines a second time after the run, failing with "insertnumber fails" (`ratio` bench, tt, 10 kOhm). The ratio and shift benches now run their `.tran` without a `.control` block.
+- **Conversion bench too slow for CI.** The first whole-circuit run simulated 1.5 us in 9 minutes (a copy of the `conversion` deck at tt, cut to 1.5 us, run by hand). ngspice cuts trtol to 1 where XSPICE parts are present, and the clocked flip-flop loads and the clock buffer put every clock edge into the analog solution. The bench restores trtol 7 (`set xtrtol=7`), drives the logic's clock from the source through 50 Ohm, and holds the load flip-flops' clocks low.
+- **Operating point at the slow corner.** With the macro powered down at the start of a conversion, the operating point at -40 C did not converge (`conversion` bench, slow), and the co-simulation's event loop repeated it without end. The shift bench failed its operating point once at -40 C in the same way (`shift` bench, 30 kOhm, -40 C, in a `make test` run). The conversion, ratio and shift benches now start from 0 V on every node (`uic`), as at power-up, and the bias settles within their first microsecond.
+- **The first interval was misread after power-up.** Starting from 0 V, PRE passes VDD/2 once at 22 ps, which the measure took as the first release (`conversion` bench, slow). Releases are now counted from 60 ns, after the reset.
+- **The slow conversion ended after the run.** The run's length was set from the tt interval lengths, and at the slow corner DONE came after it (`conversion` bench, slow). The run is now 6 us plus 0.5 us and 26 ps an ohm for each of the eight interval pairs.
+- **The ideal ratio was not a vector.** A `.meas ... param` result is printed but cannot be read in the `.control` block, so the first conversion run printed no ratio error (`conversion` bench, tt). The ideal ratio is now a source's voltage.
+- **Parameters are not expanded inside `.control`.** The start-up bench's ramp end and EN edge, written as parameters in its `.control` block, were not expanded (`startup` bench, tt). They are written there as numbers, with a comment beside them.
+- **A d_cosim output wider than 32 bits never completed.** The Icarus shim passes one 32-bit word a port, so the wrapper has an input vector and two output vectors (status and counts). A single 39-bit output never completed a conversion (`tests/cases/cosim_smoke.sp`, run by hand).

@@ -14,7 +14,7 @@ Signed ratio error of one sensor and one reference interval, timed from the HI a
 | slow | +0.230% | -0.088% | -0.215% |
 | fast | +0.225% | -0.074% | -0.137% |
 
-The error changes sign between 10 and 75 kOhm, as the budget expects, since every term vanishes at Rsens = Rref. At 10 kOhm the series resistance (about 18 Ohm of switch and 10 Ohm of pins) gives +0.14% of it.
+The error changes sign between 10 and 75 kOhm, as the budget expects, since every term vanishes at Rsens = Rref. At 10 kOhm most of it is series resistance: the switch's 18 Ohm (switch table below) and the pins' 10 Ohm add to the sensor's 10 kOhm a larger share than to the reference's 20 kOhm.
 
 Mismatch, 20 fixed-seed samples at tt and 10 kOhm (`ratio` bench, `make test`): 0.162% to 0.235%, limit 1.2%.
 
@@ -35,7 +35,7 @@ krait_macro with krait_control in d_cosim, sixteen intervals at 10 kOhm (`conver
 | slow | 0.229% | 0.63 clock | 115.6 uA | 504 / 1000 | 14.21 us |
 | fast | 0.225% | 0.54 clock | 248.3 uA | 400 / 808 | 12.65 us |
 
-The supply-current row is set at tt (240 uA). At the fast corner the bias runs 62% above tt by design (constant gm), and the average is 248 uA.
+The supply-current row is set at tt (240 uA). At the fast corner the bias reference runs at 8.35 uA against 5.15 uA at tt (startup table below), as a constant-gm bias does, and the average is 248 uA.
 
 Bad inputs at tt (`make bad-inputs`):
 
@@ -55,6 +55,15 @@ HI and LO on the real bias and ladder with the 10 kOhm discharge, each loaded by
 | fast | 1.70 ns | -0.08 ns | -1.78 ns | 333.3 / 333.0 mV | 71.2, 90.4, 65.1 uA | 98.8, 95.4, 122.2 uA |
 
 The same delays with both comparators and the switch network inside krait_core (`comparator` bench of signoff/krait_core.toml, `make test`) are at most 8.61 ns, at slow.
+
+The summing nodes were read at tt and 10 kOhm (a copy of the `comparator` bench that also saves X, the second-stage output and the trip-point replica, run once by `scripts/sim.tcl` outside the repository). Both comparators behave alike:
+
+| Comparator | X 5 ns before the crossing | X at the crossing | Trip-point replica | X / second stage when OUT switches |
+|---|---|---|---|---|
+| HI | 0.340 V | 0.381 V | 0.422 V | 0.462 / 0.549 V |
+| LO | 0.356 V | 0.395 V | 0.422 V | 0.454 / 0.562 V |
+
+X rests below the trip point, passes it a few ns after CX crosses its tap, and OUT follows once the second stage reaches the inverter's threshold.
 
 A negative delay is a trip before the crossing: the comparator's own offset divided by the slope. It acts as a threshold shift and cancels in the ratio. d_LO - d_HI is over the 1 ns of the plan's budget at slow and fast, but the ratio rows hold with margin, so the plan's split of the budget is not followed there.
 
@@ -97,7 +106,7 @@ Switch bench, one run a corner (`signoff sim signoff/krait.toml switch`, after t
 | slow | 20.3 Ohm | 344 Ohm | 88 ns | 0.01 nA | 40 fF | 3.92 ns |
 | fast | 20.0 Ohm | 180 Ohm | 32 ns | 6.7 nA | 37 fF | 4.03 ns |
 
-The idle channel was read once at tt and 75 kOhm, 2.5 us into the sensor interval with CX near 0.5 V (a copy of the `ratio` bench that also reads the route nodes, run by `scripts/sim.tcl` outside the repository). RREF follows CX 1.5 mV above it, which is Cp Rref dV/dt for about 0.24 pF on the idle node. The selected RSNS sits at 0.12 mV, the drop across 18 Ohm.
+The idle channel was read once at tt and 75 kOhm, 2.5 us into the sensor interval with CX near 0.5 V (a copy of the `ratio` bench that also reads the route nodes, run by `scripts/sim.tcl` outside the repository). RREF follows CX 1.5 mV above it, the lag of the idle node's capacitance charged through Rref. The selected RSNS sits at 0.12 mV above VSS, the drop across the switch.
 
 ## Design-review runs
 
