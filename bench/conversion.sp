@@ -1,7 +1,12 @@
 krait conversion bench: the macro with its control logic, eight intervals a phase
 .param rsens=10k rref=20k
 .param period=4n
-.param tstop={6u + 8*(0.5u + 26p*(min(rsens, 100k) + rref))}
+
+* RUN LENGTH
+* The run stops 100 ns after DONE. Its bound is the control's own worst
+* case: the wake-up, then sixteen intervals of precharge, two gaps and the
+* LO time-out.
+.param tstop={100n + (1024 + 16*(32 + 2 + 8192))*period}
 .include ../spice/krait_macro.sp
 .include pins.sp
 
@@ -84,7 +89,14 @@ set num_threads=1
 * ngspice tightens trtol to 1 where XSPICE parts are present. The default
 * of 7 is restored, as in the benches without logic, to halve the run time.
 set xtrtol=7
+stop when v(done) > 0.5
 run
+if v(done)[length(time) - 1] gt 0.5
+  let t_end = time[length(time) - 1] + 100n
+  delete all
+  stop when time > $&t_end
+  resume
+end
 
 * END OF CONVERSION
 let last = length(time) - 1

@@ -1,18 +1,17 @@
 bias and ladder start-up from a supply ramp and from an EN step
 .include ../spice/krait_bias.sp
 .include ../spice/krait_ladder.sp
-.include ../spice/krait_comparator.sp
+.include ../spice/krait_core.sp
 .include pins.sp
 
 .param tramp=10u ten=5u tstop=14u
 
 * COMPARATOR LOAD
-* Both comparators on the ladder taps, with CX held near VDD as in
-* precharge.
+* Both comparators in krait_core on the ladder taps, with CX held near VDD
+* as in precharge and every switch off.
 .subckt comparator_pair VDD VSS VH VL IBN IBP
 RCX VDD cx 10k
-XCMPH VDD VSS cx VH IBN IBP hi krait_comparator
-XCMPL VDD VSS cx VL IBN IBP lo krait_comparator
+XCORE VDD VSS VSS VSS VSS cx rsns rref VH VL IBN IBP hi lo krait_core
 .ends comparator_pair
 
 * SUPPLY RAMP

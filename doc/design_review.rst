@@ -84,3 +84,46 @@ of the README, each with the run that made it.
        krait_core. Its rows ratio_corners and comparator_delay stay open until
        the core is drawn and extracted.
      - ``signoff run signoff/krait_core.toml`` in CI.
+   * - W1
+     - The specification's ``make sim CORNER=ss VDD=1.08 TEMP=-40
+       RSENS=75k`` stopped in iverilog, because make passed TEMP on to it as
+       its folder for temporary files. With the logic built first, the run
+       ended inside interval 16 at 29.8 us and still printed a count-ratio
+       error of 13.2% from partial counts.
+     - serious
+     - The Makefile keeps CORNER, VDD, TEMP and RSENS from the tools. The
+       ``conversion`` bench stops 100 ns after DONE, under a bound taken from
+       the control's own time-outs. ``make sim`` fails when DONE never comes,
+       and says so apart from a conversion that ends in FAULT.
+     - The specification's ``make sim`` line, run once from a fresh clone
+       (doc/results.md). ``make build TEMP=-40`` in ``.ci/run``.
+   * - W2
+     - The extracted-core limits stood in an unlocked configuration, so an
+       edit there would have eased them unseen.
+     - serious
+     - ``signoff/krait_core.toml`` includes the locked limits and sets no
+       kind, corner or row of its own. Its one row, core_delay, holds
+       krait_core alone. The extracted ratio rows run in
+       ``signoff/krait.toml`` through krait_core's layout there.
+     - ``signoff run`` compares the lock in CI.
+   * - W3
+     - Releases are synchronous, so every interval of a phase is quantised
+       alike and the counts can be eight counts from the summed edge times
+       (456/896 at tt and 10 kOhm, 1.8% from 0.5).
+     - serious
+     - The README gives the count ratio beside the edge-timed ratio at every
+       corner. The falling-edge release of alternate intervals comes with
+       the model and is listed as open.
+     - ``conversion`` bench at every corner in ``make test``.
+   * - W4
+     - HI works on its NMOS pair and LO on its PMOS pair, so d_LO - d_HI
+       follows the NMOS-PMOS skew, which no sign-off corner moves.
+     - minor
+     - None needed at 1.2 V and 27 C.
+     - sf and fs among the crossings (``make crossings``).
+   * - W5
+     - The fast corner averages about 248 uA over a conversion against the
+       240 uA row, which is set at tt.
+     - minor
+     - The results give the current at every corner, and the datasheet will.
+     - ``conversion`` bench at every corner in ``make test``.

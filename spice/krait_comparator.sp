@@ -56,7 +56,6 @@ XMBP pfold IBN VSS VSS sg13_lv_nmos w=1u l=1u
 XMXP xpc psrc VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
 XMXPC x pcas xpc VDD sg13_lv_pmos w=8u l=0.3u ng=2
 XMXN x nsnk VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
-XCWX x VSS cparasitic c=5f
 
 * TRIP REPLICA AND CLAMP BIAS
 * ref sits at the trip point of the second stage (XMR matches XMG2 at the
@@ -84,10 +83,8 @@ XMLD y IBP VDD VDD sg13_lv_pmos w=2u l=1u ; one unit
 * Holds y at VDD when the bias is off, so the inverter does not float. It
 * passes tens of nA while the bias runs.
 XMOFF y IBN VDD VDD sg13_lv_pmos w=0.15u l=10u
-XCWY y VSS cparasitic c=5f
 
 * OUTPUT INVERTER
 XMIP OUT y VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMIN OUT y VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XCWO OUT VSS cparasitic c=5f
 .ends krait_comparator

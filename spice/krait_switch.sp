@@ -47,13 +47,4 @@ XMRU RREF gsel_r mid_r VSS sg13_lv_nmos w=60u l=0.13u ng=8 ; 10 Ohm
 XMRL mid_r gsel_r VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; 7.5 Ohm
 XMRM mid_r gsel_r VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* WIRING
-XCW1 gpre VSS cparasitic c=5f
-XCW2 gsel_s VSS cparasitic c=5f
-XCW3 gsel_r VSS cparasitic c=5f
-XCW4 mid_s VSS cparasitic c=5f
-XCW5 mid_r VSS cparasitic c=5f
-XCW6 RSNS VSS cparasitic c=5f
-XCW7 RREF VSS cparasitic c=5f
-XCW8 CX VSS cparasitic c=10f
 .ends krait_switch
