@@ -6,6 +6,10 @@ TEMP ?= 27
 RSENS ?= 10k
 export PDK_ROOT ?= /opt/pdk
 
+# Make passes command-line variables to every tool, and iverilog takes TEMP
+# as its folder for temporary files.
+unexport CORNER VDD TEMP RSENS
+
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/krait_control.sv rtl/krait_control_cosim.sv
@@ -30,9 +34,24 @@ logic: build
 	grep "^count_error_clk\|^cosim_smoke" $(BUILD)/logic/cosim_smoke.log
 
 # WHOLE CIRCUIT
+# A conversion that never raises DONE, or ends in FAULT, fails with its own
+# message, and no ratio is printed from partial counts.
+SIM_RUN := $(BUILD)/sim/$(CORNER)-$(VDD)V-$(TEMP)C-$(RSENS)
+
 sim: build
-	tclsh scripts/sim.tcl bench/conversion.sp $(BUILD)/sim/$(CORNER)-$(VDD)V-$(TEMP)C-$(RSENS) \
-		$(CORNER) $(VDD) $(TEMP) rsens=$(RSENS)
+	@mkdir -p $(SIM_RUN); \
+	tclsh scripts/sim.tcl bench/conversion.sp $(SIM_RUN) $(CORNER) $(VDD) $(TEMP) rsens=$(RSENS) \
+		> $(SIM_RUN)/figures.txt; status=$$?; \
+	cat $(SIM_RUN)/figures.txt; \
+	if [ $$status -ne 0 ]; then \
+		echo "make sim: the simulation failed (log in $(SIM_RUN)/run.log)" >&2; exit 1; \
+	elif ! grep -q '^done = [01]$$' $(SIM_RUN)/figures.txt; then \
+		echo "make sim: the run printed no DONE state (log in $(SIM_RUN)/run.log)" >&2; exit 1; \
+	elif grep -q '^done = 0$$' $(SIM_RUN)/figures.txt; then \
+		echo "make sim: DONE never came within the control's own time-outs" >&2; exit 1; \
+	elif grep -q '^fault = 1$$' $(SIM_RUN)/figures.txt; then \
+		echo "make sim: the conversion ended in FAULT" >&2; exit 1; \
+	fi
 
 # RECORDED RUNS
 # Design-review runs outside CI, one bench at one corner each.
