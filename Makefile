@@ -16,7 +16,7 @@ RTL := rtl/krait_control.sv rtl/krait_control_cosim.sv
 COSIM := $(BUILD)/rtl/krait_control_cosim.vvp
 
 .PHONY: all build sim test logic review review-comparator review-ladder review-pins bad-inputs \
-	layout pex model flow datasheet clean
+	crossings layout pex model flow datasheet clean
 
 all: build
 
@@ -83,6 +83,11 @@ bad-inputs: build
 	for rsens in 1G 1; do \
 		$(SIM) bench/conversion.sp $(REVIEW)/conversion-rsens-$$rsens tt 1.2 27 rsens=$$rsens || exit 1; \
 	done
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# four runs at a time.
+crossings:
+	tclsh scripts/crossings.tcl $(BUILD)/crossings
 
 # SIGN-OFF
 test: build logic

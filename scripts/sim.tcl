@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Runs one bench deck in ngspice at one corner, outside sign-off, and prints its figures.
-# Usage: tclsh scripts/sim.tcl DECK OUTDIR CORNER VDD TEMP ?NAME=VALUE ...?
+# Usage: tclsh scripts/sim.tcl DECK OUTDIR CORNER VDD TEMP ?passive=typ|wcs|bcs? ?NAME=VALUE ...?
 
 proc fail {message} {
     puts stderr "sim: $message"
@@ -8,7 +8,7 @@ proc fail {message} {
 }
 
 if {[llength $argv] < 5} {
-    fail "usage: sim.tcl DECK OUTDIR CORNER VDD TEMP ?NAME=VALUE ...?"
+    fail "usage: sim.tcl DECK OUTDIR CORNER VDD TEMP ?passive=typ|wcs|bcs? ?NAME=VALUE ...?"
 }
 lassign $argv deck out corner vdd temp
 set overrides [lrange $argv 5 end]
@@ -19,12 +19,26 @@ if {![info exists env(PDK_ROOT)]} {
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 
 # CORNER
-# Passive corners follow the transistors, as in the sign-off corners.
+# Passive corners follow the transistors, as in the sign-off corners, unless
+# passive= is given. The kit's diodes have no skewed corners, so sf and fs
+# take the typical ones, as the sign-off does.
 switch -- $corner {
-    tt {set passive typ}
-    ss {set passive wcs}
-    ff {set passive bcs}
-    default {fail "CORNER is one of tt, ss, ff, not '$corner'"}
+    tt - sf - fs {set passive typ; set diode tt}
+    ss {set passive wcs; set diode ss}
+    ff {set passive bcs; set diode ff}
+    default {fail "CORNER is one of tt, ss, ff, sf, fs, not '$corner'"}
+}
+set label $corner
+set params [list]
+foreach override $overrides {
+    if {[regexp {^passive=(.*)$} $override -> passive]} {
+        if {$passive ni {typ wcs bcs}} {
+            fail "passive is one of typ, wcs, bcs, not '$passive'"
+        }
+        set label "$corner with $passive passives"
+    } else {
+        lappend params $override
+    }
 }
 foreach {name value} [list vdd $vdd temp $temp] {
     if {![string is double -strict $value]} {
@@ -33,7 +47,7 @@ foreach {name value} [list vdd $vdd temp $temp] {
 }
 set models [file join $kit libs.tech ngspice models]
 set header [list]
-foreach {file section} [list MOSlv mos_$corner MOShv mos_$corner RES res_$passive CAP cap_$passive HBT hbt_$passive DIO dio_$corner] {
+foreach {file section} [list MOSlv mos_$corner MOShv mos_$corner RES res_$passive CAP cap_$passive HBT hbt_$passive DIO dio_$diode] {
     lappend header ".lib [file join $models corner$file.lib] $section"
 }
 lappend header ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
@@ -67,7 +81,7 @@ foreach line [lrange $lines 1 end] {
     }
     lappend body $line
 }
-foreach override $overrides {
+foreach override $params {
     if {![regexp {^(\w+)=(\S+)$} $override -> name value]} {
         fail "parameter '$override' is not NAME=VALUE"
     }
@@ -75,7 +89,7 @@ foreach override $overrides {
 }
 set run [file join $out run.sp]
 set handle [open $run w]
-puts $handle "* [file tail $deck] at $corner, $vdd V, $temp C"
+puts $handle "* [file tail $deck] at $label, $vdd V, $temp C"
 puts $handle [join $header "\n"]
 puts $handle [join $body "\n"]
 close $handle

@@ -128,3 +128,83 @@ Second review, case 1: 0.2 pF at each end of one route in place of 0.1 pF, so 0.
 | RREF | +1.227% | +0.796% | +1.03%, +0.97% |
 
 So a difference of 20 fF between the two routes costs about 0.1%, which is why the integration notes in the README limit it there.
+
+## Crossings
+
+Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI (`make crossings`, 2026-12-20, on the netlists and benches of commit 1ce4a37, 42 runs in 15 minutes, four at a time, under build/crossings/). The crossings are each transistor extreme with the opposite passives, ss hot, ff at low supply and hot, ff at high supply and cold, and sf and fs at 1.2 V and 27 C, since HI works on its NMOS pair and LO on its PMOS pair. A crossing is named by its MOS corner, its passive corner (res, cap and hbt alike), the supply and the temperature. The diodes take dio_tt at sf and fs, as in the sign-off.
+
+These figures are from the schematics, with no estimated wire loads in krait_core. Its comparators and switch network carry none any more, because the drawn layout will supply them. The macro's own wiring outside the core and the benches' pin models are in place.
+
+Every row and budget that we hold at the sign-off corners also holds at every crossing:
+
+| Row or budget | Limit | Worst at the crossings | Where |
+|---|---|---|---|
+| Interval-ratio error, every corner | 1.0% | 0.225% | ff_bcs_1.08V_125C, 10 kOhm |
+| Comparator delay, 10 kOhm slope | 12 ns | 6.19 ns | ss_bcs_1.08V_-40C, LO |
+| Bias settling | 2 us | 0.22 us | ss_wcs_1.08V_125C, EN step |
+| Start-up device, settled | 1% of the reference current | 1.2e-12 A against 6.46 uA | ff_wcs_1.32V_125C |
+| Select Ron | 40 Ohm at slow | 26.7 Ohm | ss_wcs_1.08V_125C |
+| Net off leakage on CX | 20 nA at fast | 7.6 nA | ff_bcs_1.08V_125C |
+| CX precharged to VDD | within the 128 ns precharge | 75 ns to 1 mV | ss_wcs_1.08V_125C |
+
+### Interval ratio
+
+Ratio error from the HI and LO edges (`ratio` bench).
+
+| Crossing | 10 kOhm | 10 kOhm, signed | 75 kOhm | 75 kOhm, signed |
+|---|---|---|---|---|
+| ss_wcs_1.08V_125C | 0.210% | +0.210% | 0.160% | -0.160% |
+| ff_bcs_1.08V_125C | 0.225% | +0.225% | 0.112% | -0.112% |
+| ff_bcs_1.32V_-40C | 0.183% | +0.183% | 0.184% | -0.184% |
+| ss_bcs_1.08V_-40C | 0.219% | +0.219% | 0.208% | -0.208% |
+| ff_wcs_1.32V_125C | 0.210% | +0.210% | 0.089% | -0.089% |
+| sf_typ_1.2V_27C | 0.196% | +0.196% | 0.170% | -0.170% |
+| fs_typ_1.2V_27C | 0.179% | +0.179% | 0.145% | -0.145% |
+
+The error keeps the sign change between 10 and 75 kOhm that it has at the sign-off corners.
+
+### Comparators
+
+HI and LO in krait_core on the real bias and ladder (`comparator` bench). Each cell gives the figure with the 10 kOhm slope, then with the 75 kOhm one. The delay is the larger of |d_HI| and |d_LO|, and the current is the bench's supply current from release to the LO crossing.
+
+| Crossing | Delay | d_HI | d_LO | d_LO - d_HI | VL at rest | VL at crossing | Supply current |
+|---|---|---|---|---|---|---|---|
+| ss_wcs_1.08V_125C | 3.80 / 5.61 ns | +3.80 / +5.61 ns | +3.45 / +3.32 ns | -0.35 / -2.29 ns | 272.6 / 272.6 mV | 272.4 / 272.6 mV | 145.9 / 144.6 uA |
+| ff_bcs_1.08V_125C | 1.37 / 20.34 ns | +1.37 / -8.78 ns | -0.19 / -20.34 ns | -1.56 / -11.56 ns | 273.3 / 273.3 mV | 273.1 / 273.3 mV | 190.1 / 188.4 uA |
+| ff_bcs_1.32V_-40C | 4.11 / 10.39 ns | +4.11 / +10.39 ns | +3.03 / +1.47 ns | -1.08 / -8.92 ns | 332.3 / 332.3 mV | 332.1 / 332.3 mV | 144.6 / 142.7 uA |
+| ss_bcs_1.08V_-40C | 6.19 / 22.63 ns | +4.95 / +14.36 ns | +6.19 / +22.63 ns | +1.24 / +8.27 ns | 272.4 / 272.4 mV | 272.2 / 272.3 mV | 118.2 / 116.7 uA |
+| ff_wcs_1.32V_125C | 1.78 / 26.02 ns | +1.78 / -8.48 ns | -0.57 / -26.02 ns | -2.35 / -17.54 ns | 332.7 / 332.7 mV | 332.4 / 332.7 mV | 173.0 / 171.4 uA |
+| sf_typ_1.2V_27C | 4.30 / 10.45 ns | +4.30 / +10.45 ns | +3.91 / +6.94 ns | -0.38 / -3.51 ns | 302.3 / 302.3 mV | 302.1 / 302.3 mV | 141.7 / 140.2 uA |
+| fs_typ_1.2V_27C | 4.15 / 9.07 ns | +4.15 / +9.07 ns | +3.46 / +3.99 ns | -0.69 / -5.08 ns | 302.0 / 302.0 mV | 301.7 / 301.9 mV | 138.4 / 136.8 uA |
+
+With the 10 kOhm slope, d_LO - d_HI exceeds the plan's 1 ns at four crossings, most at ff_wcs_1.32V_125C (-2.35 ns). As at the slow and fast corners, the ratio holds there with margin (+0.210% at 10 kOhm). The 75 kOhm delays, up to 26 ns, are mostly the comparators' offsets divided by the slope, and they cancel in the ratio like a threshold shift.
+
+### Bias and ladder
+
+From a 10 us supply ramp and from an EN step (`startup` bench). The ramp's settling read 0 at every crossing, so the settling given is the EN step's.
+
+| Crossing | Settling | Reference current | Start-up device, settled | VH / VDD | VL / VDD |
+|---|---|---|---|---|---|
+| ss_wcs_1.08V_125C | 0.221 us | 5.81 uA | 5.4e-16 A | 0.7468 | 0.2524 |
+| ff_bcs_1.08V_125C | 0.176 us | 7.59 uA | 5.0e-13 A | 0.7478 | 0.2531 |
+| ff_bcs_1.32V_-40C | 0.138 us | 4.89 uA | 4.3e-18 A | 0.7483 | 0.2518 |
+| ss_bcs_1.08V_-40C | 0.216 us | 4.37 uA | 3.5e-24 A | 0.7464 | 0.2522 |
+| ff_wcs_1.32V_125C | 0.160 us | 6.46 uA | 1.2e-12 A | 0.7485 | 0.2521 |
+| sf_typ_1.2V_27C | 0.175 us | 5.22 uA | 1.9e-18 A | 0.7479 | 0.2519 |
+| fs_typ_1.2V_27C | 0.173 us | 5.05 uA | 2.6e-16 A | 0.7472 | 0.2517 |
+
+### Switch network
+
+krait_switch alone (`switch` bench). Precharge settling is counted from the PRE edge, and the gap is the shortest of the three between one switch reaching off and the next reaching on.
+
+| Crossing | Select Ron (sensor / reference) | Precharge Ron | CX settled to 1 mV | Net leakage on CX | Switch capacitance on RSNS / RREF | Gap between PRE and SEL |
+|---|---|---|---|---|---|---|
+| ss_wcs_1.08V_125C | 26.7 / 26.7 Ohm | 342 Ohm | 75 ns | 0.75 nA | 34.3 / 34.3 fF | 3.90 ns |
+| ff_bcs_1.08V_125C | 24.5 / 24.5 Ohm | 243 Ohm | 42 ns | 7.6 nA | 33.7 / 33.7 fF | 3.97 ns |
+| ff_bcs_1.32V_-40C | 14.3 / 14.3 Ohm | 144 Ohm | 27 ns | 0.36 nA | 32.6 / 32.6 fF | 3.96 ns |
+| ss_bcs_1.08V_-40C | 20.3 / 20.3 Ohm | 344 Ohm | 73 ns | 0.011 nA | 34.1 / 34.1 fF | 3.91 ns |
+| ff_wcs_1.32V_125C | 20.0 / 20.0 Ohm | 180 Ohm | 37 ns | 6.7 nA | 32.8 / 32.8 fF | 4.03 ns |
+| sf_typ_1.2V_27C | 18.1 / 18.1 Ohm | 203 Ohm | 41 ns | 0.067 nA | 33.5 / 33.5 fF | 3.93 ns |
+| fs_typ_1.2V_27C | 17.8 / 17.8 Ohm | 242 Ohm | 50 ns | 0.25 nA | 33.2 / 33.2 fF | 3.94 ns |
+
+At the end of precharge CX was within 1 uV of VDD at every crossing, and every switching edge of the bench was found. The select Ron is highest with slow transistors at 125 C, not at the slow corner itself (20.3 Ohm in the switch table above), and stays under the 40 Ohm budget. The leakage is highest with fast transistors at 125 C and 1.08 V.
