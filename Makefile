@@ -15,8 +15,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/krait_control.sv rtl/krait_control_cosim.sv
 COSIM := $(BUILD)/rtl/krait_control_cosim.vvp
 
+.DELETE_ON_ERROR:
+
 .PHONY: all build sim test logic review review-comparator review-ladder review-pins bad-inputs \
-	crossings layout pex model flow datasheet clean
+	crossings layout layout-plot pex model flow datasheet clean
 
 all: build
 
@@ -90,7 +92,7 @@ crossings:
 	tclsh scripts/crossings.tcl $(BUILD)/crossings
 
 # SIGN-OFF
-test: build logic
+test: build logic $(LAYOUT_GDS)
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -100,8 +102,43 @@ test: build logic
 	cat signoff/pending; \
 	exit $$status
 
+# LAYOUT
+# Magic runs in build/layout, where it writes every cell's .mag file beside
+# the GDS.
+LAYOUT := $(BUILD)/layout
+LAYOUT_GDS := $(LAYOUT)/krait_core.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+$(LAYOUT_GDS): layout/core.tcl layout/comparator.tcl layout/switch.tcl
+	rm -rf $(LAYOUT)
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl \
+		< /dev/null > magic.log 2>&1 || { tail -20 magic.log >&2; exit 1; }
+	@test -s $@ || { echo "make layout: Magic wrote no $@" >&2; exit 1; }
+
+layout:
+	rm -f $(LAYOUT_GDS)
+	$(MAKE) $(LAYOUT_GDS)
+	signoff run signoff/krait_core.toml --only drc,lvs
+
+# The layout picture in the README
+layout-plot: $(LAYOUT_GDS)
+	klayout -zz -r layout/plot.py -rd gds=$(LAYOUT_GDS) -rd lyp=$(KLAYOUT_LAYERS) \
+		-rd png=doc/krait_core.png -rd width=1200
+
+# EXTRACTED CORE
+# The ratio bench at one sign-off corner with krait_core extracted from its
+# layout. CORNER is tt, ss or ff.
+PEX_CORNER := $(or $(filter tt,$(CORNER)),$(if $(filter ss,$(CORNER)),slow),$(if $(filter ff,$(CORNER)),fast))
+
+pex: $(LAYOUT_GDS)
+	@test -n "$(PEX_CORNER)" || { echo "make pex: CORNER is tt, ss or ff, not '$(CORNER)'" >&2; exit 1; }
+	signoff sim signoff/krait.toml ratio --corner $(PEX_CORNER) --at rsens=10k,30k,75k --samples 0 \
+		--out $(BUILD)/pex/$(CORNER)
+
 # NOT BUILT YET
-layout pex model flow datasheet:
+model flow datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:
