@@ -9,8 +9,9 @@ VHALF half 0 {vdd/2}
 
 * Every node starts at 0 V, and the bias settles within the first 1 us.
 * The operating point with the macro at rest did not converge in every run
-* at -40 C.
-.tran 0.2n {tstop} uic
+* at -40 C. A largest step of 0.5 ns moved the 75 kOhm ratio by under 0.001%
+* against 0.1 ns, at half the run time of 0.2 ns.
+.tran 0.2n {tstop} 0 0.5n uic
 
 * EDGES
 .meas tran ths when v(hi)=v(half) rise=1 td={t3}
