@@ -92,11 +92,19 @@ crossings:
 	tclsh scripts/crossings.tcl $(BUILD)/crossings
 
 # SIGN-OFF
+# The configurations run side by side, so the short one fills the cores that
+# the long conversion runs leave idle. Each log is printed whole once its run ends.
 test: build logic $(LAYOUT_GDS)
-	@status=0; \
+	@status=0; runs=""; \
 	for config in $(CONFIGS); do \
+		log=$(BUILD)/$$(basename $$config .toml).signoff.log; \
+		signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$config"; \
+	done; \
+	for run in $$runs; do \
+		config=$${run#*:}; \
+		wait $${run%%:*} || status=1; \
 		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+		cat $(BUILD)/$$(basename $$config .toml).signoff.log; \
 	done; \
 	echo "== open items (signoff/pending)"; \
 	cat signoff/pending; \
