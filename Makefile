@@ -77,6 +77,7 @@ review-ladder:
 review-pins:
 	$(SIM) bench/ratio.sp $(REVIEW)/pins-0.5p-75k tt 1.2 27 rsens=75k cpin_s=0.5p cpin_r=0.5p
 	for rsens in 10k 75k; do \
+		$(SIM) bench/ratio.sp $(REVIEW)/pins-plain-$$rsens tt 1.2 27 rsens=$$rsens || exit 1; \
 		$(SIM) bench/ratio.sp $(REVIEW)/pins-rsns+0.2p-$$rsens tt 1.2 27 rsens=$$rsens cpin_s=0.2p || exit 1; \
 		$(SIM) bench/ratio.sp $(REVIEW)/pins-rref+0.2p-$$rsens tt 1.2 27 rsens=$$rsens cpin_r=0.2p || exit 1; \
 	done

@@ -39,8 +39,9 @@ of the README, each with the run that made it.
      - The idle channel's floating node (0.55 pF) gives -0.25% at 75 kOhm,
        budgeted only at 10 kOhm.
      - serious
-     - Signed budget at both ends, idle node held near 0.3 pF (the switch
-       adds 38 fF, doc/results.md), route capacitance limit in the README's
+     - Signed budget at both ends, idle node held near 0.3 pF (the drawn
+       core adds about 50 fF on RSNS and on RREF, doc/results.md), route
+       capacitance limit in the README's
        integration notes and later the datasheet, idle branch in the model.
      - ``ratio`` bench at 10, 30 and 75 kOhm at every corner. ``make
        review-pins`` runs 75 kOhm with 0.5 pF at each pin end.
@@ -80,10 +81,11 @@ of the README, each with the run that made it.
      - No configuration checks the drawn core or simulates its extraction,
        so the extracted-core rows would pass on the schematic.
      - serious
-     - ``signoff/krait_core.toml`` is a configuration of kind analog for
-       krait_core. Its rows ratio_corners and comparator_delay stay open until
-       the core is drawn and extracted.
-     - ``signoff run signoff/krait_core.toml`` in CI.
+     - krait_core is drawn (``make layout``). ``signoff/krait_core.toml``, of
+       kind analog, holds its DRC, LVS and extracted core_delay row, and
+       ``signoff/krait.toml`` simulates every bench that holds the core on
+       its extraction.
+     - ``signoff run`` on both configurations in CI.
    * - W1
      - The specification's ``make sim CORNER=ss VDD=1.08 TEMP=-40
        RSENS=75k`` stopped in iverilog, because make passed TEMP on to it as
@@ -120,7 +122,9 @@ of the README, each with the run that made it.
        follows the NMOS-PMOS skew, which no sign-off corner moves.
      - minor
      - None needed at 1.2 V and 27 C.
-     - sf and fs among the crossings (``make crossings``).
+     - sf and fs among the crossings (``make crossings``). Every row and
+       budget held there, and d_LO - d_HI reached -0.69 ns at fs and
+       -0.38 ns at sf (doc/results.md).
    * - W5
      - The fast corner averages about 248 uA over a conversion against the
        240 uA row, which is set at tt.

@@ -20,16 +20,18 @@ VDD ─┬──────────────┬────────�
                      └──► krait_switch (drivers, precharge gate, select switches)
 ```
 
-| Block | File | Contents |
-|---|---|---|
-| krait_ladder | spice/krait_ladder.sp | Four rppd units of 53 squares, a 17.3 um square of MIM on each tap, opened at both ends by EN |
-| krait_bias | spice/krait_bias.sp | Beta multiplier (K = 4, rppd) with start-up and power-down, gate-voltage outputs IBN and IBP |
-| krait_comparator | spice/krait_comparator.sp | Complementary input pairs folded onto a clamped summing node, common-source second stage, output inverter |
-| krait_switch | spice/krait_switch.sp | Thick-oxide precharge transmission gate, low-side NMOS T-switches, drivers with break-before-make |
-| krait_capacitor | spice/krait_capacitor.sp | 16 cap_cmim units of 28.8 um square, 20 pF nominal |
-| krait_core | spice/krait_core.sp | Both comparators and the switch network (the part to be drawn) |
-| krait_macro | spice/krait_macro.sp | All five blocks |
-| krait_control | rtl/krait_control.sv | Sequencer and counters, with a vector wrapper for ngspice's d_cosim |
+| Block | Schematic | Layout | Contents |
+|---|---|---|---|
+| krait_ladder | spice/krait_ladder.sp | | Four rppd units of 53 squares, a 17.3 um square of MIM on each tap, opened at both ends by EN |
+| krait_bias | spice/krait_bias.sp | | Beta multiplier (K = 4, rppd) with start-up and power-down, gate-voltage outputs IBN and IBP |
+| krait_comparator | spice/krait_comparator.sp | layout/comparator.tcl | Complementary input pairs folded onto a clamped summing node, common-source second stage, output inverter |
+| krait_switch | spice/krait_switch.sp | layout/switch.tcl | Thick-oxide precharge transmission gate, low-side NMOS T-switches, drivers with break-before-make |
+| krait_capacitor | spice/krait_capacitor.sp | | 16 cap_cmim units of 28.8 um square, 20 pF nominal |
+| krait_core | spice/krait_core.sp | layout/core.tcl | Both comparators and the switch network, the drawn part of the macro |
+| krait_macro | spice/krait_macro.sp | | All five blocks |
+| krait_control | rtl/krait_control.sv | | Sequencer and counters, with a vector wrapper for ngspice's d_cosim |
+
+The ladder, bias and capacitor stay schematic, with estimated wire loads, until the drawn core is signed off.
 
 ### Macro ports
 
@@ -48,67 +50,107 @@ A conversion is started by `start`. The control raises EN, waits 1024 cycles, an
 ## Integration
 
 - The sensor and the reference are joined at their top ends to CX, and at their bottom ends to RSNS and RREF. The bench models each connection as a short on-die route of 5 Ohm with 0.1 pF at each end, and the figures below are taken with it. Route resistance counts against the ratio error.
-- The idle resistor's bottom node loads CX, so the capacitance on RSNS and on RREF enters the ratio to first order as (C_RREF - C_RSNS)/C. Keep the two routes within 20 fF of each other. In `make review-pins`, 0.2 pF more on one side moved the ratio error by about 1% (doc/results.md).
-- Keep each route under 0.2 pF at each end. With 0.5 pF at each end of both routes the 75 kOhm error grew by 0.33% in `make review-pins`.
+- The idle resistor's bottom node loads CX, so the capacitance on RSNS and on RREF enters the ratio to first order as (C_RREF - C_RSNS)/C. Keep the two routes within 20 fF of each other. In `make review-pins`, 0.2 pF more on one side moved the ratio error by about 1% (doc/results.md). The core itself adds 0.84 fF more on RREF than on RSNS (Layout, below).
+- Keep each route under 0.2 pF at each end. With 0.5 pF at each end of both routes the 75 kOhm error grew by about a third of a percent in `make review-pins`.
 - Each comparator selects its input pair from the level of its reference input: the NMOS pair at 0.75 VDD, the PMOS pair at 0.25 VDD. Both instances are the same circuit.
+
+## Layout
+
+krait_core is drawn in Magic with the kit's device generators (`make layout`, which runs layout/core.tcl and then the sign-off's DRC and LVS). The comparator is drawn once as its own cell and placed twice in the same orientation, so HI and LO see the same gradients and the same wiring. Its NMOS sit in one row over the VSS rail and its PMOS in one NWell under the VDD rail. Each input pair is split into four units in A B B A order, with a dummy at each end, and each mirror diode sits beside its copy. The switch network is a cell of its own, at the left, whose sensor and reference T-switches are mirror images about the CX strap. The cells are joined on Metal3 and Metal4, and every port is labelled on metal at the cell's edge.
+
+![krait_core layout](doc/krait_core.png)
+
+The picture is made by `make layout-plot` (layout/plot.py in KLayout, with the kit's layer colours) from the GDS of `make layout`.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 4888.2 um2 | `make layout` |
+| DRC, kit deck | 0 errors | `make layout` |
+| LVS | match | `make layout` |
+
+The capacitance on each port with every switch off comes from the extracted core (`signoff sim signoff/krait_core.toml loads --corner tt,slow,fast`, bench/core_loads.sp). Each node is ramped over the range it sees in a conversion while the others are held, and a plain 100 fF capacitor on the same ramp reads 100.0 fF at every corner.
+
+| Corner | CX | RSNS | RREF | RSNS - RREF |
+|---|---|---|---|---|
+| tt | 138.2 fF | 49.2 fF | 50.1 fF | 0.84 fF |
+| slow | 139.5 fF | 50.0 fF | 50.8 fF | 0.84 fF |
+| fast | 135.2 fF | 48.6 fF | 49.5 fF | 0.84 fF |
+
+The difference between RSNS and RREF is well inside the 20 fF that the integration notes allow between the two routes.
 
 ## Results
 
-Figures from `make test` on commit a531be7 (the sign-off runs `signoff run signoff/krait.toml` and `signoff run signoff/krait_core.toml`, 2026-12-20). Every figure is from the transistor schematics with estimated wire loads. No block is drawn yet, so none is extracted. The worst case over the row's corners and conditions is given. doc/results.md has the figures behind each row.
+Figures from `make test` on commit b03c90d in the work tree (`signoff run signoff/krait.toml` and `signoff run signoff/krait_core.toml`, 2026-12-20). Every figure that holds krait_core comes from its extracted layout, with the bias, ladder and capacitor still schematic. The worst case over the row's corners and conditions is given. doc/results.md has the figures behind each row.
 
 | Row of the specification | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Interval-ratio error at 10, 30 and 75 kOhm, typical | 0.5% | 0.196% | tt, 10 kOhm | met |
-| The same, every corner, extracted core | 1.0% | 0.230% | slow, 10 kOhm | met on the schematic, open for the extracted core |
-| Worst of 20 mismatch samples at 10 kOhm, typical | 1.2% | 0.235% | tt, sample 20 | met |
-| Ratio shift between 1.08 and 1.32 V, at -40 and 125 C | 0.4% | 0.044% | 10 kOhm, -40 C | met |
-| Comparator delay at either threshold, 10 kOhm slope, every corner, extracted | 12 ns | 8.55 ns (8.61 ns in krait_core) | slow, LO | met on the schematic, open for the extracted core |
+| Interval-ratio error at 10, 30 and 75 kOhm, typical | 0.5% | 0.202% | tt, 10 kOhm | met |
+| The same, every corner, extracted core | 1.0% | 0.235% | fast, 10 kOhm | met |
+| Worst of 20 mismatch samples at 10 kOhm, typical | 1.2% | 0.221% | tt, sample 7 | met |
+| Ratio shift between 1.08 and 1.32 V, at -40 and 125 C | 0.4% | 0.040% | 10 kOhm, -40 C | met |
+| Comparator delay at either threshold, 10 kOhm slope, every corner, extracted | 12 ns | 9.23 ns | slow, LO | met (also as core_delay on krait_core alone) |
 | Average supply current over a conversion, 10 kOhm, typical | 240 uA | 165.9 uA | tt | met |
 | Resistance ENOB from the model, slow corner | 7.0 bit | | | open: the model is not built |
-| Whole-circuit conversion, edge-timed ratio error, typical | 0.5% | 0.193% | tt, 10 kOhm | met |
-| The same, every corner | 1.0% | 0.229% | slow, 10 kOhm | met |
-| Each interval's count against its edge-timed interval | 1 clock | 0.63 clock | slow, 10 kOhm | met |
-| Bias settling after a supply ramp or an EN step, every corner | 2 us | 0.23 us | slow, EN step | met |
+| Whole-circuit conversion, edge-timed ratio error, typical | 0.5% | 0.202% | tt, 10 kOhm | met |
+| The same, every corner | 1.0% | 0.237% | fast, 10 kOhm | met |
+| Each interval's count against its edge-timed interval | 1 clock | 0.67 clock | slow, 10 kOhm | met |
+| Bias settling after a supply ramp or an EN step, every corner | 2 us | 0.25 us | slow, EN step | met |
 | Model against transistors | 0.3% | | | open: the model is not built |
 | Logic bench around the model (Icarus) | 0 failures | | | open: the bench runs around a behavioural stand-in |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | met |
 | Flow slack at slow and fast, routing violations | 0 ns, 0 | | | open: the flow is not set up |
-| Stretch: extracted-core ratio error, every corner | 0.6% | 0.230% | slow, 10 kOhm | met on the schematic |
+| Stretch: extracted-core ratio error, every corner | 0.6% | 0.235% | fast, 10 kOhm | met |
 | Stretch: ENOB | 8.0 bit | | | open: the model is not built |
 
-Two planted faults are caught by `signoff run` (faults check of the `.ci/run` of commit 96b55f2): a precharge one cycle short (tests/faults/short_precharge.patch), caught by the control's testbench, and a comparator PMOS tail of one bias unit where nine are meant (tests/faults/pmos_tail_one_unit.patch), caught by the comparator_delay row.
+The counts themselves carry the clock's quantisation, which repeats in all eight intervals of a phase because every release is synchronous. At 10 kOhm, COUNT_S / COUNT_R is 0.885% from Rsens / Rref at tt, 1.613% at slow and 0.990% at fast, against 0.202%, 0.228% and 0.237% for the edge-timed ratio of the same runs (`conversion` bench, `make test`). Releasing alternate intervals on the falling clock edge will halve it, and is listed as open.
+
+The average supply current is 115.5 uA at slow and 248.2 uA at fast, in the same runs. The row is set at tt. The constant-gm bias reference runs at 8.35 uA at fast against 5.15 uA at tt (doc/results.md).
+
+Three planted faults are caught in `make test`, each a patch applied by the sign-off to a copy of the project:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Precharge one cycle short, in the control | tests/faults/short_precharge.patch | the control's Icarus testbench |
+| Comparator PMOS tail of one bias unit where nine are meant, in schematic and layout alike | tests/faults/pmos_tail_one_unit.patch | the comparator_delay row |
+| Ladder taps swapped at the comparators in the top cell's wiring | tests/faults/swapped_taps.patch | LVS of krait_core |
 
 ## Using it
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`. `make` and Tcl come from Debian and are installed by `.ci/run`.
+The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen and KLayout, the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`. `make`, `patch` and Tcl come from Debian and are installed by `.ci/run`.
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=tt VDD=1.2 TEMP=27 RSENS=10k` | The whole circuit in ngspice with the control logic through d_cosim (Icarus). Prints both counts, each interval's count against its edge-timed length, the edge-timed ratio error and the supply current. CORNER is tt, ss or ff; passives follow it. |
-| `make test` | Builds the logic, runs its Icarus testbenches and the co-simulation smoke test, then `signoff run` on each configuration in signoff/, then prints signoff/pending. |
-| `make review` | The recorded design-review runs, one bench at one corner each (doc/results.md). |
+| `make sim CORNER=tt VDD=1.2 TEMP=27 RSENS=10k` | The whole circuit on the schematics in ngspice, with the control logic through d_cosim (Icarus). Prints both counts, each interval's count against its edge-timed length, the edge-timed and count-ratio errors and the supply current. The run stops 100 ns after DONE, and fails with its own message when DONE never comes or the conversion ends in FAULT. CORNER is tt, ss, ff, sf or fs, and the passives follow it. |
+| `make layout` | Magic draws krait_core from layout/core.tcl into build/layout, then the sign-off's DRC (KLayout) and LVS (netgen) check it. |
+| `make pex CORNER=ff` | The `ratio` bench at 10, 30 and 75 kOhm with krait_core extracted from its layout, at one sign-off corner (tt, ss or ff). |
+| `make test` | Builds the logic and the layout, runs the Icarus testbenches and the co-simulation smoke test, then `signoff run` on each configuration in signoff/, then prints signoff/pending. |
 | `make logic` | The Icarus testbench, the reset test and the co-simulation smoke test. |
+| `make review` | The recorded design-review runs, one bench at one corner each (doc/results.md). |
+| `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, four runs at a time (doc/results.md). |
+| `make layout-plot` | Redraws the layout picture doc/krait_core.png from the built GDS, with KLayout. |
 
-`make layout`, `make pex`, `make model`, `make flow` and `make datasheet` are not built yet and fail with a message. They are listed in signoff/pending.
+Recorded in fresh clones on 8 cores with other runs beside them: the specification's `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` took 21 min 8 s and ended with DONE and no FAULT (commit 4ed8728), `make layout` took 21 s and `make pex CORNER=ff` 2 min 7 s (commit b03c90d).
+
+`make model`, `make flow` and `make datasheet` are not built yet and fail with a message. They are listed in signoff/pending.
 
 ## Sign-off
 
 `signoff` is the project's sign-off tool, installed on the machine (`signoff help`). It runs the benches at the typical, slow and fast corners, holds each figure to the specification, and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending.
 
-| Configuration | Kind | Holds |
-|---|---|---|
-| signoff/krait.toml | models | Every row of the specification on the transistor schematics, the logic rows, and the planted faults |
-| signoff/krait_core.toml | analog | The extracted-core rows on krait_core, open until the core is drawn |
+| Configuration | Kind | Holds | Verdict in `make test` |
+|---|---|---|---|
+| signoff/krait.toml | models | Every row of the specification, with krait_core extracted from its layout, the logic rows, and two planted faults | SIGNOFF OPEN |
+| signoff/krait_core.toml | analog | DRC, LVS and extraction of krait_core, its row core_delay on the extracted core alone, and the layout fault | SIGNOFF PASS |
 
-CI (`.ci/run`) installs the Debian packages it uses and runs `make test`. It fails on SIGNOFF FAIL, on SIGNOFF ERROR and on any test that can't run.
+CI (`.ci/run`) installs the Debian packages it uses, builds the logic once with `TEMP=-40` on make's command line, and runs `make test`. It fails on SIGNOFF FAIL, on SIGNOFF ERROR and on any test that can't run.
 
-`.ci/run` took 16 min 53 s on 8 cores in a fresh clone of commit 96b55f2, with shared/ beside it and an empty HOME. Its sign-off figures equal those above to the last digit, and both configurations ended SIGNOFF OPEN.
+CI_TIME
 
 ## Open items
 
 signoff/pending lists every row that is not met and every part not built yet, each with its reason. In short:
 
 - The timed real-number model is not built, so ENOB, the model's agreement, the logic bench around the model and the drift run of design review R6 are open.
-- krait_core is not drawn, so the extracted-core rows stand in signoff/krait_core.toml as open, with the schematic judged beside them.
-- `make layout`, `make pex`, `make flow` and `make datasheet` are not built.
-- Two of the four planted faults are not built: the circuit fault that must move a figure of the model, and the layout fault.
+- The falling-edge release of alternate intervals, which halves the counts' quantisation, comes with the model.
+- `make flow` and `make datasheet` are not built.
+- The planted circuit fault that must move a figure of the model is not built.

@@ -20,6 +20,12 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **Precharge too slow at the slow corner.** With a 40 um thick-oxide PMOS, CX was 1.75 mV short of VDD after 128 ns (`switch` bench, slow), because the device is current-limited for the first 80 ns and its time constant alone understated the settling. The device is now 64 um wide (7 uV short, settled by 88 ns), which raised the fast-corner leakage from 4.5 to 6.7 nA (`switch` bench, fast).
 - **Driver skew reversed.** In the first sizing, turn-off at half VDD was slower than turn-on (`switch` bench, tt), so break-before-make inside the block failed. The last driver stages were reskewed (turn-off about 0.15 ns, turn-on about 0.5 ns).
 
+## Layout
+
+- **Devices landed in the wrong cell.** In batch Magic, `magic::gencell` drew the first device into its own new cell, with no box and the edit cell unset ("The box is in cell sg13_lv_nmos_..., not in the edit cell", a scratch script under /tmp). Each drawing script now loads its cell and makes it the edit cell first, and sets the box before every call to a device generator.
+- **Comparator pads shorted to inner nets.** Early versions of the comparator cell failed LVS with INM and OUT shorted to internal nets, and DRC on Metal2 spacing (M2.b), and the first core inherited both (`signoff run` on a scratch configuration of the comparator alone, and `make layout`). Vertical Metal2 stubs of different nets ran too close to each other and to the pads. The device positions and the channel's track order were then chosen with a Metal2 clearance check, and the cell passes DRC and LVS alone and in the core.
+- **Blank layout picture.** Magic's `plot pnm` under `-dnull` drew only the cell's outline and scattered contacts, without the display styles that give its layers their colours (`plot pnm` on the comparator cell). The picture in the README comes from KLayout with the kit's layer properties instead (`make layout-plot`).
+
 ## Benches and co-simulation
 
 - **Measures evaluated twice.** The ratio bench first ran its transient from a `.control` block, and ngspice evaluated the `.meas ... param` lines a second time after the run, failing with "insertnumber fails" (`ratio` bench, tt, 10 kOhm). The ratio and shift benches now run their `.tran` without a `.control` block.

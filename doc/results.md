@@ -1,104 +1,124 @@
 # Results
 
-Every figure here comes from the transistor schematics with the kit's models and the wire loads estimated in the netlists. No block is drawn yet, so nothing here is extracted. Each table names the run that printed it. Runs named `make test` are the sign-off runs of commit a531be7 in the work tree (`signoff run signoff/krait.toml` and `signoff run signoff/krait_core.toml`), whose logs are under build/signoff/krait/spec/BENCH/POINT/run.log. Runs named `make review-*` are the recorded runs outside CI, one bench at one corner, under build/review/.
+The sign-off runs simulate krait_core as extracted from its layout (capacitance only), with the bias, ladder and capacitor still schematic and carrying their estimated wire loads. Runs named `make test` are `signoff run signoff/krait.toml` and `signoff run signoff/krait_core.toml` on commit b03c90d in the work tree, whose logs are under build/signoff/NAME/spec/BENCH/POINT/run.log. Runs named `make review-*` are recorded runs outside CI, one bench at one corner each through `scripts/sim.tcl`, on the schematics of the same commit. The crossings were run on an earlier commit, named in their section. The schematics carry no estimated wire loads in krait_core any more, since the layout gives them.
 
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs).
 
 ## Interval ratio
 
-Signed ratio error of one sensor and one reference interval, timed from the HI and LO edges (`ratio` bench, `make test`).
+Signed ratio error of one sensor and one reference interval, timed from the HI and LO edges (`ratio` bench, `make test`, extracted core).
 
 | Corner | 10 kOhm | 30 kOhm | 75 kOhm |
 |---|---|---|---|
-| tt | +0.196% | -0.073% | -0.176% |
-| slow | +0.230% | -0.088% | -0.215% |
-| fast | +0.225% | -0.074% | -0.137% |
+| tt | +0.202% | -0.071% | -0.187% |
+| slow | +0.225% | -0.084% | -0.223% |
+| fast | +0.235% | -0.073% | -0.164% |
 
-The error changes sign between 10 and 75 kOhm, as the budget expects, since every term vanishes at Rsens = Rref. At 10 kOhm most of it is series resistance: the switch's 18 Ohm (switch table below) and the pins' 10 Ohm add to the sensor's 10 kOhm a larger share than to the reference's 20 kOhm.
+The error changes sign between 10 and 75 kOhm, as the budget expects, since every term vanishes at Rsens = Rref. At 10 kOhm most of it is series resistance: the select switch and the pins' 10 Ohm add to the sensor's 10 kOhm a larger share than to the reference's 20 kOhm.
 
-Mismatch, 20 fixed-seed samples at tt and 10 kOhm (`ratio` bench, `make test`): 0.162% to 0.235%, limit 1.2%.
+`make pex CORNER=ff` repeats the fast row from a fresh clone (0.2346%, 0.0728% and 0.1641% in magnitude), as it should, since it runs the same bench on the same extraction.
+
+Mismatch, 20 fixed-seed samples at tt and 10 kOhm (`ratio` bench, `make test`): 0.184% to 0.221% (sample 7), limit 1.2%.
 
 Supply shift, ratio at 1.32 V against 1.08 V, tt process (`shift` bench, `make test`):
 
 | Temperature | 10 kOhm | 30 kOhm | 75 kOhm |
 |---|---|---|---|
-| -40 C | 0.044% | 0.016% | 0.034% |
-| 125 C | 0.021% | 0.007% | 0.012% |
+| -40 C | 0.040% | 0.015% | 0.033% |
+| 125 C | 0.025% | 0.008% | 0.016% |
+
+The ratio and shift benches take a largest time step of 0.5 ns. At tt and 75 kOhm on the schematic, the signed error read -0.1540% with the earlier 0.2 ns, -0.1544% with 0.5 ns, -0.1538% with 0.1 ns and -0.1613% with 1 ns (copies of the `ratio` bench with the step changed, run once by `scripts/sim.tcl`), so 0.5 ns costs under 0.001%.
 
 ## Whole circuit
 
-krait_macro with krait_control in d_cosim, sixteen intervals at 10 kOhm (`conversion` bench, `make test`). The ratio error is taken from the summed edge-timed intervals. The count ratio carries the clock quantisation, which repeats in every interval of a phase because releases are synchronous.
+krait_macro with krait_control in d_cosim, sixteen intervals at 10 kOhm (`conversion` bench, `make test`). The edge-timed ratio error comes from the summed interval lengths between HI and LO edges. The count ratio is COUNT_S / COUNT_R against Rsens / Rref. It carries the clock quantisation, which repeats in every interval of a phase because releases are synchronous (design review W3).
 
-| Corner | Ratio error (edges) | Worst count against edges | Supply current | COUNT_S / COUNT_R | DONE at |
-|---|---|---|---|---|---|
-| tt | 0.193% | 0.61 clock | 165.9 uA | 456 / 896 | 13.45 us |
-| slow | 0.229% | 0.63 clock | 115.6 uA | 504 / 1000 | 14.21 us |
-| fast | 0.225% | 0.54 clock | 248.3 uA | 400 / 808 | 12.65 us |
+| Corner | Ratio error (edges) | Count-ratio error | COUNT_S / COUNT_R | Worst count against edges | Supply current | DONE at |
+|---|---|---|---|---|---|---|
+| tt | 0.202% | 0.885% | 456 / 904 | 0.47 clock | 165.9 uA | 13.48 us |
+| slow | 0.228% | 1.613% | 504 / 992 | 0.67 clock | 115.5 uA | 14.21 us |
+| fast | 0.237% | 0.990% | 408 / 808 | 0.32 clock | 248.2 uA | 12.68 us |
 
-The supply-current row is set at tt (240 uA). At the fast corner the bias reference runs at 8.35 uA against 5.15 uA at tt (startup table below), as a constant-gm bias does, and the average is 248 uA.
+The supply-current row is set at tt (240 uA). At the fast corner the bias reference runs at 8.35 uA against 5.15 uA at tt (startup table below), as a constant-gm bias does, and the average is 248 uA (design review W5).
+
+The specification's own line, `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k`, was run once in a fresh clone of commit 4ed8728, whose netlists and conversion bench are those of b03c90d. It took 21 min 8 s on one core of 8 with other runs beside it and ended with DONE at 30.60 us and no FAULT. COUNT_S / COUNT_R read 3720 / 992, every interval's count was within 0.23 clock of its edge-timed length, the edge-timed ratio error was 0.201%, and the macro drew 102.8 uA. The count ratio happens to fall on 3.75 exactly, so its error reads 0.000%.
 
 Bad inputs at tt (`make bad-inputs`):
 
 | Sensor | Result |
 |---|---|
 | 1 GOhm (open) | FAULT and DONE at 12.46 us, 2048 cycles after the first release. PRE, SEL_S and SEL_R low at the end. |
-| 1 Ohm (shorted) | FAULT and DONE at 4.29 us, in the first interval, which counted 0. PRE, SEL_S and SEL_R low at the end. |
+| 1 Ohm (shorted) | FAULT and DONE at 4.28 us, in the first interval, which counted 0. PRE, SEL_S and SEL_R low at the end. |
+
+Both runs now stop at DONE, so neither runs on to the bound.
 
 ## Comparators
 
-HI and LO on the real bias and ladder with the 10 kOhm discharge, each loaded by a flip-flop's D input (`comparator` bench, `make test`). Delays run from CX crossing the tap to OUT crossing VDD/2. Currents are each comparator's average from release to the LO crossing, with CX at VDD before release, and with CX at 0 V.
+HI and LO inside krait_core, on the real bias and ladder with the 10 kOhm discharge, each loaded by a flip-flop's D input (`comparator` bench, `make test`, extracted core). Delays run from CX crossing the tap to OUT crossing VDD/2. The current is the macro core's and the references' supply current from release to the LO crossing.
 
-| Corner | d_HI | d_LO | d_LO - d_HI | VL at rest / at crossing | I_HI (discharge, at VDD, at 0 V) | I_LO (discharge, at VDD, at 0 V) |
-|---|---|---|---|---|---|---|
-| tt | 4.93 ns | 4.44 ns | -0.49 ns | 302.1 / 301.9 mV | 41.7, 55.0, 38.1 uA | 64.5, 64.0, 73.6 uA |
-| slow | 7.02 ns | 8.55 ns | +1.53 ns | 271.9 / 271.7 mV | 25.5, 33.9, 23.2 uA | 41.6, 41.4, 45.9 uA |
-| fast | 1.70 ns | -0.08 ns | -1.78 ns | 333.3 / 333.0 mV | 71.2, 90.4, 65.1 uA | 98.8, 95.4, 122.2 uA |
+| Corner | d_HI | d_LO | d_LO - d_HI | VL at rest / at crossing | Supply current |
+|---|---|---|---|---|---|
+| tt | 5.47 ns | 5.01 ns | -0.46 ns | 302.1 / 301.7 mV | 139.7 uA |
+| slow | 7.67 ns | 9.23 ns | +1.56 ns | 271.9 / 271.6 mV | 92.9 uA |
+| fast | 2.13 ns | 0.43 ns | -1.71 ns | 333.3 / 332.8 mV | 216.2 uA |
 
-The same delays with both comparators and the switch network inside krait_core (`comparator` bench of signoff/krait_core.toml, `make test`) are at most 8.61 ns, at slow.
+The same bench in signoff/krait_core.toml (row core_delay, `make test`) runs on the same extraction, with the flip-flop loads extracted too, and its delays agree within 0.01 ns (worst 9.23 ns, LO at slow).
 
-The summing nodes were read at tt and 10 kOhm (a copy of the `comparator` bench that also saves X, the second-stage output and the trip-point replica, run once by `scripts/sim.tcl` outside the repository). Both comparators behave alike:
-
-| Comparator | X 5 ns before the crossing | X at the crossing | Trip-point replica | X / second stage when OUT switches |
-|---|---|---|---|---|
-| HI | 0.340 V | 0.381 V | 0.422 V | 0.462 / 0.549 V |
-| LO | 0.356 V | 0.395 V | 0.422 V | 0.454 / 0.562 V |
-
-X rests below the trip point, passes it a few ns after CX crosses its tap, and OUT follows once the second stage reaches the inverter's threshold.
-
-A negative delay is a trip before the crossing: the comparator's own offset divided by the slope. It acts as a threshold shift and cancels in the ratio. d_LO - d_HI is over the 1 ns of the plan's budget at slow and fast, but the ratio rows hold with margin, so the plan's split of the budget is not followed there.
-
-With the 75 kOhm slope (`signoff sim signoff/krait.toml comparator --at rsens=75k`, one run a corner, outside CI), where the slope at VL is 0.2 mV/ns and 1 mV of offset moves an edge by 5 ns:
+With the 75 kOhm slope (`signoff sim signoff/krait.toml comparator --corner tt,slow,fast --at rsens=75k`, extracted core, outside CI), where the slope at VL is 0.2 mV/ns and 1 mV of offset moves an edge by 5 ns:
 
 | Corner | d_HI | d_LO | d_LO - d_HI |
 |---|---|---|---|
-| tt | 11.11 ns | 6.72 ns | -4.40 ns |
-| slow | 20.40 ns | 29.83 ns | +9.43 ns |
-| fast | -8.64 ns | -23.41 ns | -14.77 ns |
+| tt | 12.30 ns | 7.84 ns | -4.46 ns |
+| slow | 21.61 ns | 31.35 ns | +9.74 ns |
+| fast | -7.81 ns | -21.59 ns | -13.78 ns |
 
-These are mostly the comparators' offsets divided by the slope. Such a term grows in proportion to R, as a threshold shift does, and cancels in the ratio. The 75 kOhm ratio errors above (-0.14% to -0.22%) include it. The delay row is set at the 10 kOhm slope.
+These are mostly the comparators' offsets divided by the slope. Such a term grows in proportion to R, as a threshold shift does, and cancels in the ratio. The 75 kOhm ratio errors above (-0.16% to -0.22%) include it. The delay row is set at the 10 kOhm slope.
 
-Design review R1, both comparators at tt process with 1.32 V and 125 C (`make review-comparator`):
+A negative delay is a trip before the crossing: the comparator's own offset divided by the slope. It acts as a threshold shift and cancels in the ratio. d_LO - d_HI is over the 1 ns of the plan's budget at slow and fast, but the ratio rows hold with margin, so the plan's split of the budget is not followed there.
+
+The summing nodes were read once at tt and 10 kOhm on the extracted core (a copy of the `comparator` bench that also saves X, the second-stage output, the trip-point replica, the idle pin and the switch gates, run by `signoff sim` under build/, outside the repository). Both comparators behave alike:
+
+| Comparator | X 5 ns before the crossing | X at the crossing | Trip-point replica | X / second stage when OUT switches |
+|---|---|---|---|---|
+| HI | 0.340 V | 0.379 V | 0.422 V | 0.467 / 0.554 V |
+| LO | 0.355 V | 0.393 V | 0.423 V | 0.459 / 0.566 V |
+
+X rests below the trip point, passes it a few ns after CX crosses its tap, and OUT follows once the second stage reaches the inverter's threshold. In the same run, at the HI crossing of the sensor interval, the idle RREF pin stood 21.5 mV above CX, the lag of its node's capacitance charged through the 20 kOhm reference, and the selected RSNS stood 1.57 mV above VSS, the drop across the select switch. The select gate rose 4.39 ns after the precharge gate turned off.
+
+Design review R1, both comparators at tt process with 1.32 V and 125 C (`make review-comparator`, schematic):
 
 | Slope | d_HI | d_LO | Both trip |
 |---|---|---|---|
-| 10 kOhm | 2.67 ns | 1.33 ns | yes |
-| 75 kOhm | -3.58 ns | -14.08 ns | yes |
+| 10 kOhm | 1.98 ns | 0.54 ns | yes |
+| 75 kOhm | -4.96 ns | -15.45 ns | yes |
 
 ## Bias and ladder
 
-From a 10 us supply ramp with every node at 0 V, and from an EN step at steady supply, with both comparators as load (`startup` bench, `make test`).
+From a 10 us supply ramp with every node at 0 V, and from an EN step at steady supply, with krait_core as load (`startup` bench, `make test`).
 
 | Corner | Settling (ramp, EN step) | Reference current | Start-up device, settled | VH / VL |
 |---|---|---|---|---|
-| tt | 0, 0.17 us | 5.15 uA | 3.4e-17 A | 0.897 / 0.302 V |
-| slow | 0, 0.23 us | 3.39 uA | 7.7e-24 A | 0.807 / 0.272 V |
-| fast | 0, 0.15 us | 8.35 uA | 5.4e-13 A | 0.988 / 0.333 V |
+| tt | 0, 0.19 us | 5.15 uA | 3.4e-17 A | 0.897 / 0.302 V |
+| slow | 0, 0.25 us | 3.39 uA | 7.7e-24 A | 0.807 / 0.272 V |
+| fast | 0, 0.17 us | 8.35 uA | 5.4e-13 A | 0.988 / 0.333 V |
 
 The bias current tracks the 10 us ramp and is inside its 2% band when the ramp ends, so the ramp's settling reads 0.
 
+## Core loads
+
+Capacitance on CX, RSNS and RREF with every switch off, extracted core (`signoff sim signoff/krait_core.toml loads --corner tt,slow,fast`, bench/core_loads.sp). A plain 100 fF capacitor on the same ramp read 100.0 fF at every corner.
+
+| Corner | CX | RSNS | RREF | RSNS - RREF |
+|---|---|---|---|---|
+| tt | 138.2 fF | 49.2 fF | 50.1 fF | 0.84 fF |
+| slow | 139.5 fF | 50.0 fF | 50.8 fF | 0.84 fF |
+| fast | 135.2 fF | 48.6 fF | 49.5 fF | 0.84 fF |
+
+The schematic's devices alone give 33.4 fF on RSNS and RREF (the same bench through `scripts/sim.tcl` at tt), so the drawn wiring adds about 16 fF to each. Most of RREF's extra 0.84 fF is where its Metal4 riser crosses the VSS strap. Both stay well inside the 20 fF that the integration notes allow between the routes.
+
 ## Switch network
 
-Switch bench, one run a corner (`signoff sim signoff/krait.toml switch`, after the NMOS half of the precharge gate was added). It is not a sign-off row.
+The `switch` bench holds krait_switch alone on its schematic and is a design bench outside the sign-off. Its figures at the crossings are in the last section. At the sign-off corners it was last run on commit a531be7, with the estimated wire loads of that time (`signoff sim signoff/krait.toml switch`, one run a corner):
 
 | Corner | Select Ron | Precharge Ron | CX settled to 1 mV | Net leakage on CX | Switch capacitance on RSNS | Gap between PRE and SEL |
 |---|---|---|---|---|---|---|
@@ -106,26 +126,25 @@ Switch bench, one run a corner (`signoff sim signoff/krait.toml switch`, after t
 | slow | 20.3 Ohm | 344 Ohm | 88 ns | 0.01 nA | 40 fF | 3.92 ns |
 | fast | 20.0 Ohm | 180 Ohm | 32 ns | 6.7 nA | 37 fF | 4.03 ns |
 
-The idle channel was read once at tt and 75 kOhm, 2.5 us into the sensor interval with CX near 0.5 V (a copy of the `ratio` bench that also reads the route nodes, run by `scripts/sim.tcl` outside the repository). RREF follows CX 1.5 mV above it, the lag of the idle node's capacitance charged through Rref. The selected RSNS sits at 0.12 mV above VSS, the drop across the switch.
-
 ## Design-review runs
 
-All at tt with the `ratio` bench through `tclsh scripts/sim.tcl`, run by the make targets named.
+All at tt on the schematics, with the `ratio` bench through `tclsh scripts/sim.tcl`, run by the make targets named.
 
-Design review R2, the ladder units scaled so that its current and tap impedance change by a factor of 2 each way, at 10 kOhm (`make review-ladder`). The error moves by 0.023% over the whole range, against 0.06% allowed:
+Design review R2, the ladder units scaled so that its current and tap impedance change by a factor of 2 each way, at 10 kOhm (`make review-ladder`). The error moves by under 0.02% over the whole range, against 0.06% allowed:
 
 | Ladder units | 0.5 x | 1 x | 2 x |
 |---|---|---|---|
-| Ratio error | +0.187% | +0.196% | +0.210% |
+| Ratio error | +0.176% | +0.182% | +0.194% |
 
-Design review R3, 0.5 pF at each end of every route in place of 0.1 pF, at 75 kOhm (`make review-pins`): -0.510%, against -0.176% with the bench's routes. The idle node's quadratic term is 0.33% larger.
+Design review R3, 0.5 pF at each end of every route in place of 0.1 pF, at 75 kOhm (`make review-pins`): -0.491%, against -0.154% with the bench's routes. The idle node's quadratic term grows by about a third of a percent.
 
 Second review, case 1: 0.2 pF at each end of one route in place of 0.1 pF, so 0.2 pF more on its node, at 10 and 75 kOhm (`make review-pins`). The shift is about 1% at every sensor value, with the sign of C_RREF - C_RSNS, as the first-order term (C_RREF - C_RSNS)/C predicts for 20 pF:
 
-| Route with 0.2 pF more | 10 kOhm | 75 kOhm | Shift from the plain bench |
-|---|---|---|---|
-| RSNS | -0.776% | -1.247% | -0.97%, -1.07% |
-| RREF | +1.227% | +0.796% | +1.03%, +0.97% |
+| Routes | 10 kOhm | 75 kOhm |
+|---|---|---|
+| As in the bench | +0.182% | -0.154% |
+| RSNS with 0.2 pF more | -0.798% | -1.227% |
+| RREF with 0.2 pF more | +1.218% | +0.820% |
 
 So a difference of 20 fF between the two routes costs about 0.1%, which is why the integration notes in the README limit it there.
 
