@@ -14,6 +14,10 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/krait_control.sv rtl/krait_control_cosim.sv
 COSIM := $(BUILD)/rtl/krait_control_cosim.vvp
+LAYOUT := $(BUILD)/layout
+LAYOUT_GDS := $(LAYOUT)/krait_core.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 .DELETE_ON_ERROR:
 
@@ -114,11 +118,6 @@ test: build logic $(LAYOUT_GDS)
 # LAYOUT
 # Magic runs in build/layout, where it writes every cell's .mag file beside
 # the GDS.
-LAYOUT := $(BUILD)/layout
-LAYOUT_GDS := $(LAYOUT)/krait_core.gds
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
-
 $(LAYOUT_GDS): layout/core.tcl layout/comparator.tcl layout/switch.tcl
 	rm -rf $(LAYOUT)
 	mkdir -p $(LAYOUT)
