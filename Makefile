@@ -48,14 +48,15 @@ sim: build
 	@mkdir -p $(SIM_RUN); \
 	tclsh scripts/sim.tcl bench/conversion.sp $(SIM_RUN) $(CORNER) $(VDD) $(TEMP) rsens=$(RSENS) \
 		> $(SIM_RUN)/figures.txt; status=$$?; \
-	cat $(SIM_RUN)/figures.txt; \
 	if [ $$status -ne 0 ]; then \
 		echo "make sim: the simulation failed (log in $(SIM_RUN)/run.log)" >&2; exit 1; \
 	elif ! grep -q '^done = [01]$$' $(SIM_RUN)/figures.txt; then \
 		echo "make sim: the run printed no DONE state (log in $(SIM_RUN)/run.log)" >&2; exit 1; \
 	elif grep -q '^done = 0$$' $(SIM_RUN)/figures.txt; then \
-		echo "make sim: DONE never came within the control's own time-outs" >&2; exit 1; \
-	elif grep -q '^fault = 1$$' $(SIM_RUN)/figures.txt; then \
+		echo "make sim: DONE never came within the control's own time-outs (log in $(SIM_RUN)/run.log)" >&2; exit 1; \
+	fi; \
+	cat $(SIM_RUN)/figures.txt; \
+	if grep -q '^fault = 1$$' $(SIM_RUN)/figures.txt; then \
 		echo "make sim: the conversion ended in FAULT" >&2; exit 1; \
 	fi
 

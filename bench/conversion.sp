@@ -156,9 +156,6 @@ while index le 16
 end
 
 * FIGURES
-* idd is the macro's average supply current from start to done.
-meas tran idd_avg avg i(vsup) from=$&t_start to=$&t_done
-let idd_ua = abs(idd_avg) * 1e6
 let ratio_edges = sum_s / max(sum_r, 1e-12)
 let ratio_error_pct = abs(ratio_edges / ideal - 1) * 100
 let ratio_counts = count_s_end / max(count_r_end, 1)
@@ -174,14 +171,17 @@ echo "sel_s_end = $&sel_s_end"
 echo "sel_r_end = $&sel_r_end"
 echo "missing_intervals = $&missing"
 echo "t_done_us = $&t_done_us"
-echo "ratio_edges = $&ratio_edges"
-echo "count_ratio_error_pct = $&count_ratio_error_pct"
+* idd is the macro's average supply current from start to done.
 if done_end eq 1 and fault eq 0 and missing eq 0
+  meas tran idd_avg avg i(vsup) from=$&t_start to=$&t_done
+  let idd_ua = abs(idd_avg) * 1e6
+  echo "ratio_edges = $&ratio_edges"
+  echo "count_ratio_error_pct = $&count_ratio_error_pct"
   echo "ratio_error_pct = $&ratio_error_pct"
   echo "count_error_clk = $&count_error_clk"
   echo "idd_ua = $&idd_ua"
 else
-  echo "conversion did not complete: no ratio_error_pct, count_error_clk or idd_ua"
+  echo "conversion did not complete: no ratio, count or current figures"
 end
 .endc
 .end

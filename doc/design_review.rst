@@ -95,8 +95,9 @@ of the README, each with the run that made it.
      - serious
      - The Makefile keeps CORNER, VDD, TEMP and RSENS from the tools. The
        ``conversion`` bench stops 100 ns after DONE, under a bound taken from
-       the control's own time-outs. ``make sim`` fails when DONE never comes,
-       and says so apart from a conversion that ends in FAULT.
+       the control's own time-outs, and prints ratio, count and current
+       figures only for a complete conversion. ``make sim`` fails when DONE
+       never comes, and says so apart from a conversion that ends in FAULT.
      - The specification's ``make sim`` line, run once from a fresh clone
        (doc/results.md). ``make build TEMP=-40`` in ``.ci/run``.
    * - W2

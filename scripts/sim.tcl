@@ -121,13 +121,14 @@ foreach line [split $log "\n"] {
         lappend errors [string trim $line]
     }
 }
+# A failed run prints no figures, since it may have stopped part way.
+if {$status || [llength $errors]} {
+    fail "ngspice failed in $out/run.log: [join [lrange $errors 0 2] {; }]"
+}
 foreach line [split $log "\n"] {
     if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)} $line -> name value] && ![string match "* bytes*" $line]} {
         puts "$name = $value"
     } elseif {[regexp {^interval \d+:|^conversion did not complete} $line]} {
         puts $line
     }
-}
-if {$status || [llength $errors]} {
-    fail "ngspice failed in $out/run.log: [join [lrange $errors 0 2] {; }]"
 }

@@ -120,7 +120,7 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=tt VDD=1.2 TEMP=27 RSENS=10k` | The whole circuit on the schematics in ngspice, with the control logic through d_cosim (Icarus). Prints both counts, each interval's count against its edge-timed length, the edge-timed and count-ratio errors and the supply current. The run stops 100 ns after DONE, and fails with its own message when DONE never comes or the conversion ends in FAULT. CORNER is tt, ss, ff, sf or fs, and the passives follow it. |
+| `make sim CORNER=tt VDD=1.2 TEMP=27 RSENS=10k` | The whole circuit on the schematics in ngspice, with the control logic through d_cosim (Icarus). Prints both counts, each interval's count against its edge-timed length, the edge-timed and count-ratio errors and the supply current. The run stops 100 ns after DONE, and fails with its own message when DONE never comes or the conversion ends in FAULT. A conversion that did not complete prints no ratio, count or current figure. CORNER is tt, ss, ff, sf or fs, and the passives follow it. |
 | `make layout` | Magic draws krait_core from layout/core.tcl into build/layout, then the sign-off's DRC (KLayout) and LVS (netgen) check it. |
 | `make pex CORNER=ff` | The `ratio` bench at 10, 30 and 75 kOhm with krait_core extracted from its layout, at one sign-off corner (tt, ss or ff). |
 | `make test` | Builds the logic and the layout, runs the Icarus testbenches and the co-simulation smoke test, then `signoff run` on each configuration in signoff/, then prints signoff/pending. |

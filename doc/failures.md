@@ -36,3 +36,8 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **The ideal ratio was not a vector.** A `.meas ... param` result is printed but cannot be read in the `.control` block, so the first conversion run printed no ratio error (`conversion` bench, tt). The ideal ratio is now a source's voltage.
 - **Parameters are not expanded inside `.control`.** The start-up bench's ramp end and EN edge, written as parameters in its `.control` block, were not expanded (`startup` bench, tt). They are written there as numbers, with a comment beside them.
 - **A d_cosim output wider than 32 bits never completed.** The Icarus shim passes one 32-bit word a port, so the wrapper has an input vector and two output vectors (status and counts). A single 39-bit output never completed a conversion (`tests/cases/cosim_smoke.sp`, run by hand).
+- **The specification's `make sim` line failed, or printed partial figures.** Make passed the command line's TEMP=-40 on to iverilog, which took it as its folder for temporary files, and with the logic built first the slow 75 kOhm conversion ran past its fixed run length and printed a count-ratio error from partial counts (design review W1). The Makefile now keeps CORNER, VDD, TEMP and RSENS from the tools, the `conversion` bench stops 100 ns after DONE under a bound from the control's own time-outs, and it prints ratio, count and current figures only for a complete conversion. `scripts/sim.tcl` prints no figures from a run that failed, and `make sim` prints none when DONE never came.
+
+## Build
+
+- **make test built no layout in a fresh clone.** The first `.ci/run` of the drawn core (commit d3fc061) ended SIGNOFF FAIL with "there is no file build/layout/krait_core.gds" in every row that holds the core, because the Makefile defined the GDS's path after the `test` rule that names it, and make expands a rule's prerequisites as it reads them. The work tree had a GDS from an earlier `make layout`, which hid it. The layout paths are now defined with the other paths at the top.
