@@ -144,7 +144,7 @@ Recorded in fresh clones on 8 cores with other runs beside them: the specificati
 
 CI (`.ci/run`) installs the Debian packages it uses, builds the logic once with `TEMP=-40` on make's command line, and runs `make test`. It fails on SIGNOFF FAIL, on SIGNOFF ERROR and on any test that can't run.
 
-`.ci/run` took 31 min 21 s on 8 cores in a fresh clone of commit 56cb707, with shared/ beside it and HOME unset. Its sign-off figures equal those above to the last digit, signoff/krait.toml ended SIGNOFF OPEN and signoff/krait_core.toml SIGNOFF PASS. That is over the 30 minutes that CI aims at. The long pole is the `conversion` bench at the slow corner, which ran for 19 min 30 s from about 9 minutes into the run, behind the ratio and shift runs, with the planted faults after it.
+`.ci/run` took 36 min 29 s on 8 cores in a fresh clone of commit 4e8834f, with shared/ beside it and HOME unset. Its sign-off figures equal those above to the last digit, signoff/krait.toml ended SIGNOFF OPEN and signoff/krait_core.toml SIGNOFF PASS. That is over the 30 minutes that CI aims at. The long pole is the `conversion` bench at the slow corner, which starts about 9 minutes into the run, behind the ratio and shift runs, with the planted faults after it. It ran for 24 min 43 s in that run, and for 19 min 30 s in the run before it (commit 56cb707, 31 min 21 s in all), on the same machine with the same netlists.
 
 ## Open items
 
