@@ -21,7 +21,7 @@ KLAYOUT_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 .DELETE_ON_ERROR:
 
-.PHONY: all build sim test logic review review-comparator review-ladder review-pins bad-inputs \
+.PHONY: all build check sim test logic review review-comparator review-ladder review-pins bad-inputs \
 	crossings layout layout-plot pex model flow datasheet clean
 
 all: build
@@ -38,6 +38,14 @@ logic: build
 	ngspice -b tests/cases/cosim_smoke.sp > $(BUILD)/logic/cosim_smoke.log 2>&1
 	grep -q "^cosim_smoke = pass" $(BUILD)/logic/cosim_smoke.log
 	grep "^count_error_clk\|^cosim_smoke" $(BUILD)/logic/cosim_smoke.log
+
+# MEASUREMENT TESTS
+# Each tests/*_test.tcl exits non-zero on a failed case.
+check:
+	@status=0; for test in tests/*_test.tcl; do \
+		[ -e "$$test" ] || continue; \
+		tclsh $$test || { echo "make check: $$test failed" >&2; status=1; }; \
+	done; exit $$status
 
 # WHOLE CIRCUIT
 # A conversion that never raises DONE, or ends in FAULT, fails with its own
@@ -100,7 +108,7 @@ crossings:
 # SIGN-OFF
 # The configurations run side by side, so the short one fills the cores that
 # the long conversion runs leave idle. Each log is printed whole once its run ends.
-test: build logic $(LAYOUT_GDS)
+test: build check logic $(LAYOUT_GDS)
 	@status=0; runs=""; \
 	for config in $(CONFIGS); do \
 		log=$(BUILD)/$$(basename $$config .toml).signoff.log; \

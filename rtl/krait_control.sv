@@ -43,6 +43,9 @@ module krait_control (
   logic        start_last;
   logic        hi_meta, hi_sync;
   logic        lo_meta, lo_sync;
+  logic        sel_s_q, sel_r_q;      // select, rising-edge register
+  logic        sel_s_half, sel_r_half; // the same, half a cycle later
+  logic        late;                  // interval released on the falling edge
 
   // INPUT SYNCHRONISERS
   always_ff @(posedge clk or negedge rst_n) begin
@@ -84,10 +87,11 @@ module krait_control (
       interval       <= '0;
       interval_count <= '0;
       hi_seen        <= 1'b0;
+      late           <= 1'b0;
       en             <= 1'b0;
       pre            <= 1'b0;
-      sel_s          <= 1'b0;
-      sel_r          <= 1'b0;
+      sel_s_q        <= 1'b0;
+      sel_r_q        <= 1'b0;
       busy           <= 1'b0;
       done           <= 1'b0;
       fault          <= 1'b0;
@@ -121,7 +125,8 @@ module krait_control (
 
         PRECHARGE: begin
           if (timer == PRECHARGE_LAST) begin
-            pre <= 1'b0;
+            pre  <= 1'b0;
+            late <= interval[1];
             if (hi_sync) begin
               // CX shorted
               state <= IDLE;
@@ -142,15 +147,15 @@ module krait_control (
           timer          <= '0;
           interval_count <= '0;
           hi_seen        <= 1'b0;
-          sel_s          <= sensor_phase;
-          sel_r          <= ~sensor_phase;
+          sel_s_q        <= sensor_phase;
+          sel_r_q        <= ~sensor_phase;
         end
 
         DISCHARGE: begin
           timer <= timer + 13'd1;
           if (lo_sync) begin
-            sel_s <= 1'b0;
-            sel_r <= 1'b0;
+            sel_s_q <= 1'b0;
+            sel_r_q <= 1'b0;
             if (interval_count < MIN_INTERVAL) begin
               state <= IDLE;
               en    <= 1'b0;
@@ -174,8 +179,8 @@ module krait_control (
             end
           end else if ((!counting && timer == HI_TIMEOUT) || timer == LO_TIMEOUT) begin
             state <= IDLE;
-            sel_s <= 1'b0;
-            sel_r <= 1'b0;
+            sel_s_q <= 1'b0;
+            sel_r_q <= 1'b0;
             en    <= 1'b0;
             busy  <= 1'b0;
             done  <= 1'b1;
@@ -196,12 +201,31 @@ module krait_control (
           state <= IDLE;
           en    <= 1'b0;
           pre   <= 1'b0;
-          sel_s <= 1'b0;
-          sel_r <= 1'b0;
+          sel_s_q <= 1'b0;
+          sel_r_q <= 1'b0;
           busy  <= 1'b0;
         end
       endcase
     end
   end
+
+  // FALLING-EDGE RELEASE
+  // The third and fourth interval of every four (S R R S) are released half
+  // a cycle late, so each phase has four intervals at either clock phase and
+  // the quantisation of its sum is halved. Only the release moves: a select
+  // still opens on the rising edge that sees LO. late is set a cycle before
+  // the release, so the gating below cannot glitch.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sel_s_half <= 1'b0;
+      sel_r_half <= 1'b0;
+    end else begin
+      sel_s_half <= sel_s_q;
+      sel_r_half <= sel_r_q;
+    end
+  end
+
+  assign sel_s = sel_s_q & (sel_s_half | ~late);
+  assign sel_r = sel_r_q & (sel_r_half | ~late);
 
 endmodule
