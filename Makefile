@@ -109,6 +109,8 @@ crossings:
 # The configurations run side by side, so the short one fills the cores that
 # the long conversion runs leave idle. Each log is printed whole once its run ends.
 test: build check logic $(LAYOUT_GDS)
+	@git describe --always --dirty > $(BUILD)/signoff.commit 2>/dev/null \
+		|| echo "not a git checkout" > $(BUILD)/signoff.commit
 	@status=0; runs=""; \
 	for config in $(CONFIGS); do \
 		log=$(BUILD)/$$(basename $$config .toml).signoff.log; \

@@ -1,0 +1,284 @@
+// Timed real-number model of the krait readout macro.
+`timescale 1ns / 1fs
+
+module krait_model (
+  input  real  vdd,
+  input  logic en,
+  input  logic pre,
+  input  logic sel_s,
+  input  logic sel_r,
+  input  real  r_sensor,     // CX to RSNS, routes included (ohm)
+  input  real  r_reference,  // CX to RREF, routes included (ohm)
+  input  real  c_sensor,     // outside capacitance on RSNS (F)
+  input  real  c_reference,  // outside capacitance on RREF (F)
+  output real  cx,
+  output logic hi,
+  output logic lo
+);
+
+  // PARAMETERS
+  // Typical-corner values. A characterisation run passes its own with
+  // +krait_parameters=FILE, one "name value" pair a line.
+  real c_x            = 20.4e-12;  // capacitance on CX, comparator inputs included (F)
+  real r_precharge    = 330.0;     // precharge gate (ohm)
+  real r_switch       = 16.0;      // select switch (ohm)
+  real c_idle         = 50e-15;    // the macro's own capacitance on RSNS and RREF (F)
+  real i_leak         = 0.0;       // drawn from CX with every switch off (A)
+  real k_hi           = 0.75;      // HI threshold over VDD
+  real k_lo           = 0.25;      // LO threshold over VDD
+  real hi_delay_10k   = 5.0;       // delay at the 10 kOhm slope (ns)
+  real hi_slope_10k   = 4.5e-3;    // CX slope at 0.75 VDD, 10 kOhm (V/ns)
+  real hi_delay_75k   = 9.0;
+  real hi_slope_75k   = 0.6e-3;
+  real lo_delay_10k   = 5.0;
+  real lo_slope_10k   = 1.5e-3;
+  real lo_delay_75k   = 9.0;
+  real lo_slope_75k   = 0.2e-3;
+  real noise_v        = 0.0;       // comparator input noise, rms (V)
+  real step_ns        = 0.1;       // integration step (ns)
+  integer seed        = 1;
+
+  task automatic load_parameters;
+    string  path, name;
+    integer handle, found;
+    real    value;
+    if (!$value$plusargs("krait_parameters=%s", path))
+      return;
+    handle = $fopen(path, "r");
+    if (handle == 0)
+      $fatal(1, "krait_model: cannot open %s", path);
+    while (!$feof(handle)) begin
+      found = $fscanf(handle, "%s %f\n", name, value);
+      if (found != 2)
+        $fatal(1, "krait_model: unreadable line in %s", path);
+      case (name)
+        "c_x":          c_x          = value;
+        "r_precharge":  r_precharge  = value;
+        "r_switch":     r_switch     = value;
+        "c_idle":       c_idle       = value;
+        "i_leak":       i_leak       = value;
+        "k_hi":         k_hi         = value;
+        "k_lo":         k_lo         = value;
+        "hi_delay_10k": hi_delay_10k = value;
+        "hi_slope_10k": hi_slope_10k = value;
+        "hi_delay_75k": hi_delay_75k = value;
+        "hi_slope_75k": hi_slope_75k = value;
+        "lo_delay_10k": lo_delay_10k = value;
+        "lo_slope_10k": lo_slope_10k = value;
+        "lo_delay_75k": lo_delay_75k = value;
+        "lo_slope_75k": lo_slope_75k = value;
+        "noise_v":      noise_v      = value;
+        "step_ns":      step_ns      = value;
+        "seed":         seed         = integer'(value);
+        default: $fatal(1, "krait_model: unknown parameter %s in %s", name, path);
+      endcase
+    end
+    $fclose(handle);
+  endtask
+
+  // COMPARATOR DELAY
+  // A power law through the two characterised slopes, d = d10 (s10 / s)^p.
+  // It holds the offset term (1/s), the integrating term (1/sqrt s) and the
+  // fixed propagation delay well enough between the two points.
+  function automatic real delay_ns(input real slope, input real d10, input real s10,
+                                   input real d75, input real s75);
+    real exponent;
+    exponent = $ln(d75 / d10) / $ln(s10 / s75);
+    if (slope < 1e-9)
+      slope = 1e-9;
+    return d10 * $pow(s10 / slope, exponent);
+  endfunction
+
+  // Comparator noise becomes timing jitter at the crossing: rms noise over slope.
+  function automatic real jitter_ns(input real slope);
+    if (noise_v <= 0.0)
+      return 0.0;
+    if (slope < 1e-9)
+      slope = 1e-9;
+    return noise_v / slope * $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  // NODES
+  // CX and the bottom ends of both resistors. The selected bottom end sits
+  // on the switch resistance, whose time constant with its node capacitance
+  // is picoseconds, so it is taken as a divider. The idle one floats and
+  // follows CX through its resistor (the idle branch).
+  real v_cx = 0.0;
+  real v_s  = 0.0;
+  real v_r  = 0.0;
+
+  function automatic real conductance(input real resistance);
+    return 1.0 / ((resistance > 1e-3) ? resistance : 1e-3);
+  endfunction
+
+  // One step of each node towards its local target, exactly exponential for
+  // the node's own conductance.
+  function automatic real settle(input real v, input real target, input real g, input real c,
+                                 input real h);
+    return target + (v - target) * $exp(-h * g / c);
+  endfunction
+
+  // Switch states over the step being taken. They are copied from the
+  // ports only after the step up to the port's change.
+  logic pre_on = 1'b0, sel_s_on = 1'b0, sel_r_on = 1'b0;
+
+  // With one resistor selected, CX and the idle end form a linear pair
+  // with constant coefficients over the step, which is solved exactly:
+  // x(t + h) = x_end + exp(A h) (x(t) - x_end), from the eigenvalues of A.
+  task automatic step_pair(inout real v, inout real u, input real g_ground, input real drive,
+                           input real g_idle, input real c_far, input real h);
+    real a11, a12, a21, a22, trace, det, root, l1, l2, e1, e2, v_end, u_end, dv, du;
+    if (c_far < 1e-18)
+      c_far = 1e-18;
+    a11   = -(g_ground + g_idle) / c_x;
+    a12   = g_idle / c_x;
+    a21   = g_idle / c_far;
+    a22   = -g_idle / c_far;
+    trace = a11 + a22;
+    det   = a11 * a22 - a12 * a21;
+    root  = $sqrt(trace * trace / 4.0 - det);
+    l1    = trace / 2.0 + root;
+    l2    = trace / 2.0 - root;
+    e1    = $exp(l1 * h);
+    e2    = $exp(l2 * h);
+
+    // Both nodes end where the drive and the ground path leave them
+    v_end = drive / g_ground;
+    u_end = v_end;
+    dv    = v - v_end;
+    du    = u - u_end;
+    v = v_end + (e1 * ((a11 - l2) * dv + a12 * du) - e2 * ((a11 - l1) * dv + a12 * du)) / (l1 - l2);
+    u = u_end + (e1 * (a21 * dv + (a22 - l2) * du) - e2 * (a21 * dv + (a22 - l1) * du)) / (l1 - l2);
+  endtask
+
+  task automatic step(input real h);
+    real g_pre, g_s, g_r, g_sel, g_total, target, drive, seconds;
+    seconds = h * 1e-9;
+    g_pre   = pre_on ? 1.0 / r_precharge : 0.0;
+    g_s     = conductance(r_sensor);
+    g_r     = conductance(r_reference);
+    drive   = g_pre * vdd - i_leak;
+
+    if (sel_s_on != sel_r_on) begin
+      // Discharge
+      if (sel_s_on)
+        step_pair(v_cx, v_r, g_pre + 1.0 / (1.0 / g_s + r_switch), drive, g_r,
+                  c_idle + c_reference, seconds);
+      else
+        step_pair(v_cx, v_s, g_pre + 1.0 / (1.0 / g_r + r_switch), drive, g_s,
+                  c_idle + c_sensor, seconds);
+    end else begin
+      // Precharge, gaps and faults, idle ends first
+      if (!sel_s_on)
+        v_s = settle(v_s, v_cx, g_s, c_idle + c_sensor, seconds);
+      if (!sel_r_on)
+        v_r = settle(v_r, v_cx, g_r, c_idle + c_reference, seconds);
+      g_sel   = 0.0;
+      g_total = g_pre;
+      target  = drive;
+      if (sel_s_on)
+        g_sel += 1.0 / (1.0 / g_s + r_switch);
+      else begin
+        g_total += g_s;
+        target  += g_s * v_s;
+      end
+      if (sel_r_on)
+        g_sel += 1.0 / (1.0 / g_r + r_switch);
+      else begin
+        g_total += g_r;
+        target  += g_r * v_r;
+      end
+      g_total += g_sel;
+      if (g_total > 0.0)
+        v_cx = settle(v_cx, target / g_total, g_total, c_x, seconds);
+      else
+        v_cx = v_cx - i_leak * seconds / c_x;
+    end
+
+    // Selected ends on the switch
+    if (sel_s_on)
+      v_s = v_cx * r_switch / (r_switch + 1.0 / g_s);
+    if (sel_r_on)
+      v_r = v_cx * r_switch / (r_switch + 1.0 / g_r);
+
+    cx = v_cx;
+  endtask
+
+  // CROSSINGS
+  // The crossing instant is interpolated inside the step, and the output
+  // moves one comparator delay later. HI is high while CX is below the HI
+  // threshold, LO while it is below the LO threshold.
+  real hi_last, lo_last;  // CX less each threshold, at the last step
+
+  task automatic compare(input real h);
+    real hi_now, lo_now, fraction, slope, when;
+    hi_now = v_cx - k_hi * vdd;
+    lo_now = v_cx - k_lo * vdd;
+    if ((hi_last >= 0.0) != (hi_now >= 0.0)) begin
+      fraction = hi_last / (hi_last - hi_now);
+      slope    = ((hi_last > hi_now) ? hi_last - hi_now : hi_now - hi_last) / h;
+      when     = (fraction - 1.0) * h + delay_ns(slope, hi_delay_10k, hi_slope_10k, hi_delay_75k,
+                                                 hi_slope_75k) + jitter_ns(slope);
+      schedule_hi(hi_now < 0.0, when);
+    end
+    if ((lo_last >= 0.0) != (lo_now >= 0.0)) begin
+      fraction = lo_last / (lo_last - lo_now);
+      slope    = ((lo_last > lo_now) ? lo_last - lo_now : lo_now - lo_last) / h;
+      when     = (fraction - 1.0) * h + delay_ns(slope, lo_delay_10k, lo_slope_10k, lo_delay_75k,
+                                                 lo_slope_75k) + jitter_ns(slope);
+      schedule_lo(lo_now < 0.0, when);
+    end
+    hi_last = hi_now;
+    lo_last = lo_now;
+  endtask
+
+  logic hi_level = 1'b0, lo_level = 1'b0;
+
+  task automatic schedule_hi(input logic level, input real delay);
+    hi_level <= #((delay > 0.0) ? delay : 0.0) level;
+  endtask
+
+  task automatic schedule_lo(input logic level, input real delay);
+    lo_level <= #((delay > 0.0) ? delay : 0.0) level;
+  endtask
+
+  // The comparators need their bias, so both outputs are low while EN is.
+  assign hi = en & hi_level;
+  assign lo = en & lo_level;
+
+  // TIME STEPS
+  // Steps are taken every step_ns, and also at each switch edge, so a
+  // release is never rounded to the step grid.
+  real t_last = 0.0;
+
+  task automatic advance;
+    real h;
+    h = $realtime - t_last;
+    if (h > 0.0) begin
+      step(h);
+      compare(h);
+      t_last = $realtime;
+    end
+  endtask
+
+  always @(pre or sel_s or sel_r) begin
+    advance();
+    pre_on   = pre;
+    sel_s_on = sel_s;
+    sel_r_on = sel_r;
+  end
+
+  initial begin
+    load_parameters();
+    cx       = v_cx;
+    hi_last  = v_cx - k_hi * vdd;
+    lo_last  = v_cx - k_lo * vdd;
+    hi_level = (hi_last < 0.0);
+    lo_level = (lo_last < 0.0);
+    forever begin
+      #(step_ns);
+      advance();
+    end
+  end
+
+endmodule
