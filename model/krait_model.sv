@@ -51,27 +51,25 @@ module krait_model (
       found = $fscanf(handle, "%s %f\n", name, value);
       if (found != 2)
         $fatal(1, "krait_model: unreadable line in %s", path);
-      case (name)
-        "c_x":          c_x          = value;
-        "r_precharge":  r_precharge  = value;
-        "r_switch":     r_switch     = value;
-        "c_idle":       c_idle       = value;
-        "i_leak":       i_leak       = value;
-        "k_hi":         k_hi         = value;
-        "k_lo":         k_lo         = value;
-        "hi_delay_10k": hi_delay_10k = value;
-        "hi_slope_10k": hi_slope_10k = value;
-        "hi_delay_75k": hi_delay_75k = value;
-        "hi_slope_75k": hi_slope_75k = value;
-        "lo_delay_10k": lo_delay_10k = value;
-        "lo_slope_10k": lo_slope_10k = value;
-        "lo_delay_75k": lo_delay_75k = value;
-        "lo_slope_75k": lo_slope_75k = value;
-        "noise_v":      noise_v      = value;
-        "step_ns":      step_ns      = value;
-        "seed":         seed         = integer'(value);
-        default: $fatal(1, "krait_model: unknown parameter %s in %s", name, path);
-      endcase
+      if (name == "c_x") c_x = value;
+      else if (name == "r_precharge") r_precharge = value;
+      else if (name == "r_switch") r_switch = value;
+      else if (name == "c_idle") c_idle = value;
+      else if (name == "i_leak") i_leak = value;
+      else if (name == "k_hi") k_hi = value;
+      else if (name == "k_lo") k_lo = value;
+      else if (name == "hi_delay_10k") hi_delay_10k = value;
+      else if (name == "hi_slope_10k") hi_slope_10k = value;
+      else if (name == "hi_delay_75k") hi_delay_75k = value;
+      else if (name == "hi_slope_75k") hi_slope_75k = value;
+      else if (name == "lo_delay_10k") lo_delay_10k = value;
+      else if (name == "lo_slope_10k") lo_slope_10k = value;
+      else if (name == "lo_delay_75k") lo_delay_75k = value;
+      else if (name == "lo_slope_75k") lo_slope_75k = value;
+      else if (name == "noise_v") noise_v = value;
+      else if (name == "step_ns") step_ns = value;
+      else if (name == "seed") seed = integer'(value);
+      else $fatal(1, "krait_model: unknown parameter %s in %s", name, path);
     end
     $fclose(handle);
   endtask

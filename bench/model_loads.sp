@@ -1,0 +1,69 @@
+krait model characterisation: capacitance, switch resistance and leakage
+.include ../spice/krait_macro.sp
+.include pins.sp
+
+* SUPPLY
+VSUP vdd 0 {vdd}
+VON on 0 {vdd}
+VOFF off 0 0
+VHALF half 0 {vdd/2}
+
+* CX CAPACITANCE, IDLE-END CAPACITANCE AND LEAKAGE
+* Every switch off. CX is held at mid-supply, through its route as in the
+* benches, while the bias settles, and its standing current is the leakage.
+* It is then ramped from 0.75 to 0.25 VDD, the range timed, and RSNS is
+* ramped after it over the same range.
+XLOAD vdd 0 on off off off cx_a rsns_a rref_a hi_a lo_a krait_macro
+XPCX cx_a cx_a_far 0 krait_route cpin=0.1p
+VCXA cx_a_far 0 PWL(0 {0.5*vdd} 1.5u {0.5*vdd} 1.6u {0.75*vdd} 1.8u {0.75*vdd} 2.0u {0.25*vdd})
+VRSNSA rsns_a 0 PWL(0 {0.75*vdd} 2.2u {0.75*vdd} 2.4u {0.25*vdd})
+VRREFA rref_a 0 {0.5*vdd}
+
+* PRECHARGE GATE
+* PRE on, CX loaded by 20 kOhm to VSS.
+XPRE vdd 0 on on off off cx_b rsns_b rref_b hi_b lo_b krait_macro
+RLOADB cx_b 0 20k
+VRSNSB rsns_b 0 {0.5*vdd}
+VRREFB rref_b 0 {0.5*vdd}
+
+* SELECT SWITCH
+* SEL_S on, 10 kOhm from mid-supply into RSNS, as early in a 10 kOhm
+* discharge.
+XSEL vdd 0 on off on off cx_c rsns_c rref_c hi_c lo_c krait_macro
+VCXC cx_c 0 {0.5*vdd}
+RSENSC cx_c rsns_c 10k
+VRREFC rref_c 0 {0.5*vdd}
+
+* Every node starts at 0 V, and the bias settles within the first 1 us.
+.tran 1n 2.5u 0 2n uic
+
+.control
+set num_threads=1
+run
+
+* STANDING VALUES
+meas tran vdd_pin avg v(vdd) from=1.3u to=1.5u
+meas tran i_cx_rest avg i(vcxa) from=1.3u to=1.5u
+meas tran v_cx_b avg v(cx_b) from=1.3u to=1.5u
+meas tran v_rsns_c avg v(rsns_c) from=1.3u to=1.5u
+
+* CHARGING CURRENTS
+* Each ramp is 0.5 VDD in 200 ns. The middle 100 ns is averaged, less the
+* node's standing current just before its ramp.
+meas tran i_cx avg i(vcxa) from=1.85u to=1.95u
+meas tran i_cx_held avg i(vcxa) from=1.7u to=1.8u
+meas tran i_rsns avg i(vrsnsa) from=2.25u to=2.35u
+meas tran i_rsns_held avg i(vrsnsa) from=2.1u to=2.2u
+let slope = 0.5 * vdd_pin / 200e-9
+
+* FIGURES
+* The source current flows out of its positive node, so a current drawn
+* from CX to VSS reads negative.
+let c_x = abs(i_cx - i_cx_held) / slope
+let c_idle = abs(i_rsns - i_rsns_held) / slope
+let i_leak = -i_cx_rest
+let r_precharge = (vdd_pin - v_cx_b) / (v_cx_b / 20e3)
+let r_switch = v_rsns_c / ((0.5 * vdd_pin - v_rsns_c) / 10e3)
+print c_x c_idle i_leak r_precharge r_switch
+.endc
+.end

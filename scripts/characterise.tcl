@@ -1,0 +1,199 @@
+source [file join [file dirname [info script]] records.tcl]
+
+namespace eval characterise {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+proc characterise::fail {message} {
+    puts stderr "characterise: $message"
+    exit 1
+}
+
+# SIGN-OFF ENVIRONMENT
+# A command bench runs once for each corner, with its header, its netlist
+# and a run folder of its own.
+proc characterise::environment {} {
+    global env
+    set setting [dict create]
+    foreach {key name} {dir SIGNOFF_DIR header SIGNOFF_HEADER netlist SIGNOFF_NETLIST
+                        corner SIGNOFF_CORNER vdd SIGNOFF_VDD} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            fail "$name is not set (run through signoff)"
+        }
+        dict set setting $key $env($name)
+    }
+    foreach key {header netlist} {
+        if {![file isfile [dict get $setting $key]]} {
+            fail "[dict get $setting $key] is missing"
+        }
+    }
+    if {![string is double -strict [dict get $setting vdd]]} {
+        fail "SIGNOFF_VDD is '[dict get $setting vdd]'"
+    }
+    if {![info exists env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    dict set setting kit [file join $env(PDK_ROOT) ihp-sg13g2]
+    file mkdir [dict get $setting dir]
+    return $setting
+}
+
+# DECKS
+# A bench deck is run with the sign-off's header and netlist in place of
+# the schematics that it includes. krait_macro, which the netlist does not
+# list, keeps its own wiring.
+proc characterise::deck_body {path} {
+    variable root
+    set lines [split [records::read_text $path] "\n"]
+    set body [list]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> include]} {
+            set target [file normalize [file join [file dirname $path] $include]]
+            if {$target eq [file join $root spice krait_macro.sp]} {
+                foreach macro [split [records::read_text $target] "\n"] {
+                    if {![regexp -nocase {^\s*\.include} $macro]} {
+                        lappend body $macro
+                    }
+                }
+                continue
+            }
+            if {[file dirname $target] eq [file join $root spice]} {
+                continue
+            }
+            set line ".include $target"
+        }
+        lappend body $line
+    }
+    join $body "\n"
+}
+
+# One ngspice run in its own folder. Returns the path of its log, and fails
+# on any error that ngspice reports.
+proc characterise::run {setting name deck parameters} {
+    global env
+    set folder [file join [dict get $setting dir] $name]
+    file delete -force $folder
+    file mkdir $folder
+    set stdcells [file join [dict get $setting kit] libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+
+    set text [list "* $name at [dict get $setting corner]" \
+                  ".include [dict get $setting header]" \
+                  ".include [dict get $setting netlist]" \
+                  ".include $stdcells"]
+    # A deck's own .param is its default, so the run's values follow it.
+    lappend text [deck_body $deck]
+    foreach {parameter value} $parameters {
+        lappend text ".param $parameter=$value"
+    }
+    lappend text ".end"
+    set handle [open [file join $folder run.sp] w]
+    puts $handle [join $text "\n"]
+    close $handle
+
+    set init [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"]
+    foreach osdi [lsort [glob -nocomplain [file join [dict get $setting kit] libs.tech ngspice osdi *.osdi]]] {
+        lappend init "osdi $osdi"
+    }
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle [join $init "\n"]
+    close $handle
+
+    set env(SPICE_USERINIT_DIR) $folder
+    set log [file join $folder run.log]
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}]
+    set errors [list]
+    foreach line [split [records::read_text $log] "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)\M|timestep too small|simulation\(s\) aborted} $line]} {
+            lappend errors [string trim $line]
+        }
+    }
+    if {$status || [llength $errors]} {
+        fail "ngspice failed in $log: [join [lrange $errors 0 2] {; }]"
+    }
+    return $log
+}
+
+proc characterise::figures {log names} {
+    if {[catch {records::read_log $log $names} figures]} {
+        fail $figures
+    }
+    return $figures
+}
+
+# BLOCK RUNS
+# Comparator delays and thresholds at the 10 and 75 kOhm slopes, then the
+# capacitance, switch resistances and leakage of the macro.
+proc characterise::blocks {setting} {
+    variable root
+    set parameters [dict create]
+    set comparator [file join $root bench model_comparator.sp]
+    set names {k_hi k_lo hi_delay_ns lo_delay_ns hi_slope_v_per_ns lo_slope_v_per_ns}
+    foreach rsens {10k 75k} {
+        set log [run $setting comparator_$rsens $comparator [list rsens $rsens]]
+        set figures [figures $log $names]
+        foreach side {hi lo} {
+            dict set parameters ${side}_delay_$rsens [dict get $figures ${side}_delay_ns]
+            dict set parameters ${side}_slope_$rsens [dict get $figures ${side}_slope_v_per_ns]
+        }
+        if {$rsens eq "10k"} {
+            dict set parameters k_hi [dict get $figures k_hi]
+            dict set parameters k_lo [dict get $figures k_lo]
+        }
+    }
+
+    set log [run $setting loads [file join $root bench model_loads.sp] {}]
+    set figures [figures $log {c_x c_idle i_leak r_precharge r_switch}]
+    dict for {name value} $figures {
+        dict set parameters $name $value
+    }
+
+    # Power law exponents must be finite, so the delays must be positive.
+    foreach name {hi_delay_10k hi_delay_75k lo_delay_10k lo_delay_75k} {
+        if {[dict get $parameters $name] <= 0} {
+            fail "$name is [dict get $parameters $name] ns"
+        }
+    }
+    return $parameters
+}
+
+# Comparator noise at each trip point, the larger of the two.
+proc characterise::noise {setting} {
+    variable root
+    set log [run $setting noise [file join $root bench model_noise.sp] {}]
+    set figures [figures $log {noise_hi_v noise_lo_v}]
+    expr {max([dict get $figures noise_hi_v], [dict get $figures noise_lo_v])}
+}
+
+proc characterise::write_parameters {path parameters} {
+    set handle [open $path w]
+    dict for {name value} $parameters {
+        puts $handle "$name $value"
+    }
+    close $handle
+}
+
+# MODEL RUNS
+# The model and its bench are compiled into the run folder.
+proc characterise::compile {setting top sources} {
+    variable root
+    set image [file join [dict get $setting dir] $top.vvp]
+    set paths [list]
+    foreach source $sources {
+        lappend paths [file join $root $source]
+    }
+    if {[catch {exec iverilog -g2012 -s $top -o $image {*}$paths 2>@1} message]} {
+        fail "iverilog failed for $top: $message"
+    }
+    return $image
+}
+
+# vvp -N turns $stop into a non-zero exit, and $fatal exits non-zero too.
+proc characterise::simulate {image log args} {
+    if {[catch {exec vvp -N $image {*}$args > $log 2>@1}]} {
+        fail "vvp failed (log in $log)"
+    }
+    return $log
+}
