@@ -150,7 +150,7 @@ module krait_model (
   endtask
 
   task automatic step(input real h);
-    real g_pre, g_s, g_r, g_sel, g_total, target, drive, seconds;
+    real g_pre, g_s, g_r, g_sel, g_total, drive, seconds;
     seconds = h * 1e-9;
     g_pre   = pre_on ? 1.0 / r_precharge : 0.0;
     g_s     = conductance(r_sensor);
@@ -166,31 +166,24 @@ module krait_model (
         step_pair(v_cx, v_s, g_pre + 1.0 / (1.0 / g_r + r_switch), drive, g_s,
                   c_idle + c_sensor, seconds);
     end else begin
-      // Precharge, gaps and faults, idle ends first
-      if (!sel_s_on)
-        v_s = settle(v_s, v_cx, g_s, c_idle + c_sensor, seconds);
-      if (!sel_r_on)
-        v_r = settle(v_r, v_cx, g_r, c_idle + c_reference, seconds);
-      g_sel   = 0.0;
-      g_total = g_pre;
-      target  = drive;
-      if (sel_s_on)
-        g_sel += 1.0 / (1.0 / g_s + r_switch);
-      else begin
-        g_total += g_s;
-        target  += g_s * v_s;
+      // Precharge, gaps and faults
+      if (!sel_s_on && !sel_r_on) begin
+        // The idle end on the smaller resistor is solved with CX as a pair,
+        // and the other is settled first and held over the step. A shorted
+        // resistor's end held over a step would slow the precharge to a time
+        // constant of about step_ns times r_precharge over the resistor.
+        if (g_s >= g_r) begin
+          v_r = settle(v_r, v_cx, g_r, c_idle + c_reference, seconds);
+          step_pair(v_cx, v_s, g_pre + g_r, drive + g_r * v_r, g_s, c_idle + c_sensor, seconds);
+        end else begin
+          v_s = settle(v_s, v_cx, g_s, c_idle + c_sensor, seconds);
+          step_pair(v_cx, v_r, g_pre + g_s, drive + g_s * v_s, g_r, c_idle + c_reference, seconds);
+        end
+      end else begin
+        g_sel   = 1.0 / (1.0 / g_s + r_switch) + 1.0 / (1.0 / g_r + r_switch);
+        g_total = g_pre + g_sel;
+        v_cx    = settle(v_cx, drive / g_total, g_total, c_x, seconds);
       end
-      if (sel_r_on)
-        g_sel += 1.0 / (1.0 / g_r + r_switch);
-      else begin
-        g_total += g_r;
-        target  += g_r * v_r;
-      end
-      g_total += g_sel;
-      if (g_total > 0.0)
-        v_cx = settle(v_cx, target / g_total, g_total, c_x, seconds);
-      else
-        v_cx = v_cx - i_leak * seconds / c_x;
     end
 
     // Selected ends on the switch

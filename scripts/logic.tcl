@@ -7,7 +7,7 @@ file mkdir $build
 # TESTBENCHES
 # name, top module, sources, figure printed
 set benches {
-  {krait_control_tb {tests/logic/krait_control_tb.sv tests/logic/krait_rc_stub.sv rtl/krait_control.sv} failures}
+  {krait_control_tb {tests/logic/krait_control_tb.sv model/krait_model.sv rtl/krait_control.sv} failures}
   {krait_control_reset_tb {tests/logic/krait_control_reset_tb.sv rtl/krait_control.sv} unknown_outputs}
 }
 

@@ -1,18 +1,30 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 
 module krait_control_tb;
 
-  localparam real PERIOD = 4.0;
-  localparam real TOLERANCE = 0.01;
+  localparam real PERIOD        = 4.0;
+  localparam real TOLERANCE     = 0.01;
   localparam int  MESSAGE_LIMIT = 40;
-  localparam bit [15:0] ORDER = 16'h6666;  // bit i set: interval i+1 is a reference interval
+  localparam bit [15:0] ORDER   = 16'h6666;  // bit i set: interval i+1 is a reference interval
+  localparam real OPEN          = 1e15;      // ohm
+  localparam real CHATTER       = 10.0;      // ns, length of the injected chatter
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
-  logic        hi, lo;
+  logic        hi, lo;                       // as the control sees them
+  logic        hi_model, lo_model;
   logic        en, pre, sel_s, sel_r, busy, done, fault;
   logic [15:0] count_s, count_r;
+
+  real vdd         = 1.2;
+  real r_sensor    = 10e3;
+  real r_reference = 20e3;
+  real c_route     = 0.2e-12;                // on RSNS and on RREF
+  real cx;
+
+  bit  chatter = 1'b0;
+  logic hi_chatter = 1'b0, lo_chatter = 1'b0;
 
   int failures = 0;
 
@@ -23,7 +35,29 @@ module krait_control_tb;
     .en, .pre, .sel_s, .sel_r, .count_s, .count_r, .busy, .done, .fault
   );
 
-  krait_rc_stub analog (.pre, .sel_s, .sel_r, .hi, .lo);
+  krait_model analog (
+    .vdd, .en, .pre, .sel_s, .sel_r, .r_sensor, .r_reference,
+    .c_sensor(c_route), .c_reference(c_route), .cx, .hi(hi_model), .lo(lo_model)
+  );
+
+  // COMPARATOR CHATTER
+  // With chatter set, each output toggles three times in its first 10 ns.
+  assign hi = hi_model ^ hi_chatter;
+  assign lo = lo_model ^ lo_chatter;
+
+  always @(posedge hi_model) if (chatter) begin
+    #3 hi_chatter = 1'b1;
+    #3 hi_chatter = 1'b0;
+    #2 hi_chatter = 1'b1;
+    #2 hi_chatter = 1'b0;
+  end
+
+  always @(posedge lo_model) if (chatter) begin
+    #3 lo_chatter = 1'b1;
+    #3 lo_chatter = 1'b0;
+    #2 lo_chatter = 1'b1;
+    #2 lo_chatter = 1'b0;
+  end
 
   // REPORTING
   task automatic fail(input string message);
@@ -34,6 +68,10 @@ module krait_control_tb;
 
   function automatic bit near(input real a, input real b);
     return (a - b < TOLERANCE) && (b - a < TOLERANCE);
+  endfunction
+
+  function automatic real magnitude(input real value);
+    return (value < 0.0) ? -value : value;
   endfunction
 
   // OUTPUT INVARIANTS
@@ -49,8 +87,8 @@ module krait_control_tb;
   end
 
   // EDGE TIMES
-  real t_en_rise, t_done, t_pre_rise, t_pre_fall, t_sel_rise, t_sel_fall, t_hi, t_lo;
-  bit  first_precharge, hi_taken, lo_taken, phase_r;
+  real t_en_rise, t_done, t_pre_rise, t_pre_fall, t_sel_rise, t_sel_fall, t_hi, t_lo, t_clock;
+  bit  first_precharge, hi_taken, lo_taken, hi_sampled, lo_sampled, phase_r;
   int  intervals, en_rises;
   int  clock_edges, edges_at_hi, edges_at_lo;
   real worst_error;
@@ -82,37 +120,61 @@ module krait_control_tb;
       fail($sformatf("precharge of %0.1f ns", t_pre_fall - t_pre_rise));
   end
 
+  // The third and fourth interval of every four are released on the falling
+  // clock edge, half a cycle later than the others.
   always @(posedge sel_s or posedge sel_r) if (rst_n) begin
+    real off;
     t_sel_rise = $realtime;
     hi_taken   = 1'b0;
     lo_taken   = 1'b0;
+    hi_sampled = 1'b0;
+    lo_sampled = 1'b0;
     #0.1;
     phase_r = sel_r;
-    if (!near(t_sel_rise - t_pre_fall, PERIOD))
-      fail($sformatf("%0.1f ns off before release", t_sel_rise - t_pre_fall));
+    off = (intervals % 4 >= 2) ? 1.5 * PERIOD : PERIOD;
+    if (!near(t_sel_rise - t_pre_fall, off))
+      fail($sformatf("interval %0d: %0.1f ns off before release, %0.1f ns expected", intervals + 1,
+                     t_sel_rise - t_pre_fall, off));
     if (intervals < 16 && phase_r != ORDER[intervals])
       fail($sformatf("interval %0d selects %s", intervals + 1, phase_r ? "R" : "S"));
   end
 
-  always @(posedge clk) clock_edges++;
-
-  always @(posedge hi) if ((sel_s || sel_r) && !hi_taken) begin
-    t_hi        = $realtime;
-    edges_at_hi = clock_edges;
-    hi_taken    = 1'b1;
+  // First edges of the model's own outputs, for the edge-timed interval
+  always @(posedge hi_model) if ((sel_s || sel_r) && !hi_taken) begin
+    t_hi     = $realtime;
+    hi_taken = 1'b1;
   end
 
-  always @(posedge lo) if ((sel_s || sel_r) && !lo_taken) begin
-    t_lo        = $realtime;
-    edges_at_lo = clock_edges;
-    lo_taken    = 1'b1;
+  always @(posedge lo_model) if ((sel_s || sel_r) && !lo_taken) begin
+    t_lo     = $realtime;
+    lo_taken = 1'b1;
+  end
+
+  // First rising clock edge that samples each input high. With chatter this
+  // can be later than the first edge of the input, because a short first
+  // pulse may fall between two clock edges.
+  always @(posedge clk) begin
+    clock_edges++;
+    t_clock = $realtime;
+    if (sel_s || sel_r) begin
+      if (hi === 1'b1 && !hi_sampled) begin
+        hi_sampled  = 1'b1;
+        edges_at_hi = clock_edges;
+      end
+      if (lo === 1'b1 && !lo_sampled) begin
+        lo_sampled  = 1'b1;
+        edges_at_lo = clock_edges;
+      end
+    end
   end
 
   // INTERVAL COUNTS
   always @(negedge sel_s or negedge sel_r) if (rst_n) begin
-    real  edge_count, error;
-    int   increment;
+    real edge_count, error, allowed;
+    int  increment;
     t_sel_fall = $realtime;
+    if (!near(t_sel_fall, t_clock))
+      fail($sformatf("select fell %0.2f ns after a rising clock edge", t_sel_fall - t_clock));
     #0.5;
     if (!fault) begin
       intervals++;
@@ -126,15 +188,18 @@ module krait_control_tb;
         edge_sum_s += edge_count;
         if (count_r != last_count_r) fail("reference count moved in a sensor interval");
       end
-      error = increment - edge_count;
-      if (error < 0.0) error = -error;
+      error = magnitude(increment - edge_count);
       if (error > worst_error) worst_error = error;
-      if (!hi_taken || !lo_taken || error >= 1.0)
-        fail($sformatf("interval %0d counts %0d against %0.2f edge-timed", intervals, increment, edge_count));
+
+      // Chatter can move either sampled edge by up to its own length.
+      allowed = chatter ? 1.0 + CHATTER / PERIOD : 1.0;
+      if (!hi_taken || !lo_taken || error >= allowed)
+        fail($sformatf("interval %0d counts %0d against %0.2f edge-timed", intervals, increment,
+                       edge_count));
 
       // Both synchronisers are two flops deep, so the count is exactly the
-      // number of clock edges from HI to LO.
-      if (increment != edges_at_lo - edges_at_hi)
+      // number of clock edges between the edges that first sample HI and LO.
+      if (!hi_sampled || !lo_sampled || increment != edges_at_lo - edges_at_hi)
         fail($sformatf("interval %0d counts %0d against %0d clock edges", intervals, increment,
                        edges_at_lo - edges_at_hi));
     end
@@ -183,19 +248,25 @@ module krait_control_tb;
   endtask
 
   task automatic set_analog(input real sensor, input real reference);
-    analog.r_sensor    = sensor;
-    analog.r_reference = reference;
-    analog.v_floor     = 0.0;
-    analog.cx_short    = 1'b0;
-    analog.chatter     = 1'b0;
+    r_sensor    = sensor;
+    r_reference = reference;
+    chatter     = 1'b0;
   endtask
 
-  task automatic normal_conversion(input string name, input real sensor, input bit chatter,
+  task automatic check_reset_values(input string name);
+    if (en !== 1'b0 || pre !== 1'b0 || sel_s !== 1'b0 || sel_r !== 1'b0 || busy !== 1'b0
+        || done !== 1'b0 || fault !== 1'b0 || count_s !== 16'd0 || count_r !== 16'd0)
+      fail($sformatf("%s: outputs not at their reset values", name));
+  endtask
+
+  // The phase sums carry four intervals from each clock phase, so they stay
+  // within four counts of the summed edge times.
+  task automatic normal_conversion(input string name, input real sensor, input bit with_chatter,
                                    input bit start_level, input bit restart_while_busy);
     bit finished;
     logic [15:0] held_s, held_r;
     set_analog(sensor, 20e3);
-    analog.chatter = chatter;
+    chatter = with_chatter;
     clear_record();
     if (start_level) begin
       @(negedge clk) start = 1'b1;
@@ -214,10 +285,17 @@ module krait_control_tb;
     check_idle(1'b0);
     if (intervals != 16) fail($sformatf("%s: %0d intervals", name, intervals));
     if (en_rises != 1)   fail($sformatf("%s: %0d wake-ups", name, en_rises));
-    if (edge_sum_s - count_s >= 8.0 || count_s - edge_sum_s >= 8.0) fail($sformatf("%s: sensor sum", name));
-    if (edge_sum_r - count_r >= 8.0 || count_r - edge_sum_r >= 8.0) fail($sformatf("%s: reference sum", name));
-    $display("%s: count_s = %0d count_r = %0d ratio = %0.4f worst_interval_error = %0.3f",
-             name, count_s, count_r, real'(count_s) / real'(count_r), worst_error);
+    if (!with_chatter) begin
+      if (magnitude(count_s - edge_sum_s) >= 4.0)
+        fail($sformatf("%s: sensor sum %0d against %0.2f edge-timed", name, count_s, edge_sum_s));
+      if (magnitude(count_r - edge_sum_r) >= 4.0)
+        fail($sformatf("%s: reference sum %0d against %0.2f edge-timed", name, count_r,
+                       edge_sum_r));
+    end
+    $write("%s: count_s = %0d (%0.2f edge-timed) count_r = %0d (%0.2f)", name, count_s, edge_sum_s,
+           count_r, edge_sum_r);
+    $display(" count ratio = %0.5f edge ratio = %0.5f worst_interval_error = %0.3f",
+             real'(count_s) / real'(count_r), edge_sum_s / edge_sum_r, worst_error);
 
     // Results hold, and neither a held start nor a start taken while busy restarts.
     held_s = count_s;
@@ -227,6 +305,7 @@ module krait_control_tb;
     if (busy || en_rises != 1) fail($sformatf("%s: conversion restarted", name));
     if (count_s != held_s || count_r != held_r || !done) fail($sformatf("%s: results not held", name));
     @(negedge clk) start = 1'b0;
+    chatter = 1'b0;
   endtask
 
   typedef enum {FROM_PRECHARGE, FROM_RELEASE, FROM_LO} fault_event_t;
@@ -252,38 +331,62 @@ module krait_control_tb;
     $display("%s: fault = %0b after %0.1f ns, intervals = %0d", name, fault, elapsed, intervals);
   endtask
 
-  // TEST SEQUENCE
-  initial begin
+  // A reset in the middle of the fifth interval's discharge
+  task automatic reset_in_conversion;
     set_analog(10e3, 20e3);
+    clear_record();
+    pulse_start();
+    wait (intervals == 4 && (sel_s || sel_r));
+    repeat (20) @(posedge clk);
+    #1 rst_n = 1'b0;
+    #0.5;
+    check_reset_values("reset in a conversion");
+    repeat (3) @(posedge clk);
+    #0.5;
+    check_reset_values("reset held");
+    $display("reset_in_conversion: outputs at reset values after %0d intervals", intervals);
+    #1 rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+  endtask
+
+  // TEST SEQUENCE
+  // The model's step is widened from 0.1 ns to keep the run short. It sets
+  // only where a crossing is interpolated, well under 1 ps here.
+  initial begin
+    analog.step_ns = 0.5;
     repeat (3) @(posedge clk);
     #1 rst_n = 1'b1;
     repeat (3) @(posedge clk);
     #0.5;
-    if (en || pre || sel_s || sel_r || busy || done || fault || count_s != 0 || count_r != 0)
-      fail("outputs not idle after reset");
+    check_reset_values("after reset");
 
     normal_conversion("sensor_10k", 10e3, 1'b0, 1'b0, 1'b1);
     normal_conversion("sensor_75k_chatter", 75e3, 1'b1, 1'b0, 1'b0);
     normal_conversion("sensor_30k_level", 30e3, 1'b0, 1'b1, 1'b0);
+    normal_conversion("sensor_75k", 75e3, 1'b0, 1'b0, 1'b0);
 
+    // CX held at 0 V, so HI is still high at the end of precharge
     set_analog(10e3, 20e3);
-    analog.cx_short = 1'b1;
+    force analog.v_cx = 0.0;
     fault_conversion("cx_short", FROM_PRECHARGE, 32 * PERIOD, 32 * PERIOD);
+    release analog.v_cx;
 
-    set_analog(-1.0, 20e3);
+    set_analog(OPEN, 20e3);
     fault_conversion("sensor_open", FROM_RELEASE, 2048 * PERIOD, 2048 * PERIOD);
 
-    set_analog(10e3, -1.0);
+    set_analog(10e3, OPEN);
     fault_conversion("reference_open", FROM_RELEASE, 2048 * PERIOD, 2048 * PERIOD);
 
     set_analog(10e3, 20e3);
-    analog.v_floor = 0.5;
+    force lo_model = 1'b0;
     fault_conversion("no_lo", FROM_RELEASE, 8192 * PERIOD, 8192 * PERIOD);
+    release lo_model;
 
-    set_analog(1e3, 20e3);
-    fault_conversion("short", FROM_LO, 1 * PERIOD, 3 * PERIOD);
+    set_analog(1.0, 20e3);
+    fault_conversion("sensor_short", FROM_LO, 1 * PERIOD, 3 * PERIOD);
 
-    normal_conversion("after_faults", 10e3, 1'b0, 1'b0, 1'b0);
+    reset_in_conversion();
+    normal_conversion("after_reset", 10e3, 1'b0, 1'b0, 1'b0);
 
     $display("failures = %0d", failures);
     $finish;
