@@ -22,7 +22,7 @@ KLAYOUT_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 .DELETE_ON_ERROR:
 
 .PHONY: all build check sim test logic review review-comparator review-ladder review-pins bad-inputs \
-	crossings layout layout-plot pex model flow datasheet clean
+	crossings layout layout-plot pex datasheet model drift flow clean
 
 all: build
 
@@ -34,7 +34,9 @@ $(COSIM): $(RTL)
 	iverilog -g2012 -s krait_control_cosim -o $@ $(RTL)
 
 logic: build
-	tclsh scripts/logic.tcl
+	mkdir -p $(BUILD)/logic; tclsh scripts/logic.tcl > $(BUILD)/logic/summary.txt; status=$$?; cat $(BUILD)/logic/summary.txt; \
+		[ $$status -eq 0 ] && grep -q '^failures = 0$$' $(BUILD)/logic/summary.txt \
+		&& grep -q '^unknown_outputs = 0$$' $(BUILD)/logic/summary.txt
 	ngspice -b tests/cases/cosim_smoke.sp > $(BUILD)/logic/cosim_smoke.log 2>&1
 	grep -q "^cosim_smoke = pass" $(BUILD)/logic/cosim_smoke.log
 	grep "^count_error_clk\|^cosim_smoke" $(BUILD)/logic/cosim_smoke.log
@@ -108,7 +110,7 @@ crossings:
 # SIGN-OFF
 # The configurations run side by side, so the short one fills the cores that
 # the long conversion runs leave idle. Each log is printed whole once its run ends.
-test: build check logic $(LAYOUT_GDS)
+test: build check logic model $(LAYOUT_GDS)
 	@git describe --always --dirty > $(BUILD)/signoff.commit 2>/dev/null \
 		|| echo "not a git checkout" > $(BUILD)/signoff.commit
 	@status=0; runs=""; \
@@ -156,9 +158,25 @@ pex: $(LAYOUT_GDS)
 	signoff sim signoff/krait.toml ratio --corner $(PEX_CORNER) --at rsens=10k,30k,75k --samples 0 \
 		--out $(BUILD)/pex/$(CORNER)
 
-# NOT BUILT YET
-model flow datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+# DATASHEET
+# From the runs of the last make test under build/signoff, which it never reruns.
+datasheet:
+	tclsh scripts/datasheet.tcl $(BUILD) doc
+
+# CONTROL LOGIC LAYOUT
+# The stock OpenROAD flow from an empty build/flow, then the routed slack at
+# each corner and the routing and antenna violations.
+flow:
+	tclsh scripts/flow.tcl
+
+# MODEL
+# The model's own testbench, and the supply-drift run of the design review
+# (one conversion at 10 kOhm in both interval orders).
+model:
+	tclsh scripts/model.tcl
+
+drift:
+	tclsh scripts/model.tcl drift
 
 clean:
 	rm -rf $(BUILD)

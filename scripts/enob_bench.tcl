@@ -56,7 +56,7 @@ foreach row $rows measured $ys residual $left {
     if {abs($error) > abs($worst)} {
         set worst $error
     }
-    puts $handle [format "%.3f,%d,%d,%.4f,%.3f,%.5f,%.3f" $rsens [dict get $row count_s] \
+    puts $handle [format "%.3f,%.0f,%.0f,%.4f,%.3f,%.5f,%.3f" $rsens [dict get $row count_s] \
                       [dict get $row count_r] [dict get $row conversion_us] $measured $error $residual]
 }
 close $handle

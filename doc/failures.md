@@ -38,6 +38,19 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **A d_cosim output wider than 32 bits never completed.** The Icarus shim passes one 32-bit word a port, so the wrapper has an input vector and two output vectors (status and counts). A single 39-bit output never completed a conversion (`tests/cases/cosim_smoke.sp`, run by hand).
 - **The specification's `make sim` line failed, or printed partial figures.** Make passed the command line's TEMP=-40 on to iverilog, which took it as its folder for temporary files, and with the logic built first the slow 75 kOhm conversion ran past its fixed run length and printed a count-ratio error from partial counts (design review W1). The Makefile now keeps CORNER, VDD, TEMP and RSENS from the tools, the `conversion` bench stops 100 ns after DONE under a bound from the control's own time-outs, and it prints ratio, count and current figures only for a complete conversion. `scripts/sim.tcl` prints no figures from a run that failed, and `make sim` prints none when DONE never came.
 
+## Model and its benches
+
+- **The model's parameter file was never read.** Icarus 13 stops a `case` on a string variable with "%cmp/u operand width mismatch", so the first model ignored +krait_parameters and, with its stepping loop dead, left CX at 0 V. The control then ended the first conversion in the CX-short fault (`bench/model_enob_tb.sv`, five sensor values, run by hand). The names are now matched by an if-else chain.
+- **Gauss-Seidel coupling slowed the discharge.** Each idle end was first settled towards the old CX, and CX then towards the new idle end, which lags the idle current by one step. At a 0.1 ns step the 10 kOhm interval came out 0.012% long with no idle capacitance at all (a plain RC case, run by hand). CX and the idle end are now solved as an exact linear pair over each step, and the same case reads within 10 fs.
+- **A shorted idle resistor held CX back in precharge.** With both selects off, the idle ends were settled first and held over the step, so a 1 Ohm sensor slowed the precharge to a time constant of about the step times r_precharge over the resistor. At a 0.5 ns step CX reached only 54% of VDD in 128 ns, and the control testbench's shorted-sensor case ended in the CX-short fault. The end on the smaller resistor is now solved as a pair with CX, and `make model` checks the precharge with a 1 Ohm sensor.
+- **Every 75 kOhm characterisation ran at 10 kOhm.** The run's `.param rsens=75k` was written ahead of the deck, whose own `.param rsens=10k` came later and won (`model` bench, tt, first run). The run's parameters now follow the deck body, as the sign-off writes them.
+- **The ENOB bench failed after its model run.** The record reader returns every field as a real, and `format %d` refused "500.0" after ten minutes of simulation (`enob` bench, slow, `signoff sim`). The counts are written with `%.0f`.
+- **The old control testbench counted from the wrong LO edge.** After the falling-edge release, four late reference intervals of the 75 kOhm chatter case counted 111 against 110 clock edges. The stand-in's LO rose 0.55 ns after a clock edge and its injected chatter pulled it low again before the next one, so the synchroniser first took LO one edge later, and the logic counted to that edge correctly. The testbench around the model records the first clock edge that samples each input high.
+
+## Speed
+
+- **A digital clock broke the co-simulation.** To take the clock's analog breakpoints out of the `conversion` bench, the clock was made an XSPICE d_osc in the digital domain (a copy of the bench at tt, run by hand). The Icarus shim then stopped with "time reversal" errors, since ngspice backs up rejected analog steps past events that Icarus has already taken. The bench keeps its analog clock through 50 Ohm.
+
 ## Build
 
 - **make test built no layout in a fresh clone.** The first `.ci/run` of the drawn core (commit d3fc061) ended SIGNOFF FAIL with "there is no file build/layout/krait_core.gds" in every row that holds the core, because the Makefile defined the GDS's path after the `test` rule that names it, and make expands a rule's prerequisites as it reads them. The work tree had a GDS from an earlier `make layout`, which hid it. The layout paths are now defined with the other paths at the top.
