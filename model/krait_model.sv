@@ -75,16 +75,20 @@ module krait_model (
   endtask
 
   // COMPARATOR DELAY
-  // A power law through the two characterised slopes, d = d10 (s10 / s)^p.
-  // It holds the offset term (1/s), the integrating term (1/sqrt s) and the
-  // fixed propagation delay well enough between the two points.
-  function automatic real delay_ns(input real slope, input real d10, input real s10,
-                                   input real d75, input real s75);
-    real exponent;
-    exponent = $ln(d75 / d10) / $ln(s10 / s75);
-    if (slope < 1e-9)
-      slope = 1e-9;
-    return d10 * $pow(s10 / slope, exponent);
+  // Each comparator trips where CX crosses its threshold less an input
+  // offset, and its output follows a fixed delay later. Against a ramp of
+  // slope s that is a delay d = fixed + offset / s, and the two are solved
+  // from the delays characterised at the 10 and 75 kOhm slopes. A positive
+  // offset trips late on a falling CX. A large negative one trips before the
+  // threshold is reached, as at the fast corner with the 75 kOhm slope.
+  function automatic real offset_v(input real d10, input real s10, input real d75,
+                                   input real s75);
+    return (d10 - d75) / (1.0 / s10 - 1.0 / s75);
+  endfunction
+
+  function automatic real fixed_ns(input real d10, input real s10, input real d75,
+                                   input real s75);
+    return d10 - offset_v(d10, s10, d75, s75) / s10;
   endfunction
 
   // Comparator noise becomes timing jitter at the crossing: rms noise over slope.
@@ -199,24 +203,32 @@ module krait_model (
   // The crossing instant is interpolated inside the step, and the output
   // moves one comparator delay later. HI is high while CX is below the HI
   // threshold, LO while it is below the LO threshold.
-  real hi_last, lo_last;  // CX less each threshold, at the last step
+  real hi_last, lo_last;  // CX less each trip level, at the last step
+
+  function automatic real hi_level_v;
+    return k_hi * vdd - offset_v(hi_delay_10k, hi_slope_10k, hi_delay_75k, hi_slope_75k);
+  endfunction
+
+  function automatic real lo_level_v;
+    return k_lo * vdd - offset_v(lo_delay_10k, lo_slope_10k, lo_delay_75k, lo_slope_75k);
+  endfunction
 
   task automatic compare(input real h);
     real hi_now, lo_now, fraction, slope, when;
-    hi_now = v_cx - k_hi * vdd;
-    lo_now = v_cx - k_lo * vdd;
+    hi_now = v_cx - hi_level_v();
+    lo_now = v_cx - lo_level_v();
     if ((hi_last >= 0.0) != (hi_now >= 0.0)) begin
       fraction = hi_last / (hi_last - hi_now);
       slope    = ((hi_last > hi_now) ? hi_last - hi_now : hi_now - hi_last) / h;
-      when     = (fraction - 1.0) * h + delay_ns(slope, hi_delay_10k, hi_slope_10k, hi_delay_75k,
-                                                 hi_slope_75k) + jitter_ns(slope);
+      when     = (fraction - 1.0) * h
+               + fixed_ns(hi_delay_10k, hi_slope_10k, hi_delay_75k, hi_slope_75k) + jitter_ns(slope);
       schedule_hi(hi_now < 0.0, when);
     end
     if ((lo_last >= 0.0) != (lo_now >= 0.0)) begin
       fraction = lo_last / (lo_last - lo_now);
       slope    = ((lo_last > lo_now) ? lo_last - lo_now : lo_now - lo_last) / h;
-      when     = (fraction - 1.0) * h + delay_ns(slope, lo_delay_10k, lo_slope_10k, lo_delay_75k,
-                                                 lo_slope_75k) + jitter_ns(slope);
+      when     = (fraction - 1.0) * h
+               + fixed_ns(lo_delay_10k, lo_slope_10k, lo_delay_75k, lo_slope_75k) + jitter_ns(slope);
       schedule_lo(lo_now < 0.0, when);
     end
     hi_last = hi_now;
@@ -262,8 +274,8 @@ module krait_model (
   initial begin
     load_parameters();
     cx       = v_cx;
-    hi_last  = v_cx - k_hi * vdd;
-    lo_last  = v_cx - k_lo * vdd;
+    hi_last  = v_cx - hi_level_v();
+    lo_last  = v_cx - lo_level_v();
     hi_level = (hi_last < 0.0);
     lo_level = (lo_last < 0.0);
     forever begin

@@ -150,10 +150,13 @@ proc characterise::blocks {setting} {
         dict set parameters $name $value
     }
 
-    # Power law exponents must be finite, so the delays must be positive.
-    foreach name {hi_delay_10k hi_delay_75k lo_delay_10k lo_delay_75k} {
-        if {[dict get $parameters $name] <= 0} {
-            fail "$name is [dict get $parameters $name] ns"
+    # The model solves each comparator's offset and fixed delay from the two
+    # slopes, so the 10 kOhm slope must be the steeper.
+    foreach side {hi lo} {
+        set fast [dict get $parameters ${side}_slope_10k]
+        set slow [dict get $parameters ${side}_slope_75k]
+        if {$slow <= 0 || $fast <= $slow} {
+            fail "$side slopes of $fast and $slow V/ns cannot separate offset and delay"
         }
     }
     return $parameters

@@ -121,9 +121,15 @@ module krait_model_tb;
     return (value < 0.0) ? -value : value;
   endfunction
 
-  function automatic real power_law(input real slope, input real d10, input real s10,
-                                    input real d75, input real s75);
-    return d10 * $pow(s10 / slope, $ln(d75 / d10) / $ln(s10 / s75));
+  // A comparator with offset b and fixed delay a has d = a + b / s against a
+  // ramp of slope s, through (s10, d10) and (s75, d75). Its edge on an RC
+  // discharge comes a after CX crosses k VDD - b.
+  function automatic real trip(input real resistance, input real k, input real d10,
+                               input real s10, input real d75, input real s75);
+    real offset, fixed;
+    offset = (d10 - d75) / (1.0 / s10 - 1.0 / s75);
+    fixed  = d10 - offset / s10;
+    return tau(resistance) * $ln(v_release / (k * vdd - offset)) + fixed;
   endfunction
 
   // SETTINGS
@@ -156,7 +162,7 @@ module krait_model_tb;
     precharge(PRECHARGE);
   endtask
 
-  // Distinct power laws for the two comparators, so a swap shows.
+  // Distinct delay laws for the two comparators, so a swap shows.
   task automatic set_characterised;
     analog.hi_delay_10k = 5.0;
     analog.hi_slope_10k = 4.5e-3;
@@ -239,24 +245,26 @@ module krait_model_tb;
   endtask
 
   // COMPARATOR DELAY
-  // The slope at a crossing of a plain RC discharge is k VDD / tau.
   task automatic check_delays;
     real resistances[3];
-    real length, slope;
+    real length;
     resistances = '{10e3, 30e3, 75e3};
     set_plain();
     set_characterised();
     foreach (resistances[i]) begin
       interval(1'b0, resistances[i], length);
-      slope = 0.75 * vdd / tau(resistances[i]);
-      check($sformatf("hi_delay_%0dk", int'(resistances[i] / 1e3)),
-            t_hi - t_release - crossing(resistances[i], 0.75),
-            power_law(slope, 5.0, 4.5e-3, 9.0, 0.6e-3), EDGE, "ns");
-      slope = 0.25 * vdd / tau(resistances[i]);
-      check($sformatf("lo_delay_%0dk", int'(resistances[i] / 1e3)),
-            t_lo - t_release - crossing(resistances[i], 0.25),
-            power_law(slope, 6.0, 1.5e-3, 11.0, 0.2e-3), EDGE, "ns");
+      check($sformatf("hi_edge_%0dk", int'(resistances[i] / 1e3)), t_hi - t_release,
+            trip(resistances[i], 0.75, 5.0, 4.5e-3, 9.0, 0.6e-3), EDGE, "ns");
+      check($sformatf("lo_edge_%0dk", int'(resistances[i] / 1e3)), t_lo - t_release,
+            trip(resistances[i], 0.25, 6.0, 1.5e-3, 11.0, 0.2e-3), EDGE, "ns");
     end
+
+    // A negative delay at the slow slope is an early trip
+    analog.hi_delay_75k = -7.5;
+    interval(1'b0, 75e3, length);
+    check("hi_edge_75k_early", t_hi - t_release, trip(75e3, 0.75, 5.0, 4.5e-3, -7.5, 0.6e-3),
+          EDGE, "ns");
+    set_characterised();
   endtask
 
   // PRECHARGE

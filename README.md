@@ -116,22 +116,26 @@ Three planted faults are caught in `make test`, each a patch applied by the sign
 
 ## Using it
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen and KLayout, the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`. `make`, `patch` and Tcl come from Debian and are installed by `.ci/run`.
+The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen, KLayout, OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`. `make`, `patch`, Tcl and gnuplot come from Debian and are installed by `.ci/run`.
 
 | Command | What it does |
 |---|---|
 | `make sim CORNER=tt VDD=1.2 TEMP=27 RSENS=10k` | The whole circuit on the schematics in ngspice, with the control logic through d_cosim (Icarus). Prints both counts, each interval's count against its edge-timed length, the edge-timed and count-ratio errors and the supply current. The run stops 100 ns after DONE, and fails with its own message when DONE never comes or the conversion ends in FAULT. A conversion that did not complete prints no ratio, count or current figure. CORNER is tt, ss, ff, sf or fs, and the passives follow it. |
 | `make layout` | Magic draws krait_core from layout/core.tcl into build/layout, then the sign-off's DRC (KLayout) and LVS (netgen) check it. |
 | `make pex CORNER=ff` | The `ratio` bench at 10, 30 and 75 kOhm with krait_core extracted from its layout, at one sign-off corner (tt, ss or ff). |
-| `make test` | Builds the logic and the layout, runs the Icarus testbenches and the co-simulation smoke test, then `signoff run` on each configuration in signoff/, then prints signoff/pending. |
+| `make test` | Builds the logic and the layout, runs `make check`, the Icarus testbenches, the model's testbench and the co-simulation smoke test, then `signoff run` on each configuration in signoff/, then prints signoff/pending. |
 | `make logic` | The Icarus testbench, the reset test and the co-simulation smoke test. |
 | `make review` | The recorded design-review runs, one bench at one corner each (doc/results.md). |
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, four runs at a time (doc/results.md). |
 | `make layout-plot` | Redraws the layout picture doc/krait_core.png from the built GDS, with KLayout. |
+| `make model` | The timed model's own testbench in Icarus: each interval, delay, leakage, precharge, idle-branch, supply and noise case against its closed form, and a parameter file with an unknown name, which must stop the run. |
+| `make drift` | One conversion of the model at 10 kOhm in both interval orders, with a 10 mV supply ramp and with a 0.1% drift of the timing capacitor across it (design review R6). |
+| `make flow` | The stock OpenROAD flow on sg13g2_stdcell for krait_control at 250 MHz into build/flow, then the routed design's worst slack at the slow and fast Liberty corners with a 5% derate, and its routing and antenna violations. |
+| `make datasheet` | Writes doc/datasheet.md and its plots from the runs of the last `make test`. |
+| `make check` | The tests of the project's own measurements: ENOB arithmetic, report and record reading. |
 
 Recorded in fresh clones on 8 cores with other runs beside them: the specification's `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` took 21 min 8 s and ended with DONE and no FAULT (commit 4ed8728), `make layout` took 21 s and `make pex CORNER=ff` 2 min 7 s (commit b03c90d).
 
-`make model`, `make flow` and `make datasheet` are not built yet and fail with a message. They are listed in signoff/pending.
 
 ## Sign-off
 

@@ -50,6 +50,7 @@ Each failure met while building krait, with its cause and the fix that went in. 
 ## Speed
 
 - **A digital clock broke the co-simulation.** To take the clock's analog breakpoints out of the `conversion` bench, the clock was made an XSPICE d_osc in the digital domain (a copy of the bench at tt, run by hand). The Icarus shim then stopped with "time reversal" errors, since ngspice backs up rejected analog steps past events that Icarus has already taken. The bench keeps its analog clock through 50 Ohm.
+- **A clock inside the logic simulation broke it too.** With the 250 MHz clock generated in the d_cosim wrapper itself, the analog solver lost the clock's breakpoints and 3 us of the `conversion` bench ran in 18 s against 122 s (copies of the bench at tt on the schematics, run by hand). A whole conversion gave the same counts in every interval, but the shim reported 33 "time reversal" errors, and a run with errors is void. The bench keeps its analog clock, and CI time was found elsewhere: the `comparator` bench now takes a largest step of 0.5 ns.
 
 ## Build
 
