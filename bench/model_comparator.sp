@@ -35,7 +35,7 @@ XFLO qlo qlon 0 lo vdd vdd 0 sg13g2_dfrbp_1
 
 VHALF half 0 {vdd/2}
 
-.tran 0.2n {tstop} 0 0.5n
+.tran 20p {tstop} 0 0.5n
 
 .control
 set num_threads=1

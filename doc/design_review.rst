@@ -66,8 +66,16 @@ of the README, each with the run that made it.
      - Alternating S R S R leaves a linear drift of 0.59 us times its rate.
      - minor
      - The order S R R S, repeated, gives both phases the same mean time.
-     - The control's testbench checks the order on every conversion. The
-       drift run on the model is not built yet and is listed as open.
+     - The control's testbench checks the order on every conversion.
+       ``make drift`` runs the model over one conversion at 10 kOhm in both
+       orders. A 0.1% drift of the timing capacitor across the conversion
+       moves the ratio by -0.0003% in S R R S and -0.0065% in S R S R. A
+       10 mV supply ramp moves it by +0.0185% in either order, against the
+       0.01% that the review asked of S R R S: the thresholds rise while CX
+       falls, which shortens each interval by its own time constant times
+       the supply's relative slope, and no order cancels that. The miss is
+       written in doc/results.md, and the README's integration notes give
+       the sensitivity to a supply ramp.
    * - Second review, case 1
      - Only the idle resistor's bottom node loads CX, so unequal pin
        capacitance on RSNS and RREF gives (C_RREF - C_RSNS)/C at every sensor
@@ -114,10 +122,14 @@ of the README, each with the run that made it.
        alike and the counts can be eight counts from the summed edge times
        (456/896 at tt and 10 kOhm, 1.8% from 0.5).
      - serious
-     - The README gives the count ratio beside the edge-timed ratio at every
-       corner. The falling-edge release of alternate intervals comes with
-       the model and is listed as open.
-     - ``conversion`` bench at every corner in ``make test``.
+     - The third and fourth interval of every four are released on the
+       falling clock edge, so each phase has four intervals at either clock
+       phase. The model does the same through the control, and the README
+       and the datasheet give the count ratio beside the edge-timed ratio.
+     - ``conversion`` bench at every corner in ``make test``. The ``enob``
+       bench's record over 200 sensor values, whose count-ratio error curve
+       is in the datasheet. The control's testbench checks the late release
+       and holds each phase sum within 4 counts of its edge-timed sum.
    * - W4
      - HI works on its NMOS pair and LO on its PMOS pair, so d_LO - d_HI
        follows the NMOS-PMOS skew, which no sign-off corner moves.
@@ -130,5 +142,5 @@ of the README, each with the run that made it.
      - The fast corner averages about 248 uA over a conversion against the
        240 uA row, which is set at tt.
      - minor
-     - The results give the current at every corner, and the datasheet will.
+     - The results and the datasheet give the current at every corner.
      - ``conversion`` bench at every corner in ``make test``.

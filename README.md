@@ -29,7 +29,8 @@ VDD ─┬──────────────┬────────�
 | krait_capacitor | spice/krait_capacitor.sp | | 16 cap_cmim units of 28.8 um square, 20 pF nominal |
 | krait_core | spice/krait_core.sp | layout/core.tcl | Both comparators and the switch network, the drawn part of the macro |
 | krait_macro | spice/krait_macro.sp | | All five blocks |
-| krait_control | rtl/krait_control.sv | | Sequencer and counters, with a vector wrapper for ngspice's d_cosim |
+| krait_control | rtl/krait_control.sv | OpenROAD, flow/ | Sequencer and counters, with a vector wrapper for ngspice's d_cosim |
+| krait_model | model/krait_model.sv | | Timed real-number model of krait_macro for the chip's simulations |
 
 The ladder, bias and capacitor stay schematic, with estimated wire loads, until the drawn core is signed off.
 
@@ -45,13 +46,53 @@ The ladder, bias and capacitor stay schematic, with estimated wire loads, until 
 | RSNS, RREF | analog | Bottom ends of the sensor and the reference |
 | HI, LO | output | High while CX is below 0.75 VDD or 0.25 VDD |
 
-A conversion is started by `start`. The control raises EN, waits 1024 cycles, and runs sixteen intervals in the order S R R S, repeated. Each interval is 32 cycles of precharge, one cycle with every switch off, and the discharge of the phase, counted from the first synchronised HI to the first synchronised LO. COUNT_S and COUNT_R hold the sums at DONE. FAULT ends a conversion with every switch off when CX stays high after precharge, when HI or LO does not come within 2048 or 8192 cycles of release, or when an interval counts fewer than 8 cycles.
+A conversion is started by `start`. The control raises EN, waits 1024 cycles, and runs sixteen intervals in the order S R R S, repeated. Each interval is 32 cycles of precharge, one cycle with every switch off, and the discharge of the phase, counted from the first synchronised HI to the first synchronised LO. The third and fourth interval of every four are released on the falling clock edge, half a cycle late, so each phase has four intervals at either clock phase and the quantisation of its sum is halved. COUNT_S and COUNT_R hold the sums at DONE. FAULT ends a conversion with every switch off when CX stays high after precharge, when HI or LO does not come within 2048 or 8192 cycles of release, or when an interval counts fewer than 8 cycles.
+
+### Control logic
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 250 MHz |
+| rst_n | input | Asynchronous reset, released on clk |
+| start | input | A rising level starts a conversion, sampled on clk; ignored while busy |
+| hi, lo | input | Comparator outputs, asynchronous, each through two flip-flops |
+| en, pre, sel_s, sel_r | output | To the macro. sel_s and sel_r rise on either clock edge and fall on the rising one |
+| count_s, count_r | output | 16-bit sums of the sensor and reference intervals, valid at done |
+| busy, done, fault | output | busy from start to the end, done at the end, fault as above |
+
+Every output has a defined value in reset. The chip's logic must drive `start` and release `rst_n` on clk, since the control has no synchroniser of its own for them. flow/ puts the control through the stock OpenROAD flow on sg13g2_stdcell with these budgets (flow/krait_control.sdc).
+
+### Timed model
+
+model/krait_model.sv is a real-number SystemVerilog model of krait_macro for the chip's simulations. CX is precharged through the gate's resistance and discharged through the selected resistor with the switch resistance in series. The idle resistor's bottom end floats with its capacitance, so the idle branch of design review R3 is in the model, and so is a leakage current on CX. Each comparator trips where CX crosses its threshold, a fraction of VDD, less an input offset, and its output follows a fixed delay later, so its delay against a ramp of slope s is fixed + offset / s. Comparator noise is a seeded timing jitter of noise_v over the slope. VDD is a real input, so the thresholds follow a supply ramp.
+
+| Port | Type | Function |
+|---|---|---|
+| vdd | real input | Supply, V |
+| en, pre, sel_s, sel_r | input | As on the macro |
+| r_sensor, r_reference | real input | Resistance from CX to RSNS and to RREF, routes included, Ohm |
+| c_sensor, c_reference | real input | Capacitance outside the macro on RSNS and on RREF, F |
+| cx | real output | CX, V |
+| hi, lo | output | As on the macro |
+
+Its parameters default to the typical corner and are read from a file given as `+krait_parameters=FILE`, one name and value a line. The `model` bench of the sign-off writes such a file at every corner from its own block runs (scripts/characterise.tcl):
+
+| Parameter | Block run |
+|---|---|
+| k_hi, k_lo | Ladder taps at rest over VDD, loaded by both comparators (bench/model_comparator.sp) |
+| hi_delay_10k, hi_slope_10k, lo_delay_10k, lo_slope_10k, and the same at 75k | Each comparator's delay from CX crossing its resting tap, and CX's slope there, in a 10 and a 75 kOhm discharge (bench/model_comparator.sp) |
+| c_x | CX ramped from 0.75 to 0.25 VDD with every switch off, the CX route included (bench/model_loads.sp) |
+| c_idle | RSNS ramped the same way |
+| i_leak | Current drawn from CX at mid-supply, every switch off |
+| r_precharge, r_switch | PRE on with 20 kOhm on CX, SEL_S on with 10 kOhm from mid-supply. One r_switch serves both select switches, which are drawn as mirror images |
+| noise_v | Output noise over the low-frequency gain at each comparator's DC trip point, from .noise (bench/model_noise.sp, `enob` bench only). An estimate, since ngspice has no periodic noise analysis |
 
 ## Integration
 
 - The sensor and the reference are joined at their top ends to CX, and at their bottom ends to RSNS and RREF. The bench models each connection as a short on-die route of 5 Ohm with 0.1 pF at each end, and the figures below are taken with it. Route resistance counts against the ratio error.
 - The idle resistor's bottom node loads CX, so the capacitance on RSNS and on RREF enters the ratio to first order as (C_RREF - C_RSNS)/C. Keep the two routes within 20 fF of each other. In `make review-pins`, 0.2 pF more on one side moved the ratio error by about 1% (doc/results.md). The core itself adds 0.84 fF more on RREF than on RSNS (Layout, below).
 - Keep each route under 0.2 pF at each end. With 0.5 pF at each end of both routes the 75 kOhm error grew by about a third of a percent in `make review-pins`.
+- A supply that moves during a conversion shifts the ratio, because the thresholds follow VDD while CX falls: each interval shortens by its time constant times the supply's relative slope. In `make drift` a 10 mV ramp across a 10 kOhm conversion (9.3 us) moved the model's ratio by +0.018%, in either interval order. A drift common to both resistors, such as the capacitor's, is what the order S R R S cancels (design review R6).
 - Each comparator selects its input pair from the level of its reference input: the NMOS pair at 0.75 VDD, the PMOS pair at 0.25 VDD. Both instances are the same circuit.
 
 ## Layout
