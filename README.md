@@ -121,7 +121,7 @@ The difference between RSNS and RREF is well inside the 20 fF that the integrati
 
 ## Results
 
-Figures from `make test` on commit b03c90d in the work tree (`signoff run signoff/krait.toml` and `signoff run signoff/krait_core.toml`, 2026-12-20). Every figure that holds krait_core comes from its extracted layout, with the bias, ladder and capacitor still schematic. The worst case over the row's corners and conditions is given. doc/results.md has the figures behind each row.
+Figures from `make test` on commit e2a3e7f in the work tree (`signoff run signoff/krait.toml` and `signoff run signoff/krait_core.toml`, 2026-12-21). Every figure that holds krait_core comes from its extracted layout, with the bias, ladder and capacitor still schematic. Model figures come from the timed model with parameters characterised in the same run at the same corner. The worst case over the row's corners and conditions is given. doc/results.md has the figures behind each row, and the datasheet ([doc/datasheet.md](doc/datasheet.md)) is generated from this run.
 
 | Row of the specification | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -129,30 +129,35 @@ Figures from `make test` on commit b03c90d in the work tree (`signoff run signof
 | The same, every corner, extracted core | 1.0% | 0.235% | fast, 10 kOhm | met |
 | Worst of 20 mismatch samples at 10 kOhm, typical | 1.2% | 0.221% | tt, sample 7 | met |
 | Ratio shift between 1.08 and 1.32 V, at -40 and 125 C | 0.4% | 0.040% | 10 kOhm, -40 C | met |
-| Comparator delay at either threshold, 10 kOhm slope, every corner, extracted | 12 ns | 9.23 ns | slow, LO | met (also as core_delay on krait_core alone) |
-| Average supply current over a conversion, 10 kOhm, typical | 240 uA | 165.9 uA | tt | met |
-| Resistance ENOB from the model, slow corner | 7.0 bit | | | open: the model is not built |
+| Comparator delay at either threshold, 10 kOhm slope, every corner, extracted | 12 ns | 9.19 ns | slow, LO | met (also as core_delay on krait_core alone) |
+| Average supply current over a conversion, 10 kOhm, typical | 240 uA | 165.8 uA | tt | met |
+| Resistance ENOB over 10 to 75 kOhm, model at slow-corner parameters | 7.0 bit | 9.53 bit | slow | met |
 | Whole-circuit conversion, edge-timed ratio error, typical | 0.5% | 0.202% | tt, 10 kOhm | met |
 | The same, every corner | 1.0% | 0.237% | fast, 10 kOhm | met |
 | Each interval's count against its edge-timed interval | 1 clock | 0.67 clock | slow, 10 kOhm | met |
 | Bias settling after a supply ramp or an EN step, every corner | 2 us | 0.25 us | slow, EN step | met |
-| Model against transistors | 0.3% | | | open: the model is not built |
-| Logic bench around the model (Icarus) | 0 failures | | | open: the bench runs around a behavioural stand-in |
+| Model against transistors, interval ratio at 10, 30 and 75 kOhm, every corner | 0.3% | 0.017% | slow, 10 kOhm | met |
+| Logic bench around the model (Icarus) | 0 failures | 0 | | met |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | met |
-| Flow slack at slow and fast, routing violations | 0 ns, 0 | | | open: the flow is not set up |
+| Flow: worst setup or hold slack, slow corner, 5% derate | 0 ns | 0.233 ns | hold | met |
+| Flow: worst setup or hold slack, fast corner, 5% derate | 0 ns | 0.069 ns | hold | met |
+| Flow: routing and antenna violations | 0 | 0 | | met |
 | Stretch: extracted-core ratio error, every corner | 0.6% | 0.235% | fast, 10 kOhm | met |
-| Stretch: ENOB | 8.0 bit | | | open: the model is not built |
+| Stretch: ENOB | 8.0 bit | 9.53 bit | slow | met |
 
-The counts themselves carry the clock's quantisation, which repeats in all eight intervals of a phase because every release is synchronous. At 10 kOhm, COUNT_S / COUNT_R is 0.885% from Rsens / Rref at tt, 1.613% at slow and 0.990% at fast, against 0.202%, 0.228% and 0.237% for the edge-timed ratio of the same runs (`conversion` bench, `make test`). Releasing alternate intervals on the falling clock edge will halve it, and is listed as open.
+Every row is met, and signoff/pending lists nothing.
+
+The counts carry the clock's quantisation. The third and fourth interval of every four are released on the falling clock edge, which bounds each phase sum to four counts from its edge-timed sum where synchronous releases allowed eight. At 10 kOhm, COUNT_S / COUNT_R is 0.000% from Rsens / Rref at tt, 0.402% at slow and 0.990% at fast, against 0.202%, 0.228% and 0.237% for the edge-timed ratio of the same runs (`conversion` bench). With synchronous releases (commit b03c90d) the counts read 0.885%, 1.613% and 0.990%. At fast both figures are the same because the 10 kOhm intervals round alike at either clock phase. Over the model's 200 sensor values at slow the worst count-ratio error is 0.739% (at 12.0 kOhm), and the datasheet plots it against Rsens.
 
 The average supply current is 115.5 uA at slow and 248.2 uA at fast, in the same runs. The row is set at tt. The constant-gm bias reference runs at 8.35 uA at fast against 5.15 uA at tt (doc/results.md).
 
-Three planted faults are caught in `make test`, each a patch applied by the sign-off to a copy of the project:
+Four planted faults are caught in `make test`, each a patch applied by the sign-off to a copy of the project:
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| Precharge one cycle short, in the control | tests/faults/short_precharge.patch | the control's Icarus testbench |
-| Comparator PMOS tail of one bias unit where nine are meant, in schematic and layout alike | tests/faults/pmos_tail_one_unit.patch | the comparator_delay row |
+| Precharge one cycle short, in the control | tests/faults/short_precharge.patch | logic_bench |
+| Comparator PMOS tail of one bias unit where nine are meant, in schematic and layout alike | tests/faults/pmos_tail_one_unit.patch | comparator_delay |
+| Lower device of the sensor T-switch at a tenth of its width, in schematic and layout alike | tests/faults/narrow_sensor_switch.patch | ratio_typ. It also moves the model's characterised switch resistance and its ratio (doc/results.md) |
 | Ladder taps swapped at the comparators in the top cell's wiring | tests/faults/swapped_taps.patch | LVS of krait_core |
 
 ## Using it
@@ -184,18 +189,17 @@ Recorded in fresh clones on 8 cores with other runs beside them: the specificati
 
 | Configuration | Kind | Holds | Verdict in `make test` |
 |---|---|---|---|
-| signoff/krait.toml | models | Every row of the specification, with krait_core extracted from its layout, the logic rows, and two planted faults | SIGNOFF OPEN |
+| signoff/krait.toml | models | Every row of the specification, with krait_core extracted from its layout: the transistor benches, the `model` and `enob` benches of the timed model, the logic bench and reset test, the OpenROAD flow, and three planted faults | SIGNOFF PASS |
 | signoff/krait_core.toml | analog | DRC, LVS and extraction of krait_core, its row core_delay on the extracted core alone, and the layout fault | SIGNOFF PASS |
 
-CI (`.ci/run`) installs the Debian packages it uses, builds the logic once with `TEMP=-40` on make's command line, and runs `make test`. It fails on SIGNOFF FAIL, on SIGNOFF ERROR and on any test that can't run.
+CI (`.ci/run`) installs the Debian packages it uses, builds the logic once with `TEMP=-40` on make's command line, runs `make test`, and then `make datasheet` from the runs just made. It fails on SIGNOFF FAIL, on SIGNOFF ERROR and on any test that can't run.
 
-`.ci/run` took 36 min 29 s on 8 cores in a fresh clone of commit 4e8834f, with shared/ beside it and HOME unset. Its sign-off figures equal those above to the last digit, signoff/krait.toml ended SIGNOFF OPEN and signoff/krait_core.toml SIGNOFF PASS. That is over the 30 minutes that CI aims at. The long pole is the `conversion` bench at the slow corner, which starts about 9 minutes into the run, behind the ratio and shift runs, with the planted faults after it. It ran for 24 min 43 s in that run, and for 19 min 30 s in the run before it (commit 56cb707, 31 min 21 s in all), on the same machine with the same netlists.
+CI_TIME
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part not built yet, each with its reason. In short:
+signoff/pending lists nothing: every row of the specification is met and every part is built. Each check that stays outside the sign-off is written down where it is used:
 
-- The timed real-number model is not built, so ENOB, the model's agreement, the logic bench around the model and the drift run of design review R6 are open.
-- The falling-edge release of alternate intervals, which halves the counts' quantisation, comes with the model.
-- `make flow` and `make datasheet` are not built.
-- The planted circuit fault that must move a figure of the model is not built.
+- The design review's drift run (R6) misses its 0.01% on a 10 mV supply ramp, in either interval order, for the reason given in doc/results.md.
+- The planted narrow-switch layout is not DRC-clean, which the models configuration does not check.
+- The flow's extraction corners are nominal rules scaled in capacitance only.

@@ -43,6 +43,7 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **The model's parameter file was never read.** Icarus 13 stops a `case` on a string variable with "%cmp/u operand width mismatch", so the first model ignored +krait_parameters and, with its stepping loop dead, left CX at 0 V. The control then ended the first conversion in the CX-short fault (`bench/model_enob_tb.sv`, five sensor values, run by hand). The names are now matched by an if-else chain.
 - **Gauss-Seidel coupling slowed the discharge.** Each idle end was first settled towards the old CX, and CX then towards the new idle end, which lags the idle current by one step. At a 0.1 ns step the 10 kOhm interval came out 0.012% long with no idle capacitance at all (a plain RC case, run by hand). CX and the idle end are now solved as an exact linear pair over each step, and the same case reads within 10 fs.
 - **A shorted idle resistor held CX back in precharge.** With both selects off, the idle ends were settled first and held over the step, so a 1 Ohm sensor slowed the precharge to a time constant of about the step times r_precharge over the resistor. At a 0.5 ns step CX reached only 54% of VDD in 128 ns, and the control testbench's shorted-sensor case ended in the CX-short fault. The end on the smaller resistor is now solved as a pair with CX, and `make model` checks the precharge with a 1 Ohm sensor.
+- **A power law of the slope could not take an early trip.** The first model took each comparator's delay as d10 (s10/s)^p through the two characterised points. At fast both comparators trip ahead of their resting taps with the 75 kOhm slope (HI -7.6 ns, LO -21.2 ns), so the law had no real exponent and the `model` bench stopped (`make test` on 1adc175). Where it did run it agreed within 0.068% at tt. Each comparator is now an input offset and a fixed delay, d = fixed + offset / s, which takes either sign and agrees within 0.02% at every corner.
 - **Every 75 kOhm characterisation ran at 10 kOhm.** The run's `.param rsens=75k` was written ahead of the deck, whose own `.param rsens=10k` came later and won (`model` bench, tt, first run). The run's parameters now follow the deck body, as the sign-off writes them.
 - **The ENOB bench failed after its model run.** The record reader returns every field as a real, and `format %d` refused "500.0" after ten minutes of simulation (`enob` bench, slow, `signoff sim`). The counts are written with `%.0f`.
 - **The old control testbench counted from the wrong LO edge.** After the falling-edge release, four late reference intervals of the 75 kOhm chatter case counted 111 against 110 clock edges. The stand-in's LO rose 0.55 ns after a clock edge and its injected chatter pulled it low again before the next one, so the synchroniser first took LO one edge later, and the logic counted to that edge correctly. The testbench around the model records the first clock edge that samples each input high.
@@ -51,6 +52,8 @@ Each failure met while building krait, with its cause and the fix that went in. 
 
 - **A digital clock broke the co-simulation.** To take the clock's analog breakpoints out of the `conversion` bench, the clock was made an XSPICE d_osc in the digital domain (a copy of the bench at tt, run by hand). The Icarus shim then stopped with "time reversal" errors, since ngspice backs up rejected analog steps past events that Icarus has already taken. The bench keeps its analog clock through 50 Ohm.
 - **A clock inside the logic simulation broke it too.** With the 250 MHz clock generated in the d_cosim wrapper itself, the analog solver lost the clock's breakpoints and 3 us of the `conversion` bench ran in 18 s against 122 s (copies of the bench at tt on the schematics, run by hand). A whole conversion gave the same counts in every interval, but the shim reported 33 "time reversal" errors, and a run with errors is void. The bench keeps its analog clock, and CI time was found elsewhere: the `comparator` bench now takes a largest step of 0.5 ns.
+
+- **The planted PMOS-tail fault stopped the comparator bench.** With the bench's first step raised from 20 ps to 0.2 ns along with its largest step, the faulty comparator's run at tt ended in "Timestep too small" at the start of precharge, so the fault gave no figure and counted as not caught (`make test` on 1adde60). The benches keep a 20 ps first step with the 0.5 ns largest step, and the fault's runs complete at every corner.
 
 ## Build
 

@@ -1,6 +1,6 @@
 # Results
 
-The sign-off runs simulate krait_core as extracted from its layout (capacitance only), with the bias, ladder and capacitor still schematic and carrying their estimated wire loads. Runs named `make test` are `signoff run signoff/krait.toml` and `signoff run signoff/krait_core.toml` on commit b03c90d in the work tree, whose logs are under build/signoff/NAME/spec/BENCH/POINT/run.log. Runs named `make review-*` are recorded runs outside CI, one bench at one corner each through `scripts/sim.tcl`, on the schematics of the same commit. The crossings were run on an earlier commit, named in their section. The schematics carry no estimated wire loads in krait_core any more, since the layout gives them.
+The sign-off runs simulate krait_core as extracted from its layout (capacitance only), with the bias, ladder and capacitor still schematic and carrying their estimated wire loads. Runs named `make test` are `signoff run signoff/krait.toml` and `signoff run signoff/krait_core.toml` on commit e2a3e7f in the work tree (2026-12-21), whose logs are under build/signoff/NAME/spec/BENCH/POINT/. The interval-ratio, shift and start-up figures of that run equal, to the last digit, those of the run on b03c90d before the model was built, since their netlists and decks did not change. Runs named `make review-*` are recorded runs outside CI, one bench at one corner each through `scripts/sim.tcl`, on the schematics of commit b03c90d. The crossings were run on an earlier commit, named in their section. The schematics carry no estimated wire loads in krait_core any more, since the layout gives them.
 
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs).
 
@@ -31,13 +31,15 @@ The ratio and shift benches take a largest time step of 0.5 ns. At tt and 75 kOh
 
 ## Whole circuit
 
-krait_macro with krait_control in d_cosim, sixteen intervals at 10 kOhm (`conversion` bench, `make test`). The edge-timed ratio error comes from the summed interval lengths between HI and LO edges. The count ratio is COUNT_S / COUNT_R against Rsens / Rref. It carries the clock quantisation, which repeats in every interval of a phase because releases are synchronous (design review W3).
+krait_macro with krait_control in d_cosim, sixteen intervals at 10 kOhm (`conversion` bench, `make test`). The edge-timed ratio error comes from the summed interval lengths between HI and LO edges. The count ratio is COUNT_S / COUNT_R against Rsens / Rref. The third and fourth interval of every four are released on the falling clock edge (design review W3), so each phase sum holds four intervals at either clock phase.
 
 | Corner | Ratio error (edges) | Count-ratio error | COUNT_S / COUNT_R | Worst count against edges | Supply current | DONE at |
 |---|---|---|---|---|---|---|
-| tt | 0.202% | 0.885% | 456 / 904 | 0.47 clock | 165.9 uA | 13.48 us |
-| slow | 0.228% | 1.613% | 504 / 992 | 0.67 clock | 115.5 uA | 14.21 us |
-| fast | 0.237% | 0.990% | 408 / 808 | 0.32 clock | 248.2 uA | 12.68 us |
+| tt | 0.202% | 0.000% | 452 / 904 | 0.53 clock | 165.8 uA | 13.48 us |
+| slow | 0.228% | 0.402% | 500 / 996 | 0.67 clock | 115.5 uA | 14.23 us |
+| fast | 0.237% | 0.990% | 408 / 808 | 0.32 clock | 248.2 uA | 12.69 us |
+
+With every release on the rising edge (commit b03c90d), the same runs read 0.885%, 1.613% and 0.990%. The falling-edge release bounds each phase sum's quantisation to four counts where it was eight, but at a given sensor value it can still sit at the bound: at fast, the sensor interval (50.68 clocks) rounds up at both clock phases and the reference interval (101.12 clocks) rounds down at both, so the counts are those of the synchronous release. The model's record over 200 sensor values (ENOB, below) shows the effect on average.
 
 The supply-current row is set at tt (240 uA). At the fast corner the bias reference runs at 8.35 uA against 5.15 uA at tt (startup table below), as a constant-gm bias does, and the average is 248 uA (design review W5).
 
@@ -58,13 +60,15 @@ HI and LO inside krait_core, on the real bias and ladder with the 10 kOhm discha
 
 | Corner | d_HI | d_LO | d_LO - d_HI | VL at rest / at crossing | Supply current |
 |---|---|---|---|---|---|
-| tt | 5.47 ns | 5.01 ns | -0.46 ns | 302.1 / 301.7 mV | 139.7 uA |
-| slow | 7.67 ns | 9.23 ns | +1.56 ns | 271.9 / 271.6 mV | 92.9 uA |
-| fast | 2.13 ns | 0.43 ns | -1.71 ns | 333.3 / 332.8 mV | 216.2 uA |
+| tt | 5.45 ns | 4.99 ns | -0.46 ns | 302.1 / 301.7 mV | 139.7 uA |
+| slow | 7.63 ns | 9.19 ns | +1.56 ns | 271.9 / 271.6 mV | 92.9 uA |
+| fast | 2.12 ns | 0.41 ns | -1.71 ns | 333.3 / 332.8 mV | 216.2 uA |
 
-The same bench in signoff/krait_core.toml (row core_delay, `make test`) runs on the same extraction, with the flip-flop loads extracted too, and its delays agree within 0.01 ns (worst 9.23 ns, LO at slow).
+The bench takes a largest time step of 0.5 ns, with a 20 ps first step. Against 0.2 ns it read each delay under 50 ps early at slow on the schematic (6.00 and 7.44 ns against 6.05 and 7.47 ns, through `scripts/sim.tcl`), at under half the run time.
 
-With the 75 kOhm slope (`signoff sim signoff/krait.toml comparator --corner tt,slow,fast --at rsens=75k`, extracted core, outside CI), where the slope at VL is 0.2 mV/ns and 1 mV of offset moves an edge by 5 ns:
+The same bench in signoff/krait_core.toml (row core_delay, `make test`) runs on the same extraction, with the flip-flop loads extracted too, and its delays agree within 0.01 ns (worst 9.19 ns, LO at slow).
+
+With the 75 kOhm slope (`signoff sim signoff/krait.toml comparator --corner tt,slow,fast --at rsens=75k` on commit b03c90d, with the bench's earlier 0.2 ns step, extracted core, outside CI), where the slope at VL is 0.2 mV/ns and 1 mV of offset moves an edge by 5 ns:
 
 | Corner | d_HI | d_LO | d_LO - d_HI |
 |---|---|---|---|
@@ -125,6 +129,84 @@ The `switch` bench holds krait_switch alone on its schematic and is a design ben
 | tt | 17.8 Ohm | 222 Ohm | 45 ns | 0.13 nA | 38 fF | 3.93 ns |
 | slow | 20.3 Ohm | 344 Ohm | 88 ns | 0.01 nA | 40 fF | 3.92 ns |
 | fast | 20.0 Ohm | 180 Ohm | 32 ns | 6.7 nA | 37 fF | 4.03 ns |
+
+## Timed model
+
+The `model` bench characterises the blocks at its corner through the sign-off's header and netlist, so with krait_core extracted, writes the model's parameters, runs the model in Icarus with the `ratio` bench's timing, and runs the transistor `ratio` bench at 10, 30 and 75 kOhm (`make test`, build/signoff/krait/spec/model/CORNER/). Its figure is the worst difference between the two signed ratio errors.
+
+| Corner | 10 kOhm, transistors / model | 30 kOhm | 75 kOhm | Worst difference |
+|---|---|---|---|---|
+| tt | +0.202% / +0.204% | -0.071% / -0.073% | -0.187% / -0.188% | 0.0026% |
+| slow | +0.225% / +0.242% | -0.084% / -0.085% | -0.223% / -0.208% | 0.0174% |
+| fast | +0.235% / +0.228% | -0.073% / -0.075% | -0.164% / -0.160% | 0.0068% |
+
+The characterised parameters (parameters.txt in each run folder). The offset and fixed delay of each comparator are solved by the model from the two delays and slopes:
+
+| Parameter | tt | slow | fast |
+|---|---|---|---|
+| k_hi, k_lo | 0.7475, 0.2518 | 0.7471, 0.2518 | 0.7482, 0.2525 |
+| HI delay at the 10 / 75 kOhm slope | 5.63 / 12.50 ns | 7.82 / 21.79 ns | 2.30 / -7.56 ns |
+| LO delay at the 10 / 75 kOhm slope | 5.24 / 8.30 ns | 9.45 / 31.61 ns | 0.70 / -21.15 ns |
+| HI offset, fixed delay | +4.57 mV, 4.57 ns | +7.62 mV, 5.66 ns | -7.97 mV, 3.82 ns |
+| LO offset, fixed delay | +0.68 mV, 4.77 ns | +4.07 mV, 6.03 ns | -5.96 mV, 4.07 ns |
+| c_x (CX route included) | 20.50 pF | 22.50 pF | 18.49 pF |
+| c_idle | 50.0 fF | 50.7 fF | 49.5 fF |
+| i_leak (drawn from CX) | +0.145 nA | +0.001 nA | -6.031 nA |
+| r_precharge | 225 Ohm | 356 Ohm | 181 Ohm |
+| r_switch | 17.6 Ohm | 19.8 Ohm | 19.9 Ohm |
+
+The offsets include each comparator's own offset and the kickback on its tap. At fast they are negative, so both comparators trip ahead of their resting taps, as the comparator table at 75 kOhm shows. A first model took the delay as a power law of the slope through the same two points. It agreed within 0.068% at tt and 0.044% at slow but could not take the negative delays at fast (`make test` on 1adc175), so the model now has the offset and fixed delay, which agree within 0.02% at every corner.
+
+`make model` checks the model against closed forms (tests/model/krait_model_tb.sv): each interval, leakage, delay law (an early trip included), precharge, idle branch, supply change and seeded jitter. It ran in 17 s in `make test`, with no failure.
+
+## ENOB
+
+The `enob` bench at slow characterises the blocks as the `model` bench does, estimates comparator noise from .noise at each comparator's DC trip point, and runs krait_control around the model over 200 sensor values from 10 to 75 kOhm, with eight intervals a phase, counter quantisation and seeded jitter (`make test`, build/signoff/krait/spec/enob/slow/). The measured resistance is 20 kOhm times COUNT_S / COUNT_R. ENOB is log2 of the 65 kOhm span over sqrt(12) times the rms error left after a best-fit line, referred to the input through the line's slope (scripts/enob.tcl, tested by tests/enob_test.tcl).
+
+| Figure | Value |
+|---|---|
+| ENOB | 9.53 bit (limit 7.0, stretch 8.0) |
+| RMS error after the best-fit line | 25.4 Ohm |
+| Worst count-ratio error over the 200 values | 0.739% |
+| Comparator noise, rms, an estimate from .noise | 0.139 mV |
+
+The noise is an estimate, since ngspice has no periodic noise analysis: the output noise from 1 kHz to 10 GHz at each trip point over the low-frequency gain. At the 10 kOhm slope it is a jitter of a few tens of ps, small beside the 4 ns clock, so the ENOB is set by the counts' quantisation. With every release on the rising edge (the control of commit b03c90d, compiled with the same model and parameters, run once by hand with bench/model_enob_tb.sv), the same record gave 8.51 bits and 51.3 Ohm rms, so the falling-edge release is worth about one bit.
+
+## Drift
+
+`make drift` runs the model at its typical parameters over one conversion at 10 kOhm, with the control's timing, in the order S R R S and, for comparison, S R S R (design review R6). Intervals are edge-timed, with no quantisation or noise.
+
+| Drift across the conversion | S R R S | S R S R |
+|---|---|---|
+| Supply, +10 mV linear | +0.0185% | +0.0185% |
+| Timing capacitor, +0.1% linear | -0.0003% | -0.0065% |
+
+A drift common to both resistors, as of the capacitor, cancels in S R R S to 1/20 of what it leaves in S R S R. A supply ramp does not cancel in either order. The thresholds rise while CX falls, so each interval shortens by its own time constant times the supply's relative slope, and the sensor and reference intervals have different time constants. Its size, +0.0183% from (tau_R - tau_S) (dV/dt)/V, matches the run. The review asked for S R R S to hold the ratio within 0.01% on this ramp, and it does not: the miss is the ramp's own slope, which no order of intervals removes. It is written in the README's integration notes.
+
+## Control logic
+
+| Figure | Value | Run |
+|---|---|---|
+| logic_bench: failures of the control's testbench around the model | 0 | `logic` bench, `make test` |
+| logic_reset: outputs unknown after reset | 0 | `logic` bench, `make test` |
+| flow_slack_slow: worst setup or hold slack, slow corner, 5% derate | 0.233 ns (hold) | `flow` bench, `make test` |
+| flow_slack_fast: the same, fast corner | 0.069 ns (hold) | `flow` bench, `make test` |
+| flow_violations: routing and antenna violations | 0 | `flow` bench, `make test` |
+
+The control's testbench (tests/logic/krait_control_tb.sv) runs krait_control around the timed model: three conversions at 10, 30 and 75 kOhm (the last with comparator chatter injected on the model's outputs, and the 30 kOhm one with `start` held high), the order S R R S with the late release of the third and fourth interval of every four, each interval's count against the model's edge-timed interval within one clock (one clock plus the 10 ns of chatter in the chatter case), each phase sum within 4 counts of its edge-timed sum, DONE and BUSY, FAULT at its time-out for an open sensor, an open reference, a shorted sensor, a shorted CX and a missing LO, `start` while busy, and a reset in the middle of a conversion.
+
+The flow (`make flow`, flow/) runs the stock OpenROAD flow on sg13g2_stdcell with the slow and fast Liberty corners, then times the routed design one corner at a time with a 5% derate on cell and wire delays. Its nominal extraction is scaled by 1.12 at slow and 0.88 at fast, a little beyond the kit's minimum and maximum rule sets. The worst slack at both corners is a hold path (lo_meta to lo_sync at fast); setup has 0.28 ns at slow and 0.82 ns at fast.
+
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Precharge one cycle short, in the control | tests/faults/short_precharge.patch | logic_bench |
+| Comparator PMOS tail of one bias unit where nine are meant, schematic and layout alike | tests/faults/pmos_tail_one_unit.patch | comparator_delay |
+| Lower device of the sensor T-switch at a tenth of its width, schematic and layout alike | tests/faults/narrow_sensor_switch.patch | ratio_typ |
+| Ladder taps swapped at the comparators in the top cell's wiring (krait_core.toml) | tests/faults/swapped_taps.patch | LVS |
+
+The narrow switch reaches the model through its characterisation. In a copy of e2a3e7f with the patch applied, the `model` bench at tt (`signoff sim signoff/krait.toml model --corner tt`, run once by hand) characterised r_switch at 98.0 Ohm against 17.6 Ohm, and the model's ratio error at 10 kOhm moved from +0.204% to +0.602%. The transistors read +1.000%, since only the sensor's switch is narrow while the model puts one r_switch on both sides, so the model's agreement fell to 0.401%, past its 0.3% limit. The patched layout passes LVS but has four Metal1 spacing errors next to the narrow device, which the models configuration does not check.
 
 ## Design-review runs
 
