@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts flow_reports.tcl]
+source [file join $root scripts records.tcl]
 
 set work [file join $root build flow]
 set flow_minutes 20
@@ -46,12 +47,9 @@ proc run {minutes log args} {
 }
 
 proc read_text {path} {
-  if {![file isfile $path]} {
-    fail "$path is missing"
+  if {[catch {records::read_text $path} text]} {
+    fail $text
   }
-  set handle [open $path]
-  set text [read $handle]
-  close $handle
   return $text
 }
 

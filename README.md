@@ -180,7 +180,7 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim
 | `make datasheet` | Writes doc/datasheet.md and its plots from the runs of the last `make test`. |
 | `make check` | The tests of the project's own measurements: ENOB arithmetic, report and record reading. |
 
-Recorded in fresh clones on 8 cores with other runs beside them: the specification's `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` took 21 min 8 s and ended with DONE and no FAULT (commit 4ed8728), `make layout` took 21 s and `make pex CORNER=ff` 2 min 7 s (commit b03c90d).
+Recorded in fresh clones of commit 4aff9b5 on 8 cores, with other runs beside them: the specification's `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` took SIM_TIME, `make layout` 13 s, `make pex CORNER=ff` 1 min 6 s, `make model` 18 s (no failure), `make drift` 31 s and `make flow` 3 min 30 s (slack 0.233 ns at slow and 0.069 ns at fast, no violation). `make datasheet` takes under a second after `make test`, and `.ci/run` ran it in its clone from that clone's own runs.
 
 
 ## Sign-off
@@ -194,7 +194,7 @@ Recorded in fresh clones on 8 cores with other runs beside them: the specificati
 
 CI (`.ci/run`) installs the Debian packages it uses, builds the logic once with `TEMP=-40` on make's command line, runs `make test`, and then `make datasheet` from the runs just made. It fails on SIGNOFF FAIL, on SIGNOFF ERROR and on any test that can't run.
 
-CI_TIME
+`.ci/run` took 20 min 58 s on 8 cores in a fresh clone of commit 4aff9b5, with shared/ beside it and HOME unset. Both configurations ended SIGNOFF PASS, the planted faults were all caught, and every sign-off figure equals that of the work-tree run above to the last digit. The long pole is the `conversion` bench at the slow corner, which starts about 5 minutes into the run behind the ratio, shift and comparator runs (the locked row order) and runs for 13 min 22 s, with the planted faults after it. The `model`, `enob` and `flow` benches run beside the conversions. The work-tree `make test` on e2a3e7f took 25 min 41 s with other runs beside it.
 
 ## Open items
 
