@@ -180,7 +180,7 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim
 | `make datasheet` | Writes doc/datasheet.md and its plots from the runs of the last `make test`. |
 | `make check` | The tests of the project's own measurements: ENOB arithmetic, report and record reading. |
 
-Recorded in fresh clones of commit 4aff9b5 on 8 cores, with other runs beside them: the specification's `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` took SIM_TIME, `make layout` 13 s, `make pex CORNER=ff` 1 min 6 s, `make model` 18 s (no failure), `make drift` 31 s and `make flow` 3 min 30 s (slack 0.233 ns at slow and 0.069 ns at fast, no violation). `make datasheet` takes under a second after `make test`, and `.ci/run` ran it in its clone from that clone's own runs.
+Recorded in fresh clones of commit 4aff9b5 on 8 cores, with other runs beside them: the specification's `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` took 13 min 15 s and ended with DONE at 30.61 us and no FAULT (COUNT_S / COUNT_R 3720 / 992, edge-timed ratio error 0.201%, every count within 0.23 clock of its interval), `make layout` 13 s, `make pex CORNER=ff` 1 min 6 s, `make model` 18 s (no failure), `make drift` 31 s and `make flow` 3 min 30 s (slack 0.233 ns at slow and 0.069 ns at fast, no violation). On the next commit, whose flow script reads its reports through the shared record reader, `make flow` in the work tree took 4 min 6 s with the same figures. `make datasheet` takes under a second after `make test`, and `.ci/run` ran it in its clone from that clone's own runs.
 
 
 ## Sign-off

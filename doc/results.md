@@ -43,9 +43,9 @@ With every release on the rising edge (commit b03c90d), the same runs read 0.885
 
 The supply-current row is set at tt (240 uA). At the fast corner the bias reference runs at 8.35 uA against 5.15 uA at tt (startup table below), as a constant-gm bias does, and the average is 248 uA (design review W5).
 
-The specification's own line, `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k`, was run once in a fresh clone of commit 4ed8728, whose netlists and conversion bench are those of b03c90d. It took 21 min 8 s on one core of 8 with other runs beside it and ended with DONE at 30.60 us and no FAULT. COUNT_S / COUNT_R read 3720 / 992, every interval's count was within 0.23 clock of its edge-timed length, the edge-timed ratio error was 0.201%, and the macro drew 102.8 uA. The count ratio happens to fall on 3.75 exactly, so its error reads 0.000%.
+The specification's own line, `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k`, was run once in a fresh clone of commit 4aff9b5, on the schematics. It took 13 min 15 s on one core of 8 with other runs beside it and ended with DONE at 30.61 us and no FAULT. COUNT_S / COUNT_R read 3720 / 992, every interval's count was within 0.23 clock of its edge-timed length, the edge-timed ratio error was 0.201%, and the macro drew 102.8 uA. The sensor interval (464.92 clocks) rounds up and the reference interval (124.23 clocks) rounds down at both clock phases, and the count ratio falls on 3.75 exactly, so its error reads 0.000%.
 
-Bad inputs at tt (`make bad-inputs`):
+Bad inputs at tt (`make bad-inputs` on commit b03c90d, before the falling-edge release):
 
 | Sensor | Result |
 |---|---|
