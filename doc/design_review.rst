@@ -42,9 +42,12 @@ of the README, each with the run that made it.
      - Signed budget at both ends, idle node held near 0.3 pF (the drawn
        core adds about 50 fF on RSNS and on RREF, doc/results.md), route
        capacitance limit in the README's
-       integration notes and later the datasheet, idle branch in the model.
+       integration notes and the datasheet, idle branch in the model.
      - ``ratio`` bench at 10, 30 and 75 kOhm at every corner. ``make
        review-pins`` runs 75 kOhm with 0.5 pF at each pin end.
+       ``model_agreement`` at every corner, with the idle branch in the
+       model, and ``make model`` checks that branch against the
+       first-order law.
    * - R4
      - Comparators sized for 4 ns with the summing node at a rail need 290 to
        400 uA against 240 uA.

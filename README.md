@@ -194,7 +194,7 @@ Recorded in fresh clones of commit 4aff9b5 on 8 cores, with other runs beside th
 
 CI (`.ci/run`) installs the Debian packages it uses, builds the logic once with `TEMP=-40` on make's command line, runs `make test`, and then `make datasheet` from the runs just made. It fails on SIGNOFF FAIL, on SIGNOFF ERROR and on any test that can't run.
 
-`.ci/run` took 20 min 58 s on 8 cores in a fresh clone of commit 4aff9b5, with shared/ beside it and HOME unset. Both configurations ended SIGNOFF PASS, the planted faults were all caught, and every sign-off figure equals that of the work-tree run above to the last digit. The long pole is the `conversion` bench at the slow corner, which starts about 5 minutes into the run behind the ratio, shift and comparator runs (the locked row order) and runs for 13 min 22 s, with the planted faults after it. The `model`, `enob` and `flow` benches run beside the conversions. The work-tree `make test` on e2a3e7f took 25 min 41 s with other runs beside it.
+`.ci/run` took 20 min 58 s on 8 cores in a fresh clone of commit 4aff9b5, with shared/ beside it and HOME unset. Both configurations ended SIGNOFF PASS, the planted faults were all caught, and every sign-off figure equals that of the work-tree run above to the last digit. The long pole is the `conversion` bench at the slow corner, which starts about 5 minutes into the run behind the ratio, shift and comparator runs (the locked row order) and runs for 13 min 22 s, with the planted faults after it. The `model`, `enob` and `flow` benches run beside the conversions. The work-tree `make test` on e2a3e7f took 25 min 41 s with other runs beside it. A second `.ci/run`, in a fresh clone of 751f6b4 (whose changes from 4aff9b5 are the flow script's file reading and documents), took 28 min 57 s with the same verdicts and the same figures to the last digit. Its slow conversion ran 18 min 16 s against 13 min 22 s, on the same machine with the same netlists, so CI time on this machine varies by about a third from run to run.
 
 ## Open items
 
