@@ -213,24 +213,26 @@ module krait_model (
     return k_lo * vdd - offset_v(lo_delay_10k, lo_slope_10k, lo_delay_75k, lo_slope_75k);
   endfunction
 
+  // Output edge of a crossing inside the last step, from now: the
+  // interpolated crossing, the fixed delay and the jitter.
+  function automatic real edge_after(input real last, input real now, input real h,
+                                     input real fixed);
+    real fraction, slope;
+    fraction = last / (last - now);
+    slope    = ((last > now) ? last - now : now - last) / h;
+    return (fraction - 1.0) * h + fixed + jitter_ns(slope);
+  endfunction
+
   task automatic compare(input real h);
-    real hi_now, lo_now, fraction, slope, when;
+    real hi_now, lo_now;
     hi_now = v_cx - hi_level_v();
     lo_now = v_cx - lo_level_v();
-    if ((hi_last >= 0.0) != (hi_now >= 0.0)) begin
-      fraction = hi_last / (hi_last - hi_now);
-      slope    = ((hi_last > hi_now) ? hi_last - hi_now : hi_now - hi_last) / h;
-      when     = (fraction - 1.0) * h
-               + fixed_ns(hi_delay_10k, hi_slope_10k, hi_delay_75k, hi_slope_75k) + jitter_ns(slope);
-      schedule_hi(hi_now < 0.0, when);
-    end
-    if ((lo_last >= 0.0) != (lo_now >= 0.0)) begin
-      fraction = lo_last / (lo_last - lo_now);
-      slope    = ((lo_last > lo_now) ? lo_last - lo_now : lo_now - lo_last) / h;
-      when     = (fraction - 1.0) * h
-               + fixed_ns(lo_delay_10k, lo_slope_10k, lo_delay_75k, lo_slope_75k) + jitter_ns(slope);
-      schedule_lo(lo_now < 0.0, when);
-    end
+    if ((hi_last >= 0.0) != (hi_now >= 0.0))
+      schedule_hi(hi_now < 0.0, edge_after(hi_last, hi_now, h,
+                  fixed_ns(hi_delay_10k, hi_slope_10k, hi_delay_75k, hi_slope_75k)));
+    if ((lo_last >= 0.0) != (lo_now >= 0.0))
+      schedule_lo(lo_now < 0.0, edge_after(lo_last, lo_now, h,
+                  fixed_ns(lo_delay_10k, lo_slope_10k, lo_delay_75k, lo_slope_75k)));
     hi_last = hi_now;
     lo_last = lo_now;
   endtask

@@ -49,17 +49,16 @@ if {[catch {
 # RECORD
 set handle [open [file join $dir records.csv] w]
 puts $handle "rsens_ohm,count_s,count_r,conversion_us,measured_ohm,count_ratio_error_pct,residual_ohm"
-set worst 0.0
+set errors [list]
 foreach row $rows measured $ys residual $left {
     set rsens [dict get $row rsens_ohm]
     set error [expr {($measured / $rsens - 1.0) * 100.0}]
-    if {abs($error) > abs($worst)} {
-        set worst $error
-    }
+    lappend errors [dict create error $error]
     puts $handle [format "%.3f,%.0f,%.0f,%.4f,%.3f,%.5f,%.3f" $rsens [dict get $row count_s] \
                       [dict get $row count_r] [dict get $row conversion_us] $measured $error $residual]
 }
 close $handle
+set worst [dict get [records::worst $errors error] error]
 
 # FIGURES
 puts "Comparator noise is an estimate from .noise at each trip point, the larger of HI and LO."
