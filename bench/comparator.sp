@@ -51,9 +51,7 @@ XPRR rref rref_far 0 krait_route cpin=0.1p
 
 VHALF half 0 {vdd/2}
 
-* A largest step of 0.5 ns read each delay under 50 ps early against 0.2 ns
-* (slow, schematic), at under half the run time.
-.tran 20p {tstop} 0 0.5n
+.tran 20p {tstop} 0 0.2n
 
 .control
 set num_threads=1
