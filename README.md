@@ -121,7 +121,7 @@ The difference between RSNS and RREF is well inside the 20 fF that the integrati
 
 ## Results
 
-Figures from `make test` on commit e2a3e7f in the work tree (`signoff run signoff/krait.toml` and `signoff run signoff/krait_core.toml`, 2026-12-21). Every figure that holds krait_core comes from its extracted layout, with the bias, ladder and capacitor still schematic. Model figures come from the timed model with parameters characterised in the same run at the same corner. The worst case over the row's corners and conditions is given. doc/results.md has the figures behind each row, and the datasheet ([doc/datasheet.md](doc/datasheet.md)) is generated from this run.
+Figures from `make test` on commit e2a3e7f in the work tree (`signoff run signoff/krait.toml` and `signoff run signoff/krait_core.toml`, 2026-12-21). Every figure that holds krait_core comes from its extracted layout, with the bias, ladder and capacitor still schematic. Model figures come from the timed model with parameters characterised in the same run at the same corner. The worst case over the row's corners and conditions is given. doc/results.md has the figures behind each row. The datasheet ([doc/datasheet.md](doc/datasheet.md)) is generated from the `.ci/run` of 111e89c, whose figures equal these except the comparator delay given in the table.
 
 | Row of the specification | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -129,7 +129,7 @@ Figures from `make test` on commit e2a3e7f in the work tree (`signoff run signof
 | The same, every corner, extracted core | 1.0% | 0.235% | fast, 10 kOhm | met |
 | Worst of 20 mismatch samples at 10 kOhm, typical | 1.2% | 0.221% | tt, sample 7 | met |
 | Ratio shift between 1.08 and 1.32 V, at -40 and 125 C | 0.4% | 0.040% | 10 kOhm, -40 C | met |
-| Comparator delay at either threshold, 10 kOhm slope, every corner, extracted | 12 ns | 9.19 ns | slow, LO | met (also as core_delay on krait_core alone) |
+| Comparator delay at either threshold, 10 kOhm slope, every corner, extracted | 12 ns | 9.23 ns | slow, LO | met (also as core_delay on krait_core alone); from `.ci/run` on 111e89c, after the bench went back to a 0.2 ns step |
 | Average supply current over a conversion, 10 kOhm, typical | 240 uA | 165.8 uA | tt | met |
 | Resistance ENOB over 10 to 75 kOhm, model at slow-corner parameters | 7.0 bit | 9.53 bit | slow | met |
 | Whole-circuit conversion, edge-timed ratio error, typical | 0.5% | 0.202% | tt, 10 kOhm | met |
@@ -194,7 +194,7 @@ Recorded in fresh clones of commit 4aff9b5 on 8 cores, with other runs beside th
 
 CI (`.ci/run`) installs the Debian packages it uses, builds the logic once with `TEMP=-40` on make's command line, runs `make test`, and then `make datasheet` from the runs just made. It fails on SIGNOFF FAIL, on SIGNOFF ERROR and on any test that can't run.
 
-`.ci/run` took 20 min 58 s on 8 cores in a fresh clone of commit 4aff9b5, with shared/ beside it and HOME unset. Both configurations ended SIGNOFF PASS, the planted faults were all caught, and every sign-off figure equals that of the work-tree run above to the last digit. The long pole is the `conversion` bench at the slow corner, which starts about 5 minutes into the run behind the ratio, shift and comparator runs (the locked row order) and runs for 13 min 22 s, with the planted faults after it. The `model`, `enob` and `flow` benches run beside the conversions. The work-tree `make test` on e2a3e7f took 25 min 41 s with other runs beside it. A second `.ci/run`, in a fresh clone of 751f6b4 (whose changes from 4aff9b5 are the flow script's file reading and documents), took 28 min 57 s with the same verdicts and the same figures to the last digit. Its slow conversion ran 18 min 16 s against 13 min 22 s, on the same machine with the same netlists, so CI time on this machine varies by about a third from run to run.
+`.ci/run` took 20 min 58 s on 8 cores in a fresh clone of commit 4aff9b5, with shared/ beside it and HOME unset. Both configurations ended SIGNOFF PASS, the planted faults were all caught, and every sign-off figure equals that of the work-tree run above to the last digit. The long pole is the `conversion` bench at the slow corner, which starts about 5 minutes into the run behind the ratio, shift and comparator runs (the locked row order) and runs for 13 min 22 s, with the planted faults after it. The `model`, `enob` and `flow` benches run beside the conversions. The work-tree `make test` on e2a3e7f took 25 min 41 s with other runs beside it. A second `.ci/run`, in a fresh clone of 751f6b4 (whose changes from 4aff9b5 are the flow script's file reading and documents), took 28 min 57 s with the same verdicts and the same figures to the last digit. Its slow conversion ran 18 min 16 s against 13 min 22 s, on the same machine with the same netlists, so CI time on this machine varies by about a third from run to run. The last `.ci/run`, in a fresh clone of 111e89c after the `comparator` bench went back to its 0.2 ns step, took 35 min 6 s, with `make crossings` (four runs at a time) beside it for its first 8 minutes. Both configurations ended SIGNOFF PASS with every figure equal to the work-tree run's except comparator_delay (9.227 ns against 9.188 ns). Its slow conversion ran 19 min 42 s, and the PMOS-tail fault's comparator runs took 4 min 44 s after it. That run is over the 30 minutes that CI aims at, and no run of this commit without other load beside it was made.
 
 ## Open items
 

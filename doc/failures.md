@@ -51,9 +51,10 @@ Each failure met while building krait, with its cause and the fix that went in. 
 ## Speed
 
 - **A digital clock broke the co-simulation.** To take the clock's analog breakpoints out of the `conversion` bench, the clock was made an XSPICE d_osc in the digital domain (a copy of the bench at tt, run by hand). The Icarus shim then stopped with "time reversal" errors, since ngspice backs up rejected analog steps past events that Icarus has already taken. The bench keeps its analog clock through 50 Ohm.
-- **A clock inside the logic simulation broke it too.** With the 250 MHz clock generated in the d_cosim wrapper itself, the analog solver lost the clock's breakpoints and 3 us of the `conversion` bench ran in 18 s against 122 s (copies of the bench at tt on the schematics, run by hand). A whole conversion gave the same counts in every interval, but the shim reported 33 "time reversal" errors, and a run with errors is void. The bench keeps its analog clock, and CI time was found elsewhere: the `comparator` bench now takes a largest step of 0.5 ns.
+- **A clock inside the logic simulation broke it too.** With the 250 MHz clock generated in the d_cosim wrapper itself, the analog solver lost the clock's breakpoints and 3 us of the `conversion` bench ran in 18 s against 122 s (copies of the bench at tt on the schematics, run by hand). A whole conversion gave the same counts in every interval, but the shim reported 33 "time reversal" errors, and a run with errors is void. The bench keeps its analog clock.
 
-- **The planted PMOS-tail fault stopped the comparator bench.** With the bench's first step raised from 20 ps to 0.2 ns along with its largest step, the faulty comparator's run at tt ended in "Timestep too small" at the start of precharge, so the fault gave no figure and counted as not caught (`make test` on 1adde60). The benches keep a 20 ps first step with the 0.5 ns largest step, and the fault's runs complete at every corner.
+- **The planted PMOS-tail fault stopped the comparator bench.** With the bench's first step raised from 20 ps to 0.2 ns along with its largest step, the faulty comparator's run at tt ended in "Timestep too small" at the start of precharge, so the fault gave no figure and counted as not caught (`make test` on 1adde60). The first step went back to 20 ps, and the fault's runs completed at every corner.
+- **The 0.5 ns step failed at a crossing.** With a largest step of 0.5 ns, the `comparator` bench stopped with "Timestep too small" near the end of the 75 kOhm discharge at ss, wcs passives, 1.08 V and 125 C (`make crossings` in a fresh clone of b549c5f). The same case completed at 0.4, 0.3 and 0.2 ns with the same delay. The bench is back at its 0.2 ns step, which passed every crossing before, and CI gives back the minute or two it had saved.
 
 ## Build
 

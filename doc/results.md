@@ -43,9 +43,19 @@ With every release on the rising edge (commit b03c90d), the same runs read 0.885
 
 The supply-current row is set at tt (240 uA). At the fast corner the bias reference runs at 8.35 uA against 5.15 uA at tt (startup table below), as a constant-gm bias does, and the average is 248 uA (design review W5).
 
+The late release was read from the waveforms once, at tt and 10 kOhm on the schematics (a copy of the `conversion` bench cut to 6 us, saving the switch gates, both summing nodes, both taps and the idle pins, through `scripts/sim.tcl` on commit b549c5f, outside the repository):
+
+| Interval | PRE falls to SEL rises | Precharge gate off to select gate on | SEL against the clock | Idle pin above CX at the HI edge | X of HI at the crossing |
+|---|---|---|---|---|---|
+| 1, S, rising edge | 4.00 ns | 4.31 ns | 0.16 ns after a rising edge | RREF 19.7 mV | 0.382 V |
+| 2, R, rising edge | 4.00 ns | 4.31 ns | 0.16 ns after a rising edge | RSNS 4.8 mV | 0.390 V |
+| 3, R, falling edge | 6.00 ns | 6.31 ns | 0.16 ns after a falling edge | RSNS 4.8 mV | 0.390 V |
+
+The late interval keeps its break-before-make, only longer by half a cycle, and the selected pin sat within 1.6 mV of VSS in each. The idle pin lags CX by the charge of its node through its own resistor, more through the 20 kOhm reference than through the 10 kOhm sensor.
+
 The specification's own line, `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k`, was run once in a fresh clone of commit 4aff9b5, on the schematics. It took 13 min 15 s on one core of 8 with other runs beside it and ended with DONE at 30.61 us and no FAULT. COUNT_S / COUNT_R read 3720 / 992, every interval's count was within 0.23 clock of its edge-timed length, the edge-timed ratio error was 0.201%, and the macro drew 102.8 uA. The sensor interval (464.92 clocks) rounds up and the reference interval (124.23 clocks) rounds down at both clock phases, and the count ratio falls on 3.75 exactly, so its error reads 0.000%.
 
-Bad inputs at tt (`make bad-inputs` on commit b03c90d, before the falling-edge release):
+Bad inputs at tt (`make bad-inputs` on commit b03c90d, before the falling-edge release, and again within `make review` in a fresh clone of b549c5f, with the same times):
 
 | Sensor | Result |
 |---|---|
@@ -60,13 +70,13 @@ HI and LO inside krait_core, on the real bias and ladder with the 10 kOhm discha
 
 | Corner | d_HI | d_LO | d_LO - d_HI | VL at rest / at crossing | Supply current |
 |---|---|---|---|---|---|
-| tt | 5.45 ns | 4.99 ns | -0.46 ns | 302.1 / 301.7 mV | 139.7 uA |
-| slow | 7.63 ns | 9.19 ns | +1.56 ns | 271.9 / 271.6 mV | 92.9 uA |
-| fast | 2.12 ns | 0.41 ns | -1.71 ns | 333.3 / 332.8 mV | 216.2 uA |
+| tt | 5.47 ns | 5.01 ns | -0.46 ns | 302.1 / 301.7 mV | 139.7 uA |
+| slow | 7.67 ns | 9.23 ns | +1.56 ns | 271.9 / 271.6 mV | 92.9 uA |
+| fast | 2.13 ns | 0.43 ns | -1.71 ns | 333.3 / 332.8 mV | 216.2 uA |
 
-The bench takes a largest time step of 0.5 ns, with a 20 ps first step. Against 0.2 ns it read each delay under 50 ps early at slow on the schematic (6.00 and 7.44 ns against 6.05 and 7.47 ns, through `scripts/sim.tcl`), at under half the run time.
+These come from `.ci/run` in a fresh clone of 111e89c, after the bench went back to its 0.2 ns step (doc/failures.md). The run on e2a3e7f, with a 0.5 ns step, read each delay 10 to 40 ps shorter.
 
-The same bench in signoff/krait_core.toml (row core_delay, `make test`) runs on the same extraction, with the flip-flop loads extracted too, and its delays agree within 0.01 ns (worst 9.19 ns, LO at slow).
+The same bench in signoff/krait_core.toml (row core_delay, `make test`) runs on the same extraction, with the flip-flop loads extracted too, and its delays agree within 0.01 ns (worst 9.23 ns, LO at slow, same run).
 
 With the 75 kOhm slope (`signoff sim signoff/krait.toml comparator --corner tt,slow,fast --at rsens=75k` on commit b03c90d, with the bench's earlier 0.2 ns step, extracted core, outside CI), where the slope at VL is 0.2 mV/ns and 1 mV of offset moves an edge by 5 ns:
 
@@ -263,6 +273,8 @@ Ratio error from the HI and LO edges (`ratio` bench).
 | fs_typ_1.2V_27C | 0.179% | +0.179% | 0.145% | -0.145% |
 
 The error keeps the sign change between 10 and 75 kOhm that it has at the sign-off corners.
+
+`make crossings` was run again in a fresh clone of 111e89c (2026-12-21, 42 runs in 13 min 3 s with a CI run beside it), and every run completed. The ratio figures moved by under 0.01%, since the `ratio` bench took its 0.5 ns step after 1ce4a37, and the worst interval-ratio error is now 0.223% at ss_bcs_1.08V_-40C and 10 kOhm. The other worst figures in the first table are unchanged to the digits shown. An earlier attempt on b549c5f, with the `comparator` bench at a 0.5 ns step, failed one run (doc/failures.md).
 
 ### Comparators
 
