@@ -14,17 +14,18 @@ module model_enob_tb;
   real  cx;
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
   logic en, pre, sel_s, sel_r, hi, lo, busy, done, fault;
+  logic [1:0]  dly;
   logic [15:0] count_s, count_r;
 
   always #(PERIOD / 2) clk = ~clk;
 
   krait_control control (
     .clk, .rst_n, .start, .hi, .lo,
-    .en, .pre, .sel_s, .sel_r, .count_s, .count_r, .busy, .done, .fault
+    .en, .pre, .sel_s, .sel_r, .dly, .count_s, .count_r, .busy, .done, .fault
   );
 
   krait_model model (
-    .vdd, .en, .pre, .sel_s, .sel_r, .r_sensor, .r_reference, .c_sensor, .c_reference,
+    .vdd, .en, .pre, .sel_s, .sel_r, .dly, .r_sensor, .r_reference, .c_sensor, .c_reference,
     .cx, .hi, .lo
   );
 

@@ -19,7 +19,7 @@ module model_ratio_tb;
   logic hi, lo;
 
   krait_model model (
-    .vdd, .en, .pre, .sel_s, .sel_r, .r_sensor, .r_reference, .c_sensor, .c_reference,
+    .vdd, .en, .pre, .sel_s, .sel_r, .dly(2'd0), .r_sensor, .r_reference, .c_sensor, .c_reference,
     .cx, .hi, .lo
   );
 

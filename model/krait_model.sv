@@ -7,6 +7,7 @@ module krait_model (
   input  logic pre,
   input  logic sel_s,
   input  logic sel_r,
+  input  logic [1:0] dly,
   input  real  r_sensor,     // CX to RSNS, routes included (ohm)
   input  real  r_reference,  // CX to RREF, routes included (ohm)
   input  real  c_sensor,     // outside capacitance on RSNS (F)
@@ -21,7 +22,12 @@ module krait_model (
   // +krait_parameters=FILE, one "name value" pair a line.
   real c_x            = 20.4e-12;  // capacitance on CX, comparator inputs included (F)
   real r_precharge    = 330.0;     // precharge gate (ohm)
-  real r_switch       = 16.0;      // select switch (ohm)
+  real r_switch_s     = 16.0;      // sensor select switch, port to VSS (ohm)
+  real r_switch_r     = 16.0;      // reference select switch (ohm)
+  real release_0      = 1.0;       // select rise to switch on, at each DLY code (ns)
+  real release_1      = 1.5;
+  real release_2      = 2.0;
+  real release_3      = 2.5;
   real c_idle         = 50e-15;    // the macro's own capacitance on RSNS and RREF (F)
   real i_leak         = 0.0;       // drawn from CX with every switch off (A)
   real k_hi           = 0.75;      // HI threshold over VDD
@@ -53,7 +59,12 @@ module krait_model (
         $fatal(1, "krait_model: unreadable line in %s", path);
       if (name == "c_x") c_x = value;
       else if (name == "r_precharge") r_precharge = value;
-      else if (name == "r_switch") r_switch = value;
+      else if (name == "r_switch_s") r_switch_s = value;
+      else if (name == "r_switch_r") r_switch_r = value;
+      else if (name == "release_0") release_0 = value;
+      else if (name == "release_1") release_1 = value;
+      else if (name == "release_2") release_2 = value;
+      else if (name == "release_3") release_3 = value;
       else if (name == "c_idle") c_idle = value;
       else if (name == "i_leak") i_leak = value;
       else if (name == "k_hi") k_hi = value;
@@ -164,10 +175,10 @@ module krait_model (
     if (sel_s_on != sel_r_on) begin
       // Discharge
       if (sel_s_on)
-        step_pair(v_cx, v_r, g_pre + 1.0 / (1.0 / g_s + r_switch), drive, g_r,
+        step_pair(v_cx, v_r, g_pre + 1.0 / (1.0 / g_s + r_switch_s), drive, g_r,
                   c_idle + c_reference, seconds);
       else
-        step_pair(v_cx, v_s, g_pre + 1.0 / (1.0 / g_r + r_switch), drive, g_s,
+        step_pair(v_cx, v_s, g_pre + 1.0 / (1.0 / g_r + r_switch_r), drive, g_s,
                   c_idle + c_sensor, seconds);
     end else begin
       // Precharge, gaps and faults
@@ -184,7 +195,7 @@ module krait_model (
           step_pair(v_cx, v_r, g_pre + g_s, drive + g_s * v_s, g_r, c_idle + c_reference, seconds);
         end
       end else begin
-        g_sel   = 1.0 / (1.0 / g_s + r_switch) + 1.0 / (1.0 / g_r + r_switch);
+        g_sel   = 1.0 / (1.0 / g_s + r_switch_s) + 1.0 / (1.0 / g_r + r_switch_r);
         g_total = g_pre + g_sel;
         v_cx    = settle(v_cx, drive / g_total, g_total, c_x, seconds);
       end
@@ -192,9 +203,9 @@ module krait_model (
 
     // Selected ends on the switch
     if (sel_s_on)
-      v_s = v_cx * r_switch / (r_switch + 1.0 / g_s);
+      v_s = v_cx * r_switch_s / (r_switch_s + 1.0 / g_s);
     if (sel_r_on)
-      v_r = v_cx * r_switch / (r_switch + 1.0 / g_r);
+      v_r = v_cx * r_switch_r / (r_switch_r + 1.0 / g_r);
 
     cx = v_cx;
   endtask
@@ -266,11 +277,49 @@ module krait_model (
     end
   endtask
 
-  always @(pre or sel_s or sel_r) begin
+  // SWITCH EDGES
+  // A select switch turns on its release delay after its input rises, at
+  // the delay of the DLY code then applied, and turns off at once.
+  function automatic real release_delay(input logic [1:0] code);
+    if ($isunknown(code))
+      $fatal(1, "krait_model: DLY is unknown at a release");
+    case (code)
+      2'd0:    return release_0;
+      2'd1:    return release_1;
+      2'd2:    return release_2;
+      default: return release_3;
+    endcase
+  endfunction
+
+  always @(pre) begin
     advance();
-    pre_on   = pre;
-    sel_s_on = sel_s;
-    sel_r_on = sel_r;
+    pre_on = pre;
+  end
+
+  always @(posedge sel_s) begin
+    #(release_delay(dly));
+    if (sel_s === 1'b1) begin
+      advance();
+      sel_s_on = 1'b1;
+    end
+  end
+
+  always @(posedge sel_r) begin
+    #(release_delay(dly));
+    if (sel_r === 1'b1) begin
+      advance();
+      sel_r_on = 1'b1;
+    end
+  end
+
+  always @(negedge sel_s) begin
+    advance();
+    sel_s_on = 1'b0;
+  end
+
+  always @(negedge sel_r) begin
+    advance();
+    sel_r_on = 1'b0;
   end
 
   initial begin

@@ -11,6 +11,7 @@ module krait_control (
   output logic        pre,
   output logic        sel_s,
   output logic        sel_r,
+  output logic [1:0]  dly,
   output logic [15:0] count_s,
   output logic [15:0] count_r,
   output logic        busy,
@@ -19,7 +20,7 @@ module krait_control (
 );
 
   // TIMING
-  localparam logic [12:0] WAKE_LAST      = 13'd1023;  // 1024 cycles
+  localparam logic [12:0] WAKE_LAST      = 13'd255;   // 256 cycles
   localparam logic [12:0] PRECHARGE_LAST = 13'd31;    // 32 cycles
   localparam logic [12:0] HI_TIMEOUT     = 13'd2047;  // 2048 cycles from release
   localparam logic [12:0] LO_TIMEOUT     = 13'd8191;  // 8192 cycles from release
@@ -69,6 +70,16 @@ module krait_control (
   logic sensor_phase;
   assign sensor_phase = ~(interval[0] ^ interval[1]);
 
+  // RELEASE PHASE
+  // The k-th sensor and the k-th reference interval (k = interval / 2)
+  // share a release phase of (5k mod 8) eighths of a period. The half period
+  // comes from the falling clock edge and the quarter and eighth from the
+  // macro's release delay, set by dly.
+  logic [2:0] phase_index;
+  logic [2:0] release_phase;
+  assign phase_index   = interval[3:1];
+  assign release_phase = {phase_index[0], 2'b00} + phase_index;
+
   // A conversion starts on the rising edge of start, so a start held high
   // runs one conversion and not a train of them.
   logic start_edge;
@@ -88,6 +99,7 @@ module krait_control (
       interval_count <= '0;
       hi_seen        <= 1'b0;
       late           <= 1'b0;
+      dly            <= 2'b00;
       en             <= 1'b0;
       pre            <= 1'b0;
       sel_s_q        <= 1'b0;
@@ -126,7 +138,8 @@ module krait_control (
         PRECHARGE: begin
           if (timer == PRECHARGE_LAST) begin
             pre  <= 1'b0;
-            late <= interval[1];
+            late <= release_phase[2];
+            dly  <= release_phase[1:0];
             if (hi_sync) begin
               // CX shorted
               state <= IDLE;
@@ -210,11 +223,9 @@ module krait_control (
   end
 
   // FALLING-EDGE RELEASE
-  // The third and fourth interval of every four (S R R S) are released half
-  // a cycle late, so each phase has four intervals at either clock phase and
-  // the quantisation of its sum is halved. Only the release moves: a select
-  // still opens on the rising edge that sees LO. late is set a cycle before
-  // the release, so the gating below cannot glitch.
+  // Only the release moves: a select still opens on the rising edge that
+  // sees LO. late and dly are set a cycle before the release and held until
+  // the next precharge ends, so neither changes while a select is high.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       sel_s_half <= 1'b0;

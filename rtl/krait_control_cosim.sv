@@ -3,7 +3,7 @@
 
 module krait_control_cosim (
   input  logic [4:0]  in,      // {lo, hi, start, rst_n, clk}
-  output logic [6:0]  status,  // {fault, done, busy, sel_r, sel_s, pre, en}
+  output logic [8:0]  status,  // {dly, fault, done, busy, sel_r, sel_s, pre, en}
   output logic [31:0] counts   // {count_r, count_s}
 );
 
@@ -19,6 +19,7 @@ module krait_control_cosim (
     .pre     (status[1]),
     .sel_s   (status[2]),
     .sel_r   (status[3]),
+    .dly     (status[8:7]),
     .busy    (status[4]),
     .done    (status[5]),
     .fault   (status[6]),

@@ -31,14 +31,14 @@ blo lo_a 0 v = {vdd/2} * (1 + tanh(2000 * ({0.25*vdd} - v(cx))))
 
 * LOGIC
 * The shim maps the first node of each bracket to the top bit of the first
-* port: in[4:0], then status[6:0] and counts[31:0].
+* port: in[4:0], then status[8:0] and counts[31:0].
 ain [lo_a hi_a start_a rst_a clk_a] [lo_d hi_d start_d rst_d clk_d] to_logic
 acontrol [lo_d hi_d start_d rst_d clk_d]
-+ [fault_d done_d busy_d sel_r_d sel_s_d pre_d en_d
++ [dly1_d dly0_d fault_d done_d busy_d sel_r_d sel_s_d pre_d en_d
 +  cr15_d cr14_d cr13_d cr12_d cr11_d cr10_d cr9_d cr8_d cr7_d cr6_d cr5_d cr4_d cr3_d cr2_d cr1_d cr0_d
 +  cs15_d cs14_d cs13_d cs12_d cs11_d cs10_d cs9_d cs8_d cs7_d cs6_d cs5_d cs4_d cs3_d cs2_d cs1_d cs0_d]
 + control
-aout [fault_d done_d busy_d sel_r_d sel_s_d pre_d en_d] [fault done busy sel_r sel_s pre en] to_analog
+aout [dly1_d dly0_d fault_d done_d busy_d sel_r_d sel_s_d pre_d en_d] [dly1 dly0 fault done busy sel_r sel_s pre en] to_analog
 acount [cr15_d cr14_d cr13_d cr12_d cr11_d cr10_d cr9_d cr8_d cr7_d cr6_d cr5_d cr4_d cr3_d cr2_d cr1_d cr0_d
 +  cs15_d cs14_d cs13_d cs12_d cs11_d cs10_d cs9_d cs8_d cs7_d cs6_d cs5_d cs4_d cs3_d cs2_d cs1_d cs0_d]
 + [cr15 cr14 cr13 cr12 cr11 cr10 cr9 cr8 cr7 cr6 cr5 cr4 cr3 cr2 cr1 cr0
@@ -61,7 +61,7 @@ bcount_r count_r 0 v = 1*v(cr0) + 2*v(cr1) + 4*v(cr2) + 8*v(cr3) + 16*v(cr4) + 3
 
 .control
 set num_threads=1
-tran 20p 14u 0 100p
+tran 20p 11u 0 100p
 
 * END OF CONVERSION
 let t_stop = time[length(time) - 1]

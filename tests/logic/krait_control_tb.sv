@@ -13,8 +13,9 @@ module krait_control_tb;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
   logic        hi, lo;                       // as the control sees them
-  logic        hi_model, lo_model;
+  wire         hi_model, lo_model;
   logic        en, pre, sel_s, sel_r, busy, done, fault;
+  logic [1:0]  dly;
   logic [15:0] count_s, count_r;
 
   real vdd         = 1.2;
@@ -32,11 +33,11 @@ module krait_control_tb;
 
   krait_control dut (
     .clk, .rst_n, .start, .hi, .lo,
-    .en, .pre, .sel_s, .sel_r, .count_s, .count_r, .busy, .done, .fault
+    .en, .pre, .sel_s, .sel_r, .dly, .count_s, .count_r, .busy, .done, .fault
   );
 
   krait_model analog (
-    .vdd, .en, .pre, .sel_s, .sel_r, .r_sensor, .r_reference,
+    .vdd, .en, .pre, .sel_s, .sel_r, .dly, .r_sensor, .r_reference,
     .c_sensor(c_route), .c_reference(c_route), .cx, .hi(hi_model), .lo(lo_model)
   );
 
@@ -57,6 +58,25 @@ module krait_control_tb;
     #3 lo_chatter = 1'b0;
     #2 lo_chatter = 1'b1;
     #2 lo_chatter = 1'b0;
+  end
+
+  // SCRIPTED COMPARATORS
+  // With scripted set, the model's outputs are forced: HI rises on a falling
+  // clock edge soon after each release, and LO exactly scripted_counts
+  // rising edges later, so each interval counts scripted_counts.
+  bit scripted = 1'b0;
+  int scripted_counts;
+
+  always @(posedge sel_s or posedge sel_r) if (scripted) begin
+    repeat (3) @(posedge clk);
+    @(negedge clk) force hi_model = 1'b1;
+    repeat (scripted_counts) @(posedge clk);
+    @(negedge clk) force lo_model = 1'b1;
+  end
+
+  always @(negedge sel_s or negedge sel_r) if (scripted) begin
+    force hi_model = 1'b0;
+    force lo_model = 1'b0;
   end
 
   // REPORTING
@@ -106,7 +126,7 @@ module krait_control_tb;
   always @(posedge pre) if (rst_n) begin
     t_pre_rise = $realtime;
     if (first_precharge) begin
-      if (!near(t_pre_rise - t_en_rise, 1024 * PERIOD))
+      if (!near(t_pre_rise - t_en_rise, 256 * PERIOD))
         fail($sformatf("wake-up of %0.1f ns", t_pre_rise - t_en_rise));
     end else if (!near(t_pre_rise - t_sel_fall, PERIOD)) begin
       fail($sformatf("%0.1f ns off before precharge", t_pre_rise - t_sel_fall));
@@ -120,8 +140,23 @@ module krait_control_tb;
       fail($sformatf("precharge of %0.1f ns", t_pre_fall - t_pre_rise));
   end
 
-  // The third and fourth interval of every four are released on the falling
-  // clock edge, half a cycle later than the others.
+  // RELEASE PHASES
+  // The k-th sensor and reference intervals (k = interval / 2) are released
+  // (5k mod 8) eighths of a period late: half a period from the falling
+  // clock edge, the rest from the model's release delay at the DLY code.
+  // The model's delays are set to exact eighths, so its switch must turn on
+  // at exactly that phase.
+  localparam real RELEASE_0 = 1.0;  // ns, model's delay at DLY = 0
+
+  real t_dly_change;
+  int  phase_expected;
+
+  always @(dly) begin
+    t_dly_change = $realtime;
+    if (rst_n && (sel_s || sel_r))
+      fail($sformatf("dly moved to %0d while a select is high", dly));
+  end
+
   always @(posedge sel_s or posedge sel_r) if (rst_n) begin
     real off;
     t_sel_rise = $realtime;
@@ -129,14 +164,29 @@ module krait_control_tb;
     lo_taken   = 1'b0;
     hi_sampled = 1'b0;
     lo_sampled = 1'b0;
+    phase_expected = (5 * (intervals / 2)) % 8;
+    if (t_sel_rise - t_dly_change < PERIOD - TOLERANCE)
+      fail($sformatf("interval %0d: dly settled %0.1f ns before release", intervals + 1,
+                     t_sel_rise - t_dly_change));
+    if (dly !== phase_expected % 4)
+      fail($sformatf("interval %0d: dly %0d at release, %0d expected", intervals + 1, dly,
+                     phase_expected % 4));
     #0.1;
     phase_r = sel_r;
-    off = (intervals % 4 >= 2) ? 1.5 * PERIOD : PERIOD;
+    off = (phase_expected >= 4) ? 1.5 * PERIOD : PERIOD;
     if (!near(t_sel_rise - t_pre_fall, off))
       fail($sformatf("interval %0d: %0.1f ns off before release, %0.1f ns expected", intervals + 1,
                      t_sel_rise - t_pre_fall, off));
     if (intervals < 16 && phase_r != ORDER[intervals])
       fail($sformatf("interval %0d selects %s", intervals + 1, phase_r ? "R" : "S"));
+  end
+
+  always @(posedge analog.sel_s_on or posedge analog.sel_r_on) if (rst_n) begin
+    real expected;
+    expected = PERIOD + RELEASE_0 + phase_expected * PERIOD / 8.0;
+    if (!near($realtime - t_pre_fall, expected))
+      fail($sformatf("interval %0d: model switch on %0.3f ns after precharge, %0.3f ns expected",
+                     intervals + 1, $realtime - t_pre_fall, expected));
   end
 
   // First edges of the model's own outputs, for the edge-timed interval
@@ -259,8 +309,8 @@ module krait_control_tb;
       fail($sformatf("%s: outputs not at their reset values", name));
   endtask
 
-  // The phase sums carry four intervals from each clock phase, so they stay
-  // within four counts of the summed edge times.
+  // The eight intervals of a phase sum are released at eight evenly spread
+  // phases, so the sum stays within one count of the summed edge times.
   task automatic normal_conversion(input string name, input real sensor, input bit with_chatter,
                                    input bit start_level, input bit restart_while_busy);
     bit finished;
@@ -286,9 +336,9 @@ module krait_control_tb;
     if (intervals != 16) fail($sformatf("%s: %0d intervals", name, intervals));
     if (en_rises != 1)   fail($sformatf("%s: %0d wake-ups", name, en_rises));
     if (!with_chatter) begin
-      if (magnitude(count_s - edge_sum_s) >= 4.0)
+      if (magnitude(count_s - edge_sum_s) >= 1.0)
         fail($sformatf("%s: sensor sum %0d against %0.2f edge-timed", name, count_s, edge_sum_s));
-      if (magnitude(count_r - edge_sum_r) >= 4.0)
+      if (magnitude(count_r - edge_sum_r) >= 1.0)
         fail($sformatf("%s: reference sum %0d against %0.2f edge-timed", name, count_r,
                        edge_sum_r));
     end
@@ -331,6 +381,33 @@ module krait_control_tb;
     $display("%s: fault = %0b after %0.1f ns, intervals = %0d", name, fault, elapsed, intervals);
   endtask
 
+  // The shortest interval that counts is 8 cycles, and 7 is a shorted sensor.
+  task automatic minimum_interval;
+    bit finished;
+    set_analog(10e3, 20e3);
+    force hi_model = 1'b0;
+    force lo_model = 1'b0;
+    scripted        = 1'b1;
+    scripted_counts = 7;
+    fault_conversion("interval_7_counts", FROM_LO, 1 * PERIOD, 3 * PERIOD);
+    if (intervals != 0) fail($sformatf("interval_7_counts: %0d intervals counted", intervals));
+
+    scripted_counts = 8;
+    clear_record();
+    pulse_start();
+    wait_done(20000, finished);
+    check_idle(1'b0);
+    if (intervals != 16 || count_s != 16'd64 || count_r != 16'd64)
+      fail($sformatf("interval_8_counts: %0d intervals, count_s %0d, count_r %0d", intervals,
+                     count_s, count_r));
+    $display("interval_8_counts: fault = %0b, count_s = %0d, count_r = %0d", fault, count_s,
+             count_r);
+    scripted = 1'b0;
+    release hi_model;
+    release lo_model;
+    repeat (300) @(posedge clk);
+  endtask
+
   // A reset in the middle of the fifth interval's discharge
   task automatic reset_in_conversion;
     set_analog(10e3, 20e3);
@@ -353,7 +430,11 @@ module krait_control_tb;
   // The model's step is widened from 0.1 ns to keep the run short. It sets
   // only where a crossing is interpolated, well under 1 ps here.
   initial begin
-    analog.step_ns = 0.5;
+    analog.step_ns   = 0.5;
+    analog.release_0 = RELEASE_0;
+    analog.release_1 = RELEASE_0 + PERIOD / 8.0;
+    analog.release_2 = RELEASE_0 + 2.0 * PERIOD / 8.0;
+    analog.release_3 = RELEASE_0 + 3.0 * PERIOD / 8.0;
     repeat (3) @(posedge clk);
     #1 rst_n = 1'b1;
     repeat (3) @(posedge clk);
@@ -384,6 +465,7 @@ module krait_control_tb;
 
     set_analog(1.0, 20e3);
     fault_conversion("sensor_short", FROM_LO, 1 * PERIOD, 3 * PERIOD);
+    minimum_interval();
 
     reset_in_conversion();
     normal_conversion("after_reset", 10e3, 1'b0, 1'b0, 1'b0);

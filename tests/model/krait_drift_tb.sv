@@ -24,7 +24,7 @@ module krait_drift_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   krait_model analog (
-    .vdd, .en, .pre, .sel_s, .sel_r, .r_sensor, .r_reference,
+    .vdd, .en, .pre, .sel_s, .sel_r, .dly(2'd0), .r_sensor, .r_reference,
     .c_sensor(c_route), .c_reference(c_route), .cx, .hi, .lo
   );
 

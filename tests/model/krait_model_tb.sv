@@ -14,6 +14,7 @@ module krait_model_tb;
   logic pre         = 1'b0;
   logic sel_s       = 1'b0;
   logic sel_r       = 1'b0;
+  logic [1:0] dly   = 2'd0;
   real  r_sensor    = 10e3;
   real  r_reference = 20e3;
   real  c_sensor    = 0.0;
@@ -22,7 +23,7 @@ module krait_model_tb;
   logic hi, lo;
 
   krait_model analog (
-    .vdd, .en, .pre, .sel_s, .sel_r, .r_sensor, .r_reference, .c_sensor, .c_reference,
+    .vdd, .en, .pre, .sel_s, .sel_r, .dly, .r_sensor, .r_reference, .c_sensor, .c_reference,
     .cx, .hi, .lo
   );
 
@@ -109,7 +110,7 @@ module krait_model_tb;
 
   // EXPECTED VALUES
   function automatic real tau(input real resistance);
-    return (resistance + analog.r_switch) * analog.c_x * 1e9;
+    return (resistance + analog.r_switch_s) * analog.c_x * 1e9;
   endfunction
 
   // Crossing of k VDD on a plain RC discharge, from the release
@@ -137,7 +138,13 @@ module krait_model_tb;
   task automatic set_plain;
     analog.c_x          = 20.4e-12;
     analog.r_precharge  = 330.0;
-    analog.r_switch     = 16.0;
+    analog.r_switch_s   = 16.0;
+    analog.r_switch_r   = 16.0;
+    analog.release_0    = 0.0;
+    analog.release_1    = 0.0;
+    analog.release_2    = 0.0;
+    analog.release_3    = 0.0;
+    dly                 = 2'd0;
     analog.c_idle       = 0.0;
     analog.i_leak       = 0.0;
     analog.k_hi         = 0.75;
@@ -190,7 +197,12 @@ module krait_model_tb;
     end
     check_parameter("c_x",          analog.c_x,          19.5e-12);
     check_parameter("r_precharge",  analog.r_precharge,  410.0);
-    check_parameter("r_switch",     analog.r_switch,     22.0);
+    check_parameter("r_switch_s",   analog.r_switch_s,   22.0);
+    check_parameter("r_switch_r",   analog.r_switch_r,   23.5);
+    check_parameter("release_0",    analog.release_0,    0.9);
+    check_parameter("release_1",    analog.release_1,    1.42);
+    check_parameter("release_2",    analog.release_2,    1.95);
+    check_parameter("release_3",    analog.release_3,    2.47);
     check_parameter("c_idle",       analog.c_idle,       70e-15);
     check_parameter("i_leak",       analog.i_leak,       3e-9);
     check_parameter("k_hi",         analog.k_hi,         0.74);
@@ -206,8 +218,8 @@ module krait_model_tb;
     check_parameter("noise_v",      analog.noise_v,      0.2e-3);
     check_parameter("step_ns",      analog.step_ns,      0.2);
     check_parameter("seed",         analog.seed,         7);
-    $display("%-26s %0d of 18 values taken from %s", "parameter_file",
-             18 - (failures - failures_before), path);
+    $display("%-26s %0d of 23 values taken from %s", "parameter_file",
+             23 - (failures - failures_before), path);
   endtask
 
   // INTERVALS
@@ -234,12 +246,12 @@ module krait_model_tb;
     set_plain();
     analog.i_leak = 1e-6;
     interval(1'b0, 75e3, length);
-    offset = analog.i_leak * (75e3 + analog.r_switch);
+    offset = analog.i_leak * (75e3 + analog.r_switch_s);
     check_relative("leakage_1uA_75k", length,
                    tau(75e3) * $ln((0.75 * vdd + offset) / (0.25 * vdd + offset)), EXACT, "ns");
     analog.i_leak = 5e-6;
     interval(1'b0, 10e3, length);
-    offset = analog.i_leak * (10e3 + analog.r_switch);
+    offset = analog.i_leak * (10e3 + analog.r_switch_s);
     check_relative("leakage_5uA_10k", length,
                    tau(10e3) * $ln((0.75 * vdd + offset) / (0.25 * vdd + offset)), EXACT, "ns");
   endtask
@@ -265,6 +277,78 @@ module krait_model_tb;
     check("hi_edge_75k_early", t_hi - t_release, trip(75e3, 0.75, 5.0, 4.5e-3, -7.5, 0.6e-3),
           EDGE, "ns");
     set_characterised();
+  endtask
+
+  // SELECT SWITCHES
+  // Each channel has its own switch resistance, and each DLY code its own
+  // release delay. A release is timed by the switch turning on, so the HI
+  // edge moves by the delay and the interval does not.
+  task automatic check_switches;
+    real length, delays[4];
+    set_plain();
+    analog.r_switch_s = 16.0;
+    analog.r_switch_r = 40.0;
+    interval(1'b1, 20e3, length);
+    check_relative("interval_reference_40ohm", length, (20e3 + 40.0) * analog.c_x * 1e9 * $ln(3.0),
+                   EXACT, "ns");
+    interval(1'b0, 20e3, length);
+    check_relative("interval_sensor_16ohm", length, (20e3 + 16.0) * analog.c_x * 1e9 * $ln(3.0),
+                   EXACT, "ns");
+
+    r_sensor    = 10e3;
+    r_reference = 10e3;
+    delays = '{0.9, 1.42, 1.95, 2.47};
+    analog.release_0 = delays[0];
+    analog.release_1 = delays[1];
+    analog.release_2 = delays[2];
+    analog.release_3 = delays[3];
+    for (int code = 0; code < 4; code++) begin
+      dly = code;
+      precharge(PRECHARGE);
+      discharge(code % 2, 10.0 * tau(10e3));
+      check($sformatf("release_dly%0d_%s", code, (code % 2) ? "r" : "s"), t_hi - t_release,
+            (code % 2 ? (10e3 + 40.0) * analog.c_x * 1e9 : tau(10e3)) * $ln(v_release / (0.75 * vdd))
+            + 5.0 + delays[code], EDGE, "ns");
+    end
+
+    // A select that falls inside its release delay never turns on.
+    dly = 2'd3;
+    precharge(PRECHARGE);
+    sel_s = 1'b1;
+    #(delays[3] / 2.0);
+    sel_s = 1'b0;
+    #(10.0);
+    if (analog.sel_s_on || cx < 0.99 * vdd)
+      fail($sformatf("select pulse shorter than its release delay: switch %b, CX %0.4f V",
+                     analog.sel_s_on, cx));
+    dly = 2'd0;
+    set_plain();
+  endtask
+
+  // ROUTE CAPACITANCE
+  // Unequal capacitance on RSNS and RREF moves the ratio by about
+  // -(c_sensor - c_reference) / C, in either order.
+  task automatic route_ratio(input real sensor_route, input real reference_route, output real ratio);
+    real length_s, length_r;
+    c_sensor    = sensor_route;
+    c_reference = reference_route;
+    interval(1'b0, 10e3, length_s);
+    interval(1'b1, 20e3, length_r);
+    ratio = length_s / length_r;
+  endtask
+
+  task automatic check_routes;
+    real equal, sensor_high, reference_high, expected;
+    set_plain();
+    analog.c_idle = 50e-15;
+    route_ratio(0.2e-12, 0.2e-12, equal);
+    route_ratio(0.4e-12, 0.2e-12, sensor_high);
+    route_ratio(0.2e-12, 0.4e-12, reference_high);
+    expected = -100.0 * 0.2e-12 / analog.c_x;
+    check_relative("routes_rsns_0.2pF_more", 100.0 * (sensor_high / equal - 1.0), expected, 0.2, "%");
+    check_relative("routes_rref_0.2pF_more", 100.0 * (reference_high / equal - 1.0), -expected, 0.2,
+                   "%");
+    set_plain();
   endtask
 
   // PRECHARGE
@@ -489,6 +573,8 @@ module krait_model_tb;
     check_intervals();
     check_leakage();
     check_delays();
+    check_switches();
+    check_routes();
     check_precharge();
     check_idle_branch();
     check_supply();
