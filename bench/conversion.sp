@@ -6,7 +6,7 @@ krait conversion bench: the macro with its control logic, eight intervals a phas
 * The run stops 100 ns after DONE. Its bound is the control's own worst
 * case: the wake-up, then sixteen intervals of precharge, two gaps and the
 * LO time-out.
-.param tstop={100n + (1024 + 16*(32 + 2 + 8192))*period}
+.param tstop={100n + (256 + 16*(32 + 2 + 8192))*period}
 .include ../spice/krait_macro.sp
 .include pins.sp
 
@@ -76,7 +76,7 @@ BCOUNTR count_r 0 V = 1*v(cr0) + 2*v(cr1) + 4*v(cr2) + 8*v(cr3) + 16*v(cr4) + 32
 + + 64*v(cr6) + 128*v(cr7) + 256*v(cr8) + 512*v(cr9) + 1024*v(cr10) + 2048*v(cr11)
 + + 4096*v(cr12) + 8192*v(cr13) + 16384*v(cr14) + 32768*v(cr15)
 
-.save v(cx) v(hi) v(lo) v(pre) v(sel_s) v(sel_r) v(en) v(busy) v(done) v(fault) v(half)
+.save v(cx) v(hi) v(lo) v(pre) v(sel_s) v(sel_r) v(en) v(busy) v(done) v(fault) v(half) v(vsrc)
 + v(count_s) v(count_r) i(vsup) v(rsns) v(rref) v(ideal)
 
 * Every node starts at 0 V, as at power-up. With the macro powered down,
@@ -111,6 +111,18 @@ let sel_s_end = v(sel_s)[last] gt v(half)[last]
 let sel_r_end = v(sel_r)[last] gt v(half)[last]
 let ideal = v(ideal)[0]
 let t_start = 60n
+
+* FIRST PRECHARGE
+* CX starts from 0 V. The CX-short check reads HI through two flip-flops at
+* the precharge's last edge, so HI must fall within 30 cycles of PRE rising.
+let t_pre_first = -1
+let t_hi_first = -1
+meas tran t_pre_first when v(pre)=v(half) rise=1 td=$&t_start
+if t_pre_first gt 0
+  meas tran t_hi_first when v(hi)=v(half) fall=1 td=$&t_pre_first
+end
+let precharge_hi_ns = (t_hi_first - t_pre_first) * 1e9
+let precharge_margin_clk = 30 - (t_hi_first - t_pre_first) / 4n
 
 * INTERVALS
 * Interval k is released at the k-th fall of PRE and ends at the first LO
@@ -175,11 +187,16 @@ echo "t_done_us = $&t_done_us"
 if done_end eq 1 and fault eq 0 and missing eq 0
   meas tran idd_avg avg i(vsup) from=$&t_start to=$&t_done
   let idd_ua = abs(idd_avg) * 1e6
+  meas tran vdd_supply find v(vsrc) at=$&t_done
+  let energy_nj = abs(idd_avg) * vdd_supply * (t_done - t_start) * 1e9
   echo "ratio_edges = $&ratio_edges"
   echo "count_ratio_error_pct = $&count_ratio_error_pct"
   echo "ratio_error_pct = $&ratio_error_pct"
   echo "count_error_clk = $&count_error_clk"
+  echo "precharge_hi_ns = $&precharge_hi_ns"
+  echo "precharge_margin_clk = $&precharge_margin_clk"
   echo "idd_ua = $&idd_ua"
+  echo "energy_nj = $&energy_nj"
 else
   echo "conversion did not complete: no ratio, count or current figures"
 end

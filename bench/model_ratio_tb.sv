@@ -8,12 +8,11 @@ module model_ratio_tb;
   localparam real TPRE  = 128.0;
   localparam real TOFF  = 4.0;
   localparam real ROUTE = 5.0;     // each pin route (ohm)
-  localparam real CPIN  = 0.2e-12; // both ends of an RSNS or RREF route (F)
 
   real  vdd = 1.2;
   real  rsens = 10e3, rref = 20e3;
   real  r_sensor, r_reference;
-  real  c_sensor = CPIN, c_reference = CPIN;
+  real  c_sensor, c_reference;     // both ends of the RSNS and the RREF route (F)
   real  cx;
   logic en = 1'b1, pre = 1'b0, sel_s = 1'b0, sel_r = 1'b0;
   logic hi, lo;
@@ -51,6 +50,8 @@ module model_ratio_tb;
       $fatal(1, "model_ratio_tb: +rsens= is missing");
     if (!$value$plusargs("vdd=%f", vdd))
       $fatal(1, "model_ratio_tb: +vdd= is missing");
+    if (!$value$plusargs("c_sensor=%f", c_sensor) || !$value$plusargs("c_reference=%f", c_reference))
+      $fatal(1, "model_ratio_tb: +c_sensor= and +c_reference= are needed");
     r_sensor    = rsens + 2.0 * ROUTE;
     r_reference = rref + 2.0 * ROUTE;
 

@@ -19,6 +19,12 @@ VHALF half 0 {vdd/2}
 .meas tran thr when v(hi)=v(half) rise=1 td={t7}
 .meas tran tlr when v(lo)=v(half) rise=1 td={t7}
 
+* FIRST PRECHARGE
+* CX starts from 0 V, so this is the longest time HI takes to fall after
+* PRE rises, which the control's CX-short check must allow for.
+.meas tran thpre when v(hi)=v(half) fall=1 td={t1}
+.meas tran precharge_hi_ns param='(thpre - t1)*1e9'
+
 * RATIO
 .meas tran interval_s_ns param='(tls - ths)*1e9'
 .meas tran interval_r_ns param='(tlr - thr)*1e9'

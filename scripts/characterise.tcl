@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] records.tcl]
+source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval characterise {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -73,7 +74,6 @@ proc characterise::deck_body {path} {
 # One ngspice run in its own folder. Returns the path of its log, and fails
 # on any error that ngspice reports.
 proc characterise::run {setting name deck parameters} {
-    global env
     set folder [file join [dict get $setting dir] $name]
     file delete -force $folder
     file mkdir $folder
@@ -93,27 +93,12 @@ proc characterise::run {setting name deck parameters} {
     puts $handle [join $text "\n"]
     close $handle
 
-    set init [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"]
-    foreach osdi [lsort [glob -nocomplain [file join [dict get $setting kit] libs.tech ngspice osdi *.osdi]]] {
-        lappend init "osdi $osdi"
-    }
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle [join $init "\n"]
-    close $handle
-
-    set env(SPICE_USERINIT_DIR) $folder
-    set log [file join $folder run.log]
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}]
-    set errors [list]
-    foreach line [split [records::read_text $log] "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|timestep too small|simulation\(s\) aborted} $line]} {
-            lappend errors [string trim $line]
-        }
-    }
+    lassign [ngspice::run $folder run.sp [dict get $setting kit]] status log
+    set errors [ngspice::errors $log]
     if {$status || [llength $errors]} {
-        fail "ngspice failed in $log: [join [lrange $errors 0 2] {; }]"
+        fail "ngspice failed in $folder/run.log: [join [lrange $errors 0 2] {; }]"
     }
-    return $log
+    return [file join $folder run.log]
 }
 
 proc characterise::figures {log names} {

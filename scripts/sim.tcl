@@ -94,33 +94,10 @@ puts $handle [join $header "\n"]
 puts $handle [join $body "\n"]
 close $handle
 
-# START-UP FILE
-set init [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"]
-foreach osdi [lsort [glob -nocomplain [file join $kit libs.tech ngspice osdi *.osdi]]] {
-    lappend init "osdi $osdi"
-}
-set handle [open [file join $out .spiceinit] w]
-puts $handle [join $init "\n"]
-close $handle
-
 # RUN
-set env(SPICE_USERINIT_DIR) $out
-set env(PDK) ihp-sg13g2
-cd $out
-set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
-set handle [open run.log]
-set log [read $handle]
-close $handle
-# A measure that finds no event fails the run, unless the deck itself reports
-# an incomplete conversion, as a faulted one is.
-set incomplete [regexp -line {^conversion did not complete} $log]
-set errors [list]
-foreach line [split $log "\n"] {
-    if {[regexp -nocase {^\s*(error|fatal)\M|timestep too small|simulation\(s\) aborted} $line]
-            && !($incomplete && [regexp -nocase {^\s*error: measure} $line])} {
-        lappend errors [string trim $line]
-    }
-}
+source [file join $root scripts ngspice.tcl]
+lassign [ngspice::run $out run.sp $kit] status log
+set errors [ngspice::errors $log]
 # A failed run prints no figures, since it may have stopped part way.
 if {$status || [llength $errors]} {
     fail "ngspice failed in $out/run.log: [join [lrange $errors 0 2] {; }]"
