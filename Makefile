@@ -22,7 +22,7 @@ KLAYOUT_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 .DELETE_ON_ERROR:
 
 .PHONY: all build check sim test logic review review-comparator review-ladder review-pins bad-inputs \
-	crossings layout layout-plot pex datasheet model drift flow clean
+	crossings layout layout-plot pex datasheet model drift flow resolution clean
 
 all: build
 
@@ -177,6 +177,12 @@ model:
 
 drift:
 	tclsh scripts/model.tcl drift
+
+# RESOLUTION
+# The model over 200 sensor values and the whole circuit at 10 kOhm, at tt,
+# slow and fast, outside CI. Writes doc/resolution.md.
+resolution: build $(LAYOUT_GDS)
+	tclsh scripts/resolution.tcl $(BUILD) doc/resolution.md
 
 clean:
 	rm -rf $(BUILD)
