@@ -34,6 +34,13 @@ VCXC cx_c 0 {0.5*vdd}
 RSENSC cx_c rsns_c 10k
 VRREFC rref_c 0 {0.5*vdd}
 
+* The same with SEL_R on, into RREF, so each switch and its route to the
+* pin get a figure of their own.
+XSELR vdd 0 on off off on cx_d rsns_d rref_d hi_d lo_d krait_macro
+VCXD cx_d 0 {0.5*vdd}
+RREFD cx_d rref_d 10k
+VRSNSD rsns_d 0 {0.5*vdd}
+
 * Every node starts at 0 V, and the bias settles within the first 1 us.
 .tran 1n 2.5u 0 2n uic
 
@@ -46,6 +53,7 @@ meas tran vdd_pin avg v(vdd) from=1.3u to=1.5u
 meas tran i_cx_rest avg i(vcxa) from=1.3u to=1.5u
 meas tran v_cx_b avg v(cx_b) from=1.3u to=1.5u
 meas tran v_rsns_c avg v(rsns_c) from=1.3u to=1.5u
+meas tran v_rref_d avg v(rref_d) from=1.3u to=1.5u
 
 * CHARGING CURRENTS
 * Each ramp is 0.5 VDD in 200 ns. The middle 100 ns is averaged, less the
@@ -63,7 +71,8 @@ let c_x = abs(i_cx - i_cx_held) / slope
 let c_idle = abs(i_rsns - i_rsns_held) / slope
 let i_leak = -i_cx_rest
 let r_precharge = (vdd_pin - v_cx_b) / (v_cx_b / 20e3)
-let r_switch = v_rsns_c / ((0.5 * vdd_pin - v_rsns_c) / 10e3)
-print c_x c_idle i_leak r_precharge r_switch
+let r_switch_s = v_rsns_c / ((0.5 * vdd_pin - v_rsns_c) / 10e3)
+let r_switch_r = v_rref_d / ((0.5 * vdd_pin - v_rref_d) / 10e3)
+print c_x c_idle i_leak r_precharge r_switch_s r_switch_r
 .endc
 .end

@@ -130,7 +130,7 @@ proc characterise::blocks {setting} {
     }
 
     set log [run $setting loads [file join $root bench model_loads.sp] {}]
-    set figures [figures $log {c_x c_idle i_leak r_precharge r_switch}]
+    set figures [figures $log {c_x c_idle i_leak r_precharge r_switch_s r_switch_r}]
     dict for {name value} $figures {
         dict set parameters $name $value
     }
