@@ -28,7 +28,7 @@ VRST rst_src 0 PWL(0 0 20n 0 20.1n {vdd})
 VSTART start_src 0 PWL(0 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0)
 
 * MACRO AND RESISTORS
-XDUT vdd 0 en pre sel_s sel_r cx rsns rref hi lo krait_macro
+XDUT vdd 0 en pre sel_s sel_r dly0 dly1 cx rsns rref hi lo krait_macro
 XPCX cx cx_far 0 krait_route
 XPS rsns rsns_far 0 krait_route
 XPR rref rref_far 0 krait_route
@@ -67,6 +67,8 @@ XDEN en en_l vddl 0 sg13g2_buf_2
 XDPRE pre pre_l vddl 0 sg13g2_buf_2
 XDSELS sel_s sel_s_l vddl 0 sg13g2_buf_2
 XDSELR sel_r sel_r_l vddl 0 sg13g2_buf_2
+XDDLY0 dly0 dly0_l vddl 0 sg13g2_buf_2
+XDDLY1 dly1 dly1_l vddl 0 sg13g2_buf_2
 
 * COUNT DECODING
 BCOUNTS count_s 0 V = 1*v(cs0) + 2*v(cs1) + 4*v(cs2) + 8*v(cs3) + 16*v(cs4) + 32*v(cs5)
@@ -76,7 +78,7 @@ BCOUNTR count_r 0 V = 1*v(cr0) + 2*v(cr1) + 4*v(cr2) + 8*v(cr3) + 16*v(cr4) + 32
 + + 64*v(cr6) + 128*v(cr7) + 256*v(cr8) + 512*v(cr9) + 1024*v(cr10) + 2048*v(cr11)
 + + 4096*v(cr12) + 8192*v(cr13) + 16384*v(cr14) + 32768*v(cr15)
 
-.save v(cx) v(hi) v(lo) v(pre) v(sel_s) v(sel_r) v(en) v(busy) v(done) v(fault) v(half) v(vsrc)
+.save v(cx) v(hi) v(lo) v(pre) v(sel_s) v(sel_r) v(dly0) v(dly1) v(en) v(busy) v(done) v(fault) v(half) v(vsrc)
 + v(count_s) v(count_r) i(vsup) v(rsns) v(rref) v(ideal)
 
 * Every node starts at 0 V, as at power-up. With the macro powered down,

@@ -7,11 +7,11 @@ krait ratio bench: one sensor and one reference interval, edge-timed
 XCH hi lo cx vdd krait_channel vs={vdd} rs={rsens} rr={rref} cs={cpin_s} cr={cpin_r}
 VHALF half 0 {vdd/2}
 
-* Every node starts at 0 V, and the bias settles within the first 1 us.
-* The operating point with the macro at rest did not converge in every run
-* at -40 C. A largest step of 0.5 ns moved the 75 kOhm ratio by under 0.001%
-* against 0.1 ns, at half the run time of 0.2 ns.
-.tran 0.2n {tstop} 0 0.5n uic
+* Every node starts at 0 V, and the bias settles within the first 1 us,
+* because the operating point with the macro at rest does not converge at
+* -40 C. The largest step, tmax, sets the run time.
+.param tmax=0.5n
+.tran 0.2n {tstop} 0 {tmax} uic
 
 * EDGES
 .meas tran ths when v(hi)=v(half) rise=1 td={t3}

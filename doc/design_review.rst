@@ -147,3 +147,146 @@ of the README, each with the run that made it.
      - minor
      - The results and the datasheet give the current at every corner.
      - ``conversion`` bench at every corner in ``make test``.
+   * - C1
+     - With two release phases each phase sum is a multiple of four counts
+       from its edge-timed sum, so the counts can miss 1% at 10 kOhm (1.37%
+       from quantisation alone). The conversion bench read 0.990% at fast.
+     - serious
+     - Eight release phases: the k-th sensor and reference intervals are
+       released (5k mod 8) eighths of a period late, half a period from the
+       falling clock edge and the rest from the release delay in
+       krait_switch, chosen by DLY[1:0]. Each sum is then less than one
+       count from its edge-timed sum.
+     - Row count_ratio of the project's own (0.6% at 10 kOhm at every
+       corner, ``conversion`` bench). The control's testbench holds each
+       phase sum within one count, with the model's release delays set to
+       exact eighths. ``make resolution`` records the model's worst
+       count-ratio error over 200 sensor values at every corner.
+   * - C2
+     - The comparator noise was the output noise over the DC gain, which
+       stops at the first stage's pole and reads about 2.4 times low.
+     - serious
+     - The input-referred density from .noise is integrated over a
+       bandwidth set by each comparator's delay at its slope, and the model
+       takes a noise for each comparator at the 10 and 75 kOhm slopes.
+     - ``enob`` row at slow with the new estimate. ``make jitter`` compares
+       the edge jitter of a transient with seeded noise of that density with
+       the estimate at tt, slow and fast. ``make resolution`` records ENOB
+       at every corner.
+   * - C3
+     - RSNS and RREF left the core by different paths, 1.2 Ohm against
+       6.2 Ohm from port to T-switch on an RC extraction, and the model had
+       one switch resistance for both.
+     - serious
+     - RSNS and RREF leave the core the same way, mirrored about CX, on one
+       layer and edge, through a dozen cuts or more. The model takes a
+       switch resistance for each channel from its characterisation.
+     - ``make rc-paths`` measures both paths on an RC extraction of the
+       core (recorded in doc/results.md). ``make model`` checks the two
+       resistances apart.
+   * - C4
+     - The layout fault changed a label, and nothing held the core's
+       symmetry: a one-cut RREF stack passed DRC and LVS.
+     - serious
+     - A row of the project's own on the core's RSNS - RREF capacitance
+       (5 fF at every corner, a quarter of the integration limit), and a
+       planted fault that draws one pin route longer beside CX.
+     - ``loads`` bench in ``signoff/krait_core.toml`` at every corner, and
+       the fault caught by that row.
+   * - C5
+     - No model or logic bench gave the pins unequal capacitance, and the
+       shorted-sensor threshold of 8 counts was untested.
+     - serious
+     - Cases with unequal pin capacitance in the model's testbench and the
+       ``model`` bench, and control cases at 7 and 8 counts.
+     - ``make model`` holds the ratio shift of 0.2 pF on either pin to
+       -dC/C within 20%, in both orders. The ``model`` bench adds a point
+       at 10 kOhm with 0.1 pF more at each end of the RSNS route. The
+       control's testbench ends 7 counts in FAULT and runs 8 counts through.
+   * - C6
+     - The core has no guard rings, and the switch return shares VSS and
+       substrate with the comparators.
+     - minor
+     - With the whole macro drawing.
+     - Not built yet.
+   * - C7
+     - The README mixed design, results and CI diary, tables appeared twice,
+       comments retold history, the layout helpers were written three times,
+       two scripts repeated the ngspice launch, and some figures came from
+       decks that were not kept.
+     - minor
+     - One README with one results table, run times in doc/results.md, a
+       table of benches, comments that state the hazard, layout/draw.tcl,
+       scripts/ngspice.tcl, and a step parameter in the ratio and shift
+       benches.
+     - Reading the documents and scripts.
+   * - C8
+     - CI took 43 minutes with other runs beside it.
+     - minor
+     - The shorter wake-up shortens the ``conversion`` bench.
+     - ``.ci/run`` timed once without other load (doc/results.md).
+   * - C9
+     - The documents did not say that the counts hold partial sums after a
+       fault, where an open sensor is detected, or what clock duty the late
+       release assumes.
+     - minor
+     - The datasheet states each, with the quantisation bound.
+     - The datasheet.
+   * - B1
+     - A shorter wake-up reopens R5 unless the bias settling is held tighter
+       than the locked 2 us.
+     - serious
+     - A wake-up of 256 cycles (1.02 us) and a row of the project's own that
+       holds the bias settling under 0.5 us at every corner.
+     - Row bias_settling on the ``startup`` bench. The ``conversion`` bench
+       ends with FAULT low at every corner.
+   * - B2
+     - A 16-cycle precharge could raise a false CX-short fault at slow.
+     - serious
+     - The precharge stays 32 cycles, sized from the time HI takes to fall
+       with CX starting from 0 V.
+     - The ``conversion`` bench prints that time for its first interval
+       (precharge_hi_ns) and the margin to the CX-short check in cycles at
+       every corner. The ``ratio`` bench prints it too, and ran at the slow
+       crossings.
+   * - B3
+     - ENOB records at 64 intervals and every corner do not fit in CI.
+     - serious
+     - CI keeps the ``enob`` row at slow with eight intervals. The records
+       at every corner are a make target.
+     - ``make resolution``, recorded in doc/resolution.md.
+   * - B4
+     - A sensor idle in both phases adds (Cp/C)^2 Ri (1/Rs - 1/Rref).
+     - minor
+     - With the second sensor channel.
+     - Not built yet.
+   * - B5
+     - A bias-starved delay goes as VDD/I, 2.24:1 over the corners.
+     - minor
+     - The release delay's steps are RC delays of rppd and MIM read by CMOS
+       inverters.
+     - ``release`` bench at every corner and at the crossings.
+   * - B6
+     - The 64-interval mode repeats the same eight phases, so only the noise
+       averages.
+     - minor
+     - With the interval-count mode.
+     - Not built yet.
+   * - B7
+     - The shorter wake-up cuts the energy of a 10 kOhm conversion by about a
+       quarter, not a third.
+     - minor
+     - None needed.
+     - ``make resolution`` records the energy of a conversion at every
+       corner.
+   * - B8
+     - With three pins, the mutual capacitance between pin routes enters the
+       ratio, and a loads bench that ramps one pin at a time cannot see it.
+     - minor
+     - With the second sensor channel and the redrawn core.
+     - Not built yet.
+   * - B9
+     - The new analog configurations would name no locked limits.
+     - minor
+     - With the whole macro drawing.
+     - Not built yet.
