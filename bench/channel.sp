@@ -31,7 +31,7 @@ VSELR selr_src 0 PWL(0 0 {t7} 0 {t7+tedge} {vs} {t8} {vs} {t8+tedge} 0)
 RSELR selr_src sel_r 100
 
 * MACRO AND RESISTORS
-XDUT VDD 0 en pre sel_s sel_r CX rsns rref HI LO krait_macro
+XDUT VDD 0 en pre sel_s sel_r 0 0 CX rsns rref HI LO krait_macro
 XPCX CX cx_far 0 krait_route cpin=0.1p
 XPS rsns rsns_far 0 krait_route cpin={cs}
 XPR rref rref_far 0 krait_route cpin={cr}

@@ -22,7 +22,7 @@ VSELR selr_src 0 0
 RSELR selr_src sel_r 100
 
 * MACRO, ROUTES AND RESISTORS
-XDUT vdd 0 en pre sel_s sel_r cx rsns rref hi lo krait_macro
+XDUT vdd 0 en pre sel_s sel_r 0 0 cx rsns rref hi lo krait_macro
 XPCX cx cx_far 0 krait_route cpin=0.1p
 XPRS rsns rsns_far 0 krait_route cpin=0.1p
 XPRR rref rref_far 0 krait_route cpin=0.1p

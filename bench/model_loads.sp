@@ -13,7 +13,7 @@ VHALF half 0 {vdd/2}
 * benches, while the bias settles, and its standing current is the leakage.
 * It is then ramped from 0.75 to 0.25 VDD, the range timed, and RSNS is
 * ramped after it over the same range.
-XLOAD vdd 0 on off off off cx_a rsns_a rref_a hi_a lo_a krait_macro
+XLOAD vdd 0 on off off off off off cx_a rsns_a rref_a hi_a lo_a krait_macro
 XPCX cx_a cx_a_far 0 krait_route cpin=0.1p
 VCXA cx_a_far 0 PWL(0 {0.5*vdd} 1.5u {0.5*vdd} 1.6u {0.75*vdd} 1.8u {0.75*vdd} 2.0u {0.25*vdd})
 VRSNSA rsns_a 0 PWL(0 {0.75*vdd} 2.2u {0.75*vdd} 2.4u {0.25*vdd})
@@ -21,7 +21,7 @@ VRREFA rref_a 0 {0.5*vdd}
 
 * PRECHARGE GATE
 * PRE on, CX loaded by 20 kOhm to VSS.
-XPRE vdd 0 on on off off cx_b rsns_b rref_b hi_b lo_b krait_macro
+XPRE vdd 0 on on off off off off cx_b rsns_b rref_b hi_b lo_b krait_macro
 RLOADB cx_b 0 20k
 VRSNSB rsns_b 0 {0.5*vdd}
 VRREFB rref_b 0 {0.5*vdd}
@@ -29,7 +29,7 @@ VRREFB rref_b 0 {0.5*vdd}
 * SELECT SWITCH
 * SEL_S on, 10 kOhm from mid-supply into RSNS, as early in a 10 kOhm
 * discharge.
-XSEL vdd 0 on off on off cx_c rsns_c rref_c hi_c lo_c krait_macro
+XSEL vdd 0 on off on off off off cx_c rsns_c rref_c hi_c lo_c krait_macro
 VCXC cx_c 0 {0.5*vdd}
 RSENSC cx_c rsns_c 10k
 VRREFC rref_c 0 {0.5*vdd}

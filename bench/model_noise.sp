@@ -17,7 +17,7 @@ VRREF rref 0 {0.5*vdd}
 * MACRO
 * Bias and ladder on, every switch off. The ladder's own noise reaches the
 * comparators through the taps, so it is included.
-XDUT vdd 0 on off off off cx rsns rref hi lo krait_macro
+XDUT vdd 0 on off off off off off cx rsns rref hi lo krait_macro
 XFHI qhi qhin 0 hi vdd vdd 0 sg13g2_dfrbp_1
 XFLO qlo qlon 0 lo vdd vdd 0 sg13g2_dfrbp_1
 

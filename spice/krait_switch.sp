@@ -1,5 +1,11 @@
 * krait_switch
-.subckt krait_switch VDD VSS PRE SEL_S SEL_R CX RSNS RREF
+.include krait_release.sp
+
+.subckt krait_switch VDD VSS PRE SEL_S SEL_R DLY0 DLY1 CX RSNS RREF
+
+* RELEASE DELAY
+* The selects turn on DLY steps late and turn off at once.
+XREL VDD VSS SEL_S SEL_R DLY0 DLY1 sel_s_d sel_r_d krait_release
 
 * PRECHARGE DRIVER
 * Three stages give gpre = not PRE for the PMOS, and npre2 = PRE drives the
@@ -21,10 +27,10 @@ XMPRE CX gpre VDD VDD sg13_hv_pmos w=64u l=0.4u ng=8 ; 220 Ohm at tt
 XMPREN VDD npre2 CX VSS sg13_hv_nmos w=10u l=0.45u ng=2
 
 * SENSOR SELECT DRIVER
-* Two stages give gsel_s = SEL_S, with a strong pull-down for a fast
+* Two stages give gsel_s = sel_s_d, with a strong pull-down for a fast
 * turn-off.
-XSS1N nsel_s SEL_S VSS VSS sg13_lv_nmos w=1u l=0.13u
-XSS1P nsel_s SEL_S VDD VDD sg13_lv_pmos w=2u l=0.13u
+XSS1N nsel_s sel_s_d VSS VSS sg13_lv_nmos w=1u l=0.13u
+XSS1P nsel_s sel_s_d VDD VDD sg13_lv_pmos w=2u l=0.13u
 XSS2N gsel_s nsel_s VSS VSS sg13_lv_nmos w=6u l=0.13u ; fast turn-off
 XSS2P gsel_s nsel_s VDD VDD sg13_lv_pmos w=2u l=0.13u ; slower turn-on
 
@@ -37,8 +43,8 @@ XMSL mid_s gsel_s VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; 7.5 Ohm
 XMSM mid_s gsel_s VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * REFERENCE SELECT DRIVER
-XSR1N nsel_r SEL_R VSS VSS sg13_lv_nmos w=1u l=0.13u
-XSR1P nsel_r SEL_R VDD VDD sg13_lv_pmos w=2u l=0.13u
+XSR1N nsel_r sel_r_d VSS VSS sg13_lv_nmos w=1u l=0.13u
+XSR1P nsel_r sel_r_d VDD VDD sg13_lv_pmos w=2u l=0.13u
 XSR2N gsel_r nsel_r VSS VSS sg13_lv_nmos w=6u l=0.13u ; fast turn-off
 XSR2P gsel_r nsel_r VDD VDD sg13_lv_pmos w=2u l=0.13u ; slower turn-on
 
