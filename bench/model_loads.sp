@@ -36,7 +36,7 @@ VRREFC rref_c 0 {0.5*vdd}
 
 * The same with SEL_R on, into RREF, so each switch and its route to the
 * pin get a figure of their own.
-XSELR vdd 0 on off off on cx_d rsns_d rref_d hi_d lo_d krait_macro
+XSELR vdd 0 on off off on off off cx_d rsns_d rref_d hi_d lo_d krait_macro
 VCXD cx_d 0 {0.5*vdd}
 RREFD cx_d rref_d 10k
 VRSNSD rsns_d 0 {0.5*vdd}
