@@ -110,7 +110,8 @@ proc characterise::figures {log names} {
 
 # BLOCK RUNS
 # Comparator delays and thresholds at the 10 and 75 kOhm slopes, then the
-# capacitance, switch resistances and leakage of the macro.
+# capacitance, switch resistances and leakage of the macro, and the release
+# delay at each DLY code.
 proc characterise::blocks {setting} {
     variable root
     set parameters [dict create]
@@ -131,6 +132,12 @@ proc characterise::blocks {setting} {
 
     set log [run $setting loads [file join $root bench model_loads.sp] {}]
     set figures [figures $log {c_x c_idle i_leak r_precharge r_switch_s r_switch_r}]
+    dict for {name value} $figures {
+        dict set parameters $name $value
+    }
+
+    set log [run $setting release [file join $root bench model_release.sp] {}]
+    set figures [figures $log {release_0 release_1 release_2 release_3}]
     dict for {name value} $figures {
         dict set parameters $name $value
     }
