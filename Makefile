@@ -131,7 +131,7 @@ test: build check logic model $(LAYOUT_GDS)
 # LAYOUT
 # Magic runs in build/layout, where it writes every cell's .mag file beside
 # the GDS.
-$(LAYOUT_GDS): layout/core.tcl layout/comparator.tcl layout/switch.tcl
+$(LAYOUT_GDS): layout/core.tcl layout/comparator.tcl layout/switch.tcl layout/draw.tcl
 	rm -rf $(LAYOUT)
 	mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl \

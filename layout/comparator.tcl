@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] draw.tcl]
+
 namespace eval comparator {
     variable geometry
     variable landing
@@ -9,26 +11,18 @@ namespace eval comparator {
 }
 
 # DRAWING HELPERS
-
-proc comparator::rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
 # Via1 with its metal pads
 # The 0.05 um end enclosure goes across on Metal1 and along on Metal2, which
 # is the direction each layer runs in.
 proc comparator::via {x y {half_width 0.15} {half_height 0.105}} {
-    rect metal1 [expr {$x - $half_width}] [expr {$y - $half_height}] \
+    draw_paint metal1 [expr {$x - $half_width}] [expr {$y - $half_height}] \
         [expr {$x + $half_width}] [expr {$y + $half_height}]
-    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    draw_paint metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    draw_paint via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 proc comparator::metal2 {x y1 y2} {
-    rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    draw_paint metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
 }
 
 proc comparator::track_y {net} {
@@ -48,7 +42,7 @@ proc comparator::land {net x y} {
     if {[info exists landing($net)]} {
         foreach other $landing($net) {
             if {abs($x - $other) < 0.45} {
-                rect metal2 [expr {min($x, $other) - 0.1}] [expr {$y_track - 0.15}] \
+                draw_paint metal2 [expr {min($x, $other) - 0.1}] [expr {$y_track - 0.15}] \
                     [expr {max($x, $other) + 0.1}] [expr {$y_track + 0.15}]
                 return
             }
@@ -63,15 +57,9 @@ proc comparator::draw_tracks {} {
     foreach net [array names landing] {
         set xs [lsort -real $landing($net)]
         set y [track_y $net]
-        rect metal1 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.11}] \
+        draw_paint metal1 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.11}] \
             [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.11}]
     }
-}
-
-proc comparator::pin {net x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $net c metal2
-    port make
 }
 
 # DEVICE PLACEMENT
@@ -91,7 +79,7 @@ proc comparator::device {name type w l nf x y {flip 0}} {
         set first 0.46
     }
     set pitch [expr {$l + 0.38 + ($w < 0.2 ? 0.06 : 0)}]
-    box values $x $y $x $y
+    draw_box $x $y $x $y
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf \
         topc $top botc $bottom conn_gates [expr {$nf > 1}] \
         viasrc 0 viadrn 0 viagate 0
@@ -170,7 +158,7 @@ proc comparator::terminal {name k net} {
     # A dog bone strip is too short for the Metal1 area rule, so its pad grows
     # away from the gate.
     if {$high - $low < 0.3} {
-        rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + $away * 0.225}]
+        draw_paint metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + $away * 0.225}]
     }
 
     set type [get $name type]
@@ -188,7 +176,7 @@ proc comparator::terminal {name k net} {
 proc comparator::strap {name x} {
     set columns [get $name columns]
     set centre [expr {([lindex $columns 0] + [lindex $columns end]) / 2.0}]
-    rect metal1 $centre [get $name gate_low] $x [get $name gate_high]
+    draw_paint metal1 $centre [get $name gate_low] $x [get $name gate_high]
 }
 
 # Gate to its net at x
@@ -198,10 +186,10 @@ proc comparator::gate {name x net} {
     strap $name $x
     if {[get $name type] eq "nmos"} {
         set y [expr {[get $name gate_high] + 0.05}]
-        rect metal1 [expr {$x - 0.15}] [get $name gate_low] [expr {$x + 0.15}] [expr {$y + 0.105}]
+        draw_paint metal1 [expr {$x - 0.15}] [get $name gate_low] [expr {$x + 0.15}] [expr {$y + 0.105}]
     } else {
         set y [expr {[get $name gate_low] - 0.05}]
-        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [get $name gate_high]
+        draw_paint metal1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [get $name gate_high]
     }
     via $x $y
     land $net $x $y
@@ -212,9 +200,9 @@ proc comparator::tie {name k} {
     set x [column $name $k]
     strap $name $x
     if {[get $name gate_low] > [get $name strip_high]} {
-        rect metal1 [expr {$x - 0.13}] [get $name strip_high] [expr {$x + 0.13}] [get $name gate_high]
+        draw_paint metal1 [expr {$x - 0.13}] [get $name strip_high] [expr {$x + 0.13}] [get $name gate_high]
     } else {
-        rect metal1 [expr {$x - 0.13}] [get $name gate_low] [expr {$x + 0.13}] [get $name strip_low]
+        draw_paint metal1 [expr {$x - 0.13}] [get $name gate_low] [expr {$x + 0.13}] [get $name strip_low]
     }
 }
 
@@ -228,14 +216,14 @@ proc comparator::bus {units y1 y2 x net} {
         set first [column $name 0]
         set last [lindex [get $name columns] end]
         if {$y1 > [get $name gate_high]} {
-            rect metal1 $first [get $name gate_low] $last $y2
+            draw_paint metal1 $first [get $name gate_low] $last $y2
         } else {
-            rect metal1 $first $y1 $last [get $name gate_high]
+            draw_paint metal1 $first $y1 $last [get $name gate_high]
         }
         set left [expr {min($left, $first)}]
         set right [expr {max($right, $last)}]
     }
-    rect metal1 [expr {$left - 0.15}] $y1 [expr {$right + 0.15}] $y2
+    draw_paint metal1 [expr {$left - 0.15}] $y1 [expr {$right + 0.15}] $y2
     set y [expr {($y1 + $y2) / 2.0}]
     via $x $y
     land $net $x $y
@@ -483,32 +471,32 @@ proc krait_comparator_draw {} {
     set pad_bottom [expr {$pad_top - 1.3}]
     set pads {INP 1.3 INM 3.5 IBN 5.7 IBP 7.9 OUT 10.1}
     foreach {net x} $pads {
-        comparator::rect metal2 [expr {$x - 0.65}] $pad_bottom [expr {$x + 0.65}] $pad_top
+        draw_paint metal2 [expr {$x - 0.65}] $pad_bottom [expr {$x + 0.65}] $pad_top
         comparator::land $net $x $pad_bottom
     }
 
     comparator::draw_tracks
 
     # WELL AND TIES
-    comparator::rect nwell 0 [expr {$pmos_row - 0.6}] $width [expr {$height - 0.2}]
-    comparator::rect nsd 0.4 [expr {$height - 1.05}] [expr {$width - 0.4}] [expr {$height - 0.55}]
-    comparator::rect nsc 0.5 [expr {$height - 0.88}] [expr {$width - 0.5}] [expr {$height - 0.72}]
-    comparator::rect metal1 0.4 [expr {$height - 1.0}] [expr {$width - 0.4}] [expr {$height - 0.6}]
-    comparator::rect via1 0.5 [expr {$height - 0.9}] [expr {$width - 0.5}] [expr {$height - 0.7}]
-    comparator::rect psd 0.4 0.55 [expr {$width - 0.4}] 1.05
-    comparator::rect psc 0.5 0.72 [expr {$width - 0.5}] 0.88
-    comparator::rect metal1 0.4 0.6 [expr {$width - 0.4}] 1.0
-    comparator::rect via1 0.5 0.7 [expr {$width - 0.5}] 0.9
+    draw_paint nwell 0 [expr {$pmos_row - 0.6}] $width [expr {$height - 0.2}]
+    draw_paint nsd 0.4 [expr {$height - 1.05}] [expr {$width - 0.4}] [expr {$height - 0.55}]
+    draw_paint nsc 0.5 [expr {$height - 0.88}] [expr {$width - 0.5}] [expr {$height - 0.72}]
+    draw_paint metal1 0.4 [expr {$height - 1.0}] [expr {$width - 0.4}] [expr {$height - 0.6}]
+    draw_paint via1 0.5 [expr {$height - 0.9}] [expr {$width - 0.5}] [expr {$height - 0.7}]
+    draw_paint psd 0.4 0.55 [expr {$width - 0.4}] 1.05
+    draw_paint psc 0.5 0.72 [expr {$width - 0.5}] 0.88
+    draw_paint metal1 0.4 0.6 [expr {$width - 0.4}] 1.0
+    draw_paint via1 0.5 0.7 [expr {$width - 0.5}] 0.9
 
     # RAILS
-    comparator::rect metal2 0 [expr {$height - 1.6}] $width $height
-    comparator::rect metal2 0 0 $width 1.6
+    draw_paint metal2 0 [expr {$height - 1.6}] $width $height
+    draw_paint metal2 0 0 $width 1.6
 
     # PORTS
-    comparator::pin VDD 0 [expr {$height - 1.6}] $width $height
-    comparator::pin VSS 0 0 $width 1.6
+    draw_port VDD metal2 0 [expr {$height - 1.6}] $width $height
+    draw_port VSS metal2 0 0 $width 1.6
     foreach {net x} $pads {
-        comparator::pin $net [expr {$x - 0.65}] $pad_bottom [expr {$x + 0.65}] $pad_top
+        draw_port $net metal2 [expr {$x - 0.65}] $pad_bottom [expr {$x + 0.65}] $pad_top
     }
 
     select top cell

@@ -1,66 +1,17 @@
 set core_layout [file dirname [file normalize [info script]]]
+source [file join $core_layout draw.tcl]
 source [file join $core_layout comparator.tcl]
 source [file join $core_layout switch.tcl]
 
 # DRAWING HELPERS
-proc core_um {value} {
-    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc core_paint {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box [core_um $x0] [core_um $y0] [core_um $x1] [core_um $y1]
-    paint $layer
-}
-
-# Via arrays fill the rectangle. The metal on either side is grown by
-# 0.06 um so that every cut keeps its end enclosure.
-proc core_via {via lower upper x0 y0 x1 y1} {
-    core_paint $lower [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
-    core_paint $upper [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
-    core_paint $via $x0 $y0 $x1 $y1
-}
-
 # Metal2 pad up to Metal4, centred on x, y
 proc core_stack {x y half} {
     set x0 [expr {$x - $half}]
     set y0 [expr {$y - $half}]
     set x1 [expr {$x + $half}]
     set y1 [expr {$y + $half}]
-    core_via via2 m2 m3 $x0 $y0 $x1 $y1
-    core_via via3 m3 m4 $x0 $y0 $x1 $y1
-}
-
-proc core_port {name index layer x0 y0 x1 y1} {
-    box [core_um $x0] [core_um $y0] [core_um $x1] [core_um $y1]
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
-# Rectangle of a subcell's port label, in the top cell's coordinates
-proc core_pin {instance name} {
-    if {[goto $instance/$name] eq ""} {
-        error "$instance has no label $name"
-    }
-    return [box values]
-}
-
-proc core_centre {rect} {
-    lassign $rect x0 y0 x1 y1
-    return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
-}
-
-proc core_place {cell instance x y} {
-    box [core_um $x] [core_um $y] [core_um $x] [core_um $y]
-    getcell $cell
-    identify $instance
-    select cell $instance
-    set bbox [box values]
-    select clear
-    return $bbox
+    draw_via via2 m2 m3 $x0 $y0 $x1 $y1
+    draw_via via3 m3 m4 $x0 $y0 $x1 $y1
 }
 
 # CELL
@@ -78,14 +29,14 @@ proc krait_core_draw {} {
     # The comparators sit side by side in one orientation, on the switch's
     # VSS line, with the routing channel above them.
     set gap 2.0
-    set switch_box [core_place krait_switch XSW 0 0]
+    set switch_box [draw_place krait_switch XSW 0 0]
     set switch_width [lindex $switch_box 2]
     set switch_height [lindex $switch_box 3]
-    set hi_box [core_place krait_comparator XHI [expr {$switch_width + $gap}] 0]
+    set hi_box [draw_place krait_comparator XHI [expr {$switch_width + $gap}] 0]
     set comparator_width [expr {[lindex $hi_box 2] - [lindex $hi_box 0]}]
     set comparator_height [lindex $hi_box 3]
     set lo_x [expr {[lindex $hi_box 2] + $gap}]
-    core_place krait_comparator XLO $lo_x 0
+    draw_place krait_comparator XLO $lo_x 0
 
     set width [expr {$lo_x + $comparator_width}]
     set height [expr {max($switch_height, $comparator_height + 6.0)}]
@@ -100,50 +51,50 @@ proc krait_core_draw {} {
     set ibp_bottom [expr {$height - 5.6}]
 
     # SUPPLIES
-    core_paint m3 0 $vdd_bottom $width $height
-    core_paint m3 0 0 $width 1.5
+    draw_paint m3 0 $vdd_bottom $width $height
+    draw_paint m3 0 0 $width 1.5
     # Riser places along each cell's width, clear of its pad risers and of CX
     foreach instance {XSW XHI XLO} fractions {{0.1 0.3} {0.3 0.55 0.8} {0.3 0.55 0.8}} {
-        lassign [core_pin $instance VSS] x0 y0 x1 y1
-        core_via via2 m2 m3 [expr {$x0 + 0.5}] 0.3 [expr {$x1 - 0.5}] [expr {min($y1, 1.5) - 0.3}]
+        lassign [draw_pin $instance VSS] x0 y0 x1 y1
+        draw_via via2 m2 m3 [expr {$x0 + 0.5}] 0.3 [expr {$x1 - 0.5}] [expr {min($y1, 1.5) - 0.3}]
 
-        lassign [core_pin $instance VDD] x0 y0 x1 y1
+        lassign [draw_pin $instance VDD] x0 y0 x1 y1
         if {$y1 >= $vdd_bottom + 0.6} {
-            core_via via2 m2 m3 [expr {$x0 + 0.5}] [expr {$vdd_bottom + 0.3}] [expr {$x1 - 0.5}] [expr {$y1 - 0.3}]
+            draw_via via2 m2 m3 [expr {$x0 + 0.5}] [expr {$vdd_bottom + 0.3}] [expr {$x1 - 0.5}] [expr {$y1 - 0.3}]
         } else {
             # Metal4 risers where the rail sits below the strap
             foreach fraction $fractions {
                 set x [expr {$x0 + $fraction * ($x1 - $x0)}]
-                core_via via2 m2 m3 [expr {$x - 0.5}] [expr {$y0 + 0.3}] [expr {$x + 0.5}] [expr {$y1 - 0.3}]
-                core_via via3 m3 m4 [expr {$x - 0.5}] [expr {$y0 + 0.3}] [expr {$x + 0.5}] [expr {$y1 - 0.3}]
-                core_paint m4 [expr {$x - 0.56}] [expr {$y0 + 0.24}] [expr {$x + 0.56}] [expr {$height - 0.24}]
-                core_via via3 m3 m4 [expr {$x - 0.5}] [expr {$vdd_bottom + 0.3}] [expr {$x + 0.5}] [expr {$height - 0.3}]
+                draw_via via2 m2 m3 [expr {$x - 0.5}] [expr {$y0 + 0.3}] [expr {$x + 0.5}] [expr {$y1 - 0.3}]
+                draw_via via3 m3 m4 [expr {$x - 0.5}] [expr {$y0 + 0.3}] [expr {$x + 0.5}] [expr {$y1 - 0.3}]
+                draw_paint m4 [expr {$x - 0.56}] [expr {$y0 + 0.24}] [expr {$x + 0.56}] [expr {$height - 0.24}]
+                draw_via via3 m3 m4 [expr {$x - 0.5}] [expr {$vdd_bottom + 0.3}] [expr {$x + 0.5}] [expr {$height - 0.3}]
             }
         }
     }
-    core_port VDD 1 m3 0 $vdd_bottom $width $height
-    core_port VSS 2 m3 0 0 $width 1.5
+    draw_port VDD m3 0 $vdd_bottom $width $height 1
+    draw_port VSS m3 0 0 $width 1.5 2
 
     # CX
     # A wide riser from the switch's pad goes down to the port, where the
     # capacitor's precharge current enters, and up to the strap past both
     # comparators' INP.
-    lassign [core_pin XSW CX] x0 y0 x1 y1
+    lassign [draw_pin XSW CX] x0 y0 x1 y1
     set cx [expr {($x0 + $x1) / 2.0}]
-    core_via via2 m2 m3 [expr {$cx - 1.5}] [expr {$y0 + 0.3}] [expr {$cx + 1.5}] [expr {$y1 - 0.3}]
-    core_via via3 m3 m4 [expr {$cx - 1.5}] [expr {$y0 + 0.3}] [expr {$cx + 1.5}] [expr {$y1 - 0.3}]
-    core_paint m4 [expr {$cx - 1.56}] 0 [expr {$cx + 1.56}] $cx_top
-    core_via via3 m3 m4 [expr {$cx - 1.5}] [expr {$cx_bottom + 0.2}] [expr {$cx + 1.5}] [expr {$cx_top - 0.2}]
-    set lo_inp [lindex [core_centre [core_pin XLO INP]] 0]
-    core_paint m3 [expr {$cx - 1.56}] $cx_bottom [expr {$lo_inp + 0.6}] $cx_top
-    core_port CX 6 m4 [expr {$cx - 1.56}] 0 [expr {$cx + 1.56}] 0.5
+    draw_via via2 m2 m3 [expr {$cx - 1.5}] [expr {$y0 + 0.3}] [expr {$cx + 1.5}] [expr {$y1 - 0.3}]
+    draw_via via3 m3 m4 [expr {$cx - 1.5}] [expr {$y0 + 0.3}] [expr {$cx + 1.5}] [expr {$y1 - 0.3}]
+    draw_paint m4 [expr {$cx - 1.56}] 0 [expr {$cx + 1.56}] $cx_top
+    draw_via via3 m3 m4 [expr {$cx - 1.5}] [expr {$cx_bottom + 0.2}] [expr {$cx + 1.5}] [expr {$cx_top - 0.2}]
+    set lo_inp [lindex [draw_centre [draw_pin XLO INP]] 0]
+    draw_paint m3 [expr {$cx - 1.56}] $cx_bottom [expr {$lo_inp + 0.6}] $cx_top
+    draw_port CX m4 [expr {$cx - 1.56}] 0 [expr {$cx + 1.56}] 0.5 6
 
     # COMPARATOR PADS
     # The same risers on both comparators
     foreach instance {XHI XLO} threshold {VH VL} threshold_index {9 10} output {HI LO} output_index {13 14} {
         foreach pin {INP INM IBN IBP OUT} {
-            lassign [core_pin $instance $pin] x0 y0 x1 y1
-            lassign [core_centre [list $x0 $y0 $x1 $y1]] x y
+            lassign [draw_pin $instance $pin] x0 y0 x1 y1
+            lassign [draw_centre [list $x0 $y0 $x1 $y1]] x y
             core_stack $x $y 0.3
             switch $pin {
                 INP {set top $cx_top; set track [list $cx_bottom $cx_top]}
@@ -151,45 +102,45 @@ proc krait_core_draw {} {
                 IBP {set top $ibp_top; set track [list $ibp_bottom $ibp_top]}
                 default {set top $height; set track {}}
             }
-            core_paint m4 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] $top
+            draw_paint m4 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] $top
             if {$track ne ""} {
                 lassign $track bottom top
-                core_via via3 m3 m4 [expr {$x - 0.3}] [expr {$bottom + 0.1}] [expr {$x + 0.3}] [expr {$top - 0.1}]
+                draw_via via3 m3 m4 [expr {$x - 0.3}] [expr {$bottom + 0.1}] [expr {$x + 0.3}] [expr {$top - 0.1}]
             }
             if {$pin eq "INM"} {
-                core_port $threshold $threshold_index m4 [expr {$x - 0.36}] [expr {$height - 0.5}] [expr {$x + 0.36}] $height
+                draw_port $threshold m4 [expr {$x - 0.36}] [expr {$height - 0.5}] [expr {$x + 0.36}] $height $threshold_index
             }
             if {$pin eq "OUT"} {
-                core_port $output $output_index m4 [expr {$x - 0.36}] [expr {$height - 0.5}] [expr {$x + 0.36}] $height
+                draw_port $output m4 [expr {$x - 0.36}] [expr {$height - 0.5}] [expr {$x + 0.36}] $height $output_index
             }
         }
     }
 
     # Bias lines from the HI comparator's pads to the right edge
-    set ibn_x [lindex [core_centre [core_pin XHI IBN]] 0]
-    set ibp_x [lindex [core_centre [core_pin XHI IBP]] 0]
-    core_paint m3 [expr {$ibn_x - 0.42}] $ibn_bottom $width $ibn_top
-    core_paint m3 [expr {$ibp_x - 0.42}] $ibp_bottom $width $ibp_top
-    core_port IBN 11 m3 [expr {$width - 0.5}] $ibn_bottom $width $ibn_top
-    core_port IBP 12 m3 [expr {$width - 0.5}] $ibp_bottom $width $ibp_top
+    set ibn_x [lindex [draw_centre [draw_pin XHI IBN]] 0]
+    set ibp_x [lindex [draw_centre [draw_pin XHI IBP]] 0]
+    draw_paint m3 [expr {$ibn_x - 0.42}] $ibn_bottom $width $ibn_top
+    draw_paint m3 [expr {$ibp_x - 0.42}] $ibp_bottom $width $ibp_top
+    draw_port IBN m3 [expr {$width - 0.5}] $ibn_bottom $width $ibn_top 11
+    draw_port IBP m3 [expr {$width - 0.5}] $ibp_bottom $width $ibp_top 12
 
     # SWITCH PADS
     # RSNS and SEL_S face the left edge, RREF the bottom, PRE and SEL_R the top.
     foreach pin {RSNS SEL_S} index {7 4} {
-        lassign [core_pin XSW $pin] x0 y0 x1 y1
-        core_via via2 m2 m3 [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
-        core_paint m3 0 [expr {$y0 + 0.24}] [expr {$x1 - 0.24}] [expr {$y1 - 0.24}]
-        core_port $pin $index m3 0 [expr {$y0 + 0.24}] 0.5 [expr {$y1 - 0.24}]
+        lassign [draw_pin XSW $pin] x0 y0 x1 y1
+        draw_via via2 m2 m3 [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
+        draw_paint m3 0 [expr {$y0 + 0.24}] [expr {$x1 - 0.24}] [expr {$y1 - 0.24}]
+        draw_port $pin m3 0 [expr {$y0 + 0.24}] 0.5 [expr {$y1 - 0.24}] $index
     }
-    lassign [core_centre [core_pin XSW RREF]] x y
+    lassign [draw_centre [draw_pin XSW RREF]] x y
     core_stack $x $y 0.4
-    core_paint m4 [expr {$x - 0.46}] 0 [expr {$x + 0.46}] [expr {$y + 0.46}]
-    core_port RREF 8 m4 [expr {$x - 0.46}] 0 [expr {$x + 0.46}] 0.5
+    draw_paint m4 [expr {$x - 0.46}] 0 [expr {$x + 0.46}] [expr {$y + 0.46}]
+    draw_port RREF m4 [expr {$x - 0.46}] 0 [expr {$x + 0.46}] 0.5 8
     foreach pin {PRE SEL_R} index {3 5} {
-        lassign [core_centre [core_pin XSW $pin]] x y
+        lassign [draw_centre [draw_pin XSW $pin]] x y
         core_stack $x $y 0.3
-        core_paint m4 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] $height
-        core_port $pin $index m4 [expr {$x - 0.36}] [expr {$height - 0.5}] [expr {$x + 0.36}] $height
+        draw_paint m4 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] $height
+        draw_port $pin m4 [expr {$x - 0.36}] [expr {$height - 0.5}] [expr {$x + 0.36}] $height $index
     }
 
     select top cell

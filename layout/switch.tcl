@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] draw.tcl]
+
 # FLOORPLAN
 set switch_width 41.0
 set switch_height 27.4
@@ -20,21 +22,8 @@ proc switch_x {x} {
     return $x
 }
 
-proc switch_um {value} {
-    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc switch_box {x0 y0 x1 y1} {
-    set x0 [switch_x $x0]
-    set x1 [switch_x $x1]
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box [switch_um $x0] [switch_um $y0] [switch_um $x1] [switch_um $y1]
-}
-
 proc switch_paint {layer x0 y0 x1 y1} {
-    switch_box $x0 $y0 $x1 $y1
-    paint $layer
+    draw_paint $layer [switch_x $x0] $y0 [switch_x $x1] $y1
 }
 
 # One Via1 cut with its Metal1 and Metal2 pads
@@ -56,18 +45,7 @@ proc switch_tie {diffusion contact x0 y0 x1 y1} {
 }
 
 proc switch_port {name index x0 y0 x1 y1} {
-    switch_box $x0 $y0 $x1 $y1
-    label $name c metal2
-    select area label
-    port make $index
-    select clear
-}
-
-proc switch_label {name} {
-    if {[goto $name] eq ""} {
-        error "no label $name"
-    }
-    return [box values]
+    draw_port $name metal2 [switch_x $x0] $y0 [switch_x $x1] $y1 $index
 }
 
 # A kit device with its lower-left corner at (x, y). Returns its stripe
@@ -78,7 +56,7 @@ proc switch_device {name type x y w l nf args} {
     # The mirrored copy is generated out of the way first, since Magic refuses
     # a use on top of an identical one.
     set lift [expr {$switch_mirror ? 500.0 : 0.0}]
-    box [switch_um $x] [switch_um [expr {$y + $lift}]] [switch_um $x] [switch_um [expr {$y + $lift}]]
+    draw_box $x [expr {$y + $lift}] $x [expr {$y + $lift}]
     magic::gencell sg13g2::$type $name w $w l $l nf $nf \
         viasrc 0 viadrn 0 viagate 0 conn_gates 1 {*}$args
     if {$nf == 1} {
@@ -86,9 +64,9 @@ proc switch_device {name type x y w l nf args} {
     } else {
         set labels {D0 S1}
     }
-    lassign [switch_label $name/[lindex $labels 0]] first centre
-    set pitch [expr {[lindex [switch_label $name/[lindex $labels 1]] 0] - $first}]
-    lassign [switch_label $name/G] gate_x gate_y
+    lassign [draw_pin $name [lindex $labels 0]] first centre
+    set pitch [expr {[lindex [draw_pin $name [lindex $labels 1]] 0] - $first}]
+    lassign [draw_pin $name G] gate_x gate_y
     set centre [expr {$centre - $lift}]
     set geometry [dict create first $first pitch $pitch \
         bottom [expr {$centre - $w / 2.0}] top [expr {$centre + $w / 2.0}] \
@@ -97,8 +75,8 @@ proc switch_device {name type x y w l nf args} {
     if {$switch_mirror} {
         select cell $name
         set bbox [box values]
-        move e [switch_um [expr {$switch_width - [lindex $bbox 0] - [lindex $bbox 2]}]]
-        move s [switch_um $lift]
+        move e [draw_um [expr {$switch_width - [lindex $bbox 0] - [lindex $bbox 2]}]]
+        move s [draw_um $lift]
         select clear
     }
     return $geometry
