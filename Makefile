@@ -22,7 +22,7 @@ KLAYOUT_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 .DELETE_ON_ERROR:
 
 .PHONY: all build check sim test logic review review-comparator review-ladder review-pins bad-inputs \
-	crossings layout layout-plot pex datasheet model drift flow clean
+	crossings layout layout-plot pex rc-paths datasheet model drift flow clean
 
 all: build
 
@@ -157,6 +157,25 @@ pex: $(LAYOUT_GDS)
 	@test -n "$(PEX_CORNER)" || { echo "make pex: CORNER is tt, ss or ff, not '$(CORNER)'" >&2; exit 1; }
 	signoff sim signoff/krait.toml ratio --corner $(PEX_CORNER) --at rsens=10k,30k,75k --samples 0 \
 		--out $(BUILD)/pex/$(CORNER)
+
+# RC PATHS
+# Outside CI. The sign-off extracts capacitance only, so this copy of its
+# configuration extracts krait_core with resistance as well and measures the
+# RSNS and RREF paths through their switches. The paths must agree within
+# 1 Ohm at every corner.
+RC_PATHS := $(BUILD)/rc-paths
+RC_CONFIG := $(RC_PATHS)/krait_core_rc.toml
+
+rc-paths: $(LAYOUT_GDS)
+	rm -rf $(RC_PATHS)
+	mkdir -p $(RC_PATHS)
+	sed 's|^layout = "build/layout/krait_core.gds"$$|&\nparasitics = "rc"|' signoff/krait_core.toml > $(RC_CONFIG)
+	printf '\n[[bench]]\nname = "paths"\ndeck = "bench/core_paths.sp"\n' >> $(RC_CONFIG)
+	@grep -q '^parasitics = "rc"$$' $(RC_CONFIG) || { echo "make rc-paths: no krait_core layout line to follow" >&2; exit 1; }
+	signoff extract $(RC_CONFIG) krait_core
+	signoff sim $(RC_CONFIG) paths --corner tt,slow,fast --out $(RC_PATHS)/sim > $(RC_PATHS)/sim.log 2>&1 \
+		|| { cat $(RC_PATHS)/sim.log >&2; exit 1; }
+	tclsh scripts/rc_paths.tcl $(RC_PATHS)/sim 1.0 tt slow fast
 
 # DATASHEET
 # From the runs of the last make test under build/signoff, which it never reruns.
