@@ -125,17 +125,19 @@ proc krait_core_draw {} {
     draw_port IBP m3 [expr {$width - 0.5}] $ibp_bottom $width $ibp_top 12
 
     # SWITCH PADS
-    # RSNS and SEL_S face the left edge, RREF the bottom, PRE and SEL_R the top.
-    foreach pin {RSNS SEL_S} index {7 4} {
+    # RSNS and RREF drop on Metal4 to the bottom edge as mirror images about
+    # CX. SEL_S faces the left edge, PRE and SEL_R the top.
+    foreach pin {RSNS RREF} index {7 8} {
         lassign [draw_pin XSW $pin] x0 y0 x1 y1
         draw_via via2 m2 m3 [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
-        draw_paint m3 0 [expr {$y0 + 0.24}] [expr {$x1 - 0.24}] [expr {$y1 - 0.24}]
-        draw_port $pin m3 0 [expr {$y0 + 0.24}] 0.5 [expr {$y1 - 0.24}] $index
+        draw_via via3 m3 m4 [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
+        draw_paint m4 $x0 0 $x1 [expr {$y1 - 0.24}]
+        draw_port $pin m4 $x0 0 $x1 0.5 $index
     }
-    lassign [draw_centre [draw_pin XSW RREF]] x y
-    core_stack $x $y 0.4
-    draw_paint m4 [expr {$x - 0.46}] 0 [expr {$x + 0.46}] [expr {$y + 0.46}]
-    draw_port RREF m4 [expr {$x - 0.46}] 0 [expr {$x + 0.46}] 0.5 8
+    lassign [draw_pin XSW SEL_S] x0 y0 x1 y1
+    draw_via via2 m2 m3 [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
+    draw_paint m3 0 [expr {$y0 + 0.24}] [expr {$x1 - 0.24}] [expr {$y1 - 0.24}]
+    draw_port SEL_S m3 0 [expr {$y0 + 0.24}] 0.5 [expr {$y1 - 0.24}] 4
     foreach pin {PRE SEL_R} index {3 5} {
         lassign [draw_centre [draw_pin XSW $pin]] x y
         core_stack $x $y 0.3
