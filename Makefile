@@ -105,7 +105,7 @@ bad-inputs: build
 # Each block's shortest bench at the crossings of the specification's ranges,
 # four runs at a time.
 crossings:
-	tclsh scripts/crossings.tcl $(BUILD)/crossings
+	tclsh scripts/crossings.tcl $(BUILD)/crossings $(BENCHES)
 
 # SIGN-OFF
 # The configurations run side by side, so the short one fills the cores that

@@ -74,6 +74,31 @@ proc characterise::deck_body {path} {
 # One ngspice run in its own folder. Returns the path of its log, and fails
 # on any error that ngspice reports.
 proc characterise::run {setting name deck parameters} {
+    lindex [run_all $setting [list [list $name $deck $parameters]]] 0
+}
+
+# Runs side by side, each a list of name, deck and parameters. Returns the
+# path of each log, in the same order.
+proc characterise::run_all {setting runs} {
+    set folders [list]
+    foreach run $runs {
+        lassign $run name deck parameters
+        lappend folders [list [prepare $setting $name $deck $parameters] run.sp]
+    }
+    set logs [list]
+    foreach folder $folders result [ngspice::run_all $folders [dict get $setting kit]] {
+        set folder [lindex $folder 0]
+        lassign $result status log
+        set errors [ngspice::errors $log]
+        if {$status || [llength $errors]} {
+            fail "ngspice failed in $folder/run.log: [join [lrange $errors 0 2] {; }]"
+        }
+        lappend logs [file join $folder run.log]
+    }
+    return $logs
+}
+
+proc characterise::prepare {setting name deck parameters} {
     set folder [file join [dict get $setting dir] $name]
     file delete -force $folder
     file mkdir $folder
@@ -92,13 +117,7 @@ proc characterise::run {setting name deck parameters} {
     set handle [open [file join $folder run.sp] w]
     puts $handle [join $text "\n"]
     close $handle
-
-    lassign [ngspice::run $folder run.sp [dict get $setting kit]] status log
-    set errors [ngspice::errors $log]
-    if {$status || [llength $errors]} {
-        fail "ngspice failed in $folder/run.log: [join [lrange $errors 0 2] {; }]"
-    }
-    return [file join $folder run.log]
+    return $folder
 }
 
 proc characterise::figures {log names} {
@@ -116,9 +135,14 @@ proc characterise::blocks {setting} {
     variable root
     set parameters [dict create]
     set comparator [file join $root bench model_comparator.sp]
+    lassign [run_all $setting [list \
+        [list comparator_10k $comparator {rsens 10k}] \
+        [list comparator_75k $comparator {rsens 75k}] \
+        [list loads [file join $root bench model_loads.sp] {}] \
+        [list release [file join $root bench model_release.sp] {}]]] log_10k log_75k log_loads log_release
+
     set names {k_hi k_lo hi_delay_ns lo_delay_ns hi_slope_v_per_ns lo_slope_v_per_ns}
-    foreach rsens {10k 75k} {
-        set log [run $setting comparator_$rsens $comparator [list rsens $rsens]]
+    foreach rsens {10k 75k} log [list $log_10k $log_75k] {
         set figures [figures $log $names]
         foreach side {hi lo} {
             dict set parameters ${side}_delay_$rsens [dict get $figures ${side}_delay_ns]
@@ -130,16 +154,11 @@ proc characterise::blocks {setting} {
         }
     }
 
-    set log [run $setting loads [file join $root bench model_loads.sp] {}]
-    set figures [figures $log {c_x c_idle i_leak r_precharge r_switch_s r_switch_r}]
-    dict for {name value} $figures {
-        dict set parameters $name $value
-    }
-
-    set log [run $setting release [file join $root bench model_release.sp] {}]
-    set figures [figures $log {release_0 release_1 release_2 release_3}]
-    dict for {name value} $figures {
-        dict set parameters $name $value
+    foreach log [list $log_loads $log_release] \
+            names {{c_x c_idle i_leak r_precharge r_switch_s r_switch_r} {release_0 release_1 release_2 release_3}} {
+        dict for {name value} [figures $log $names] {
+            dict set parameters $name $value
+        }
     }
 
     # The model solves each comparator's offset and fixed delay from the two

@@ -17,16 +17,20 @@ characterise::write_parameters $parameter_file $parameters
 # on RSNS and RREF. The last point has 0.1 pF more at each end of the RSNS
 # route, the integrator's largest sensitivity.
 set image [characterise::compile $setting model_ratio_tb {bench/model_ratio_tb.sv model/krait_model.sv}]
-set rows [list]
-set point 0
-foreach {rsens cpin_s cpin_r} {10k 1e-13 1e-13 30k 1e-13 1e-13 75k 1e-13 1e-13 10k 2e-13 1e-13} {
-    set name $rsens-[incr point]
+set points {10k 1e-13 1e-13 30k 1e-13 1e-13 75k 1e-13 1e-13 10k 2e-13 1e-13}
+set runs [list]
+set models [list]
+set index 0
+foreach {rsens cpin_s cpin_r} $points {
+    set name $rsens-[incr index]
     set log [characterise::simulate $image [file join $dir model_$name.log] +rsens=[records::ohms $rsens] \
                  +vdd=[dict get $setting vdd] +c_sensor=[expr {2 * $cpin_s}] \
                  +c_reference=[expr {2 * $cpin_r}] +krait_parameters=$parameter_file]
-    set model [dict get [characterise::figures $log {error_signed_pct}] error_signed_pct]
-    set log [characterise::run $setting ratio_$name [file join $root bench ratio.sp] \
-                 [list rsens $rsens cpin_s $cpin_s cpin_r $cpin_r]]
+    lappend models [dict get [characterise::figures $log {error_signed_pct}] error_signed_pct]
+    lappend runs [list ratio_$name [file join $root bench ratio.sp] [list rsens $rsens cpin_s $cpin_s cpin_r $cpin_r]]
+}
+set rows [list]
+foreach {rsens cpin_s cpin_r} $points model $models log [characterise::run_all $setting $runs] {
     set transistors [dict get [characterise::figures $log {error_signed_pct}] error_signed_pct]
     lappend rows [dict create rsens_ohm [records::ohms $rsens] c_pin_sensor_f $cpin_s \
                       c_pin_reference_f $cpin_r transistor_error_pct $transistors \

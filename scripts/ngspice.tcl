@@ -1,10 +1,42 @@
 namespace eval ngspice {}
 
-# One batch run of DECK in FOLDER, with the kit's start-up file beside it.
-# Returns the exit status and the log. ngspice reads .spiceinit from
-# SPICE_USERINIT_DIR, so every run folder gets its own.
-proc ngspice::run {folder deck kit} {
-    global env
+# Batch runs side by side, each a list of FOLDER and DECK. Returns the
+# status and log of each, in the same order.
+proc ngspice::run_all {runs kit} {
+    variable finished
+    set pipes [list]
+    foreach run $runs {
+        lassign $run folder deck
+        write_init $folder $kit
+        set pipe [open |[list sh -c "cd '$folder' && SPICE_USERINIT_DIR='$folder' PDK=ihp-sg13g2 ngspice -b '$deck' > run.log 2>&1"] r]
+        fconfigure $pipe -blocking 0
+        fileevent $pipe readable [list ngspice::collect $pipe]
+        lappend pipes $pipe
+    }
+    set results [list]
+    foreach pipe $pipes run $runs {
+        while {![info exists finished($pipe)]} {
+            vwait ngspice::finished($pipe)
+        }
+        set status $finished($pipe)
+        unset finished($pipe)
+        set handle [open [file join [lindex $run 0] run.log]]
+        lappend results [list $status [read $handle]]
+        close $handle
+    }
+    return $results
+}
+
+proc ngspice::collect {pipe} {
+    variable finished
+    read $pipe
+    if {[eof $pipe]} {
+        fconfigure $pipe -blocking 1
+        set finished($pipe) [catch {close $pipe}]
+    }
+}
+
+proc ngspice::write_init {folder kit} {
     set init [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"]
     foreach osdi [lsort [glob -nocomplain [file join $kit libs.tech ngspice osdi *.osdi]]] {
         lappend init "osdi $osdi"
@@ -12,6 +44,14 @@ proc ngspice::run {folder deck kit} {
     set handle [open [file join $folder .spiceinit] w]
     puts $handle [join $init "\n"]
     close $handle
+}
+
+# One batch run of DECK in FOLDER, with the kit's start-up file beside it.
+# Returns the exit status and the log. ngspice reads .spiceinit from
+# SPICE_USERINIT_DIR, so every run folder gets its own.
+proc ngspice::run {folder deck kit} {
+    global env
+    write_init $folder $kit
 
     set env(SPICE_USERINIT_DIR) $folder
     set env(PDK) ihp-sg13g2
