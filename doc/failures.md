@@ -24,6 +24,7 @@ Each failure met while building krait, with its cause and the fix that went in. 
 
 - **Devices landed in the wrong cell.** In batch Magic, `magic::gencell` drew the first device into its own new cell, with no box and the edit cell unset ("The box is in cell sg13_lv_nmos_..., not in the edit cell", a scratch script under /tmp). Each drawing script now loads its cell and makes it the edit cell first, and sets the box before every call to a device generator.
 - **Comparator pads shorted to inner nets.** Early versions of the comparator cell failed LVS with INM and OUT shorted to internal nets, and DRC on Metal2 spacing (M2.b), and the first core inherited both (`signoff run` on a scratch configuration of the comparator alone, and `make layout`). Vertical Metal2 stubs of different nets ran too close to each other and to the pads. The device positions and the channel's track order were then chosen with a Metal2 clearance check, and the cell passes DRC and LVS alone and in the core.
+- **The reference path was 5 Ohm longer than the sensor path.** On an RC extraction RREF read 4.97 Ohm more than RSNS from port through its switch to VSS (`make rc-paths` on a404cff), because RREF left the switch cell through a 4-cut Via2 and Via3 stack and 0.92 um of Metal4, while RSNS left through an 18-cut Via2 array on Metal3 to the left edge. The extraction that the sign-off simulates is capacitance only, so no row saw it. Both pins now leave through mirrored 18-cut Via2 and Via3 arrays and 2 um of Metal4 to the bottom edge (design review C3).
 - **Blank layout picture.** Magic's `plot pnm` under `-dnull` drew only the cell's outline and scattered contacts, without the display styles that give its layers their colours (`plot pnm` on the comparator cell). The picture in the README comes from KLayout with the kit's layer properties instead (`make layout-plot`).
 
 ## Benches and co-simulation
@@ -49,6 +50,8 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **The old control testbench counted from the wrong LO edge.** After the falling-edge release, four late reference intervals of the 75 kOhm chatter case counted 111 against 110 clock edges. The stand-in's LO rose 0.55 ns after a clock edge and its injected chatter pulled it low again before the next one, so the synchroniser first took LO one edge later, and the logic counted to that edge correctly. The testbench around the model records the first clock edge that samples each input high.
 
 ## Speed
+
+- **A characterisation deck with four macros ran for over ten minutes.** The first release-delay deck held one krait_macro for each DLY code at a 20 ps largest step (bench/model_release.sp, tt, stopped by hand). One macro now takes the four codes in turn, with DLY changed while the selects are low, and the run takes two minutes.
 
 - **A digital clock broke the co-simulation.** To take the clock's analog breakpoints out of the `conversion` bench, the clock was made an XSPICE d_osc in the digital domain (a copy of the bench at tt, run by hand). The Icarus shim then stopped with "time reversal" errors, since ngspice backs up rejected analog steps past events that Icarus has already taken. The bench keeps its analog clock through 50 Ohm.
 - **A clock inside the logic simulation broke it too.** With the 250 MHz clock generated in the d_cosim wrapper itself, the analog solver lost the clock's breakpoints and 3 us of the `conversion` bench ran in 18 s against 122 s (copies of the bench at tt on the schematics, run by hand). A whole conversion gave the same counts in every interval, but the shim reported 33 "time reversal" errors, and a run with errors is void. The bench keeps its analog clock.
