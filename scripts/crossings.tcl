@@ -1,18 +1,27 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/crossings.tcl OUTDIR
+# Usage: tclsh scripts/crossings.tcl ?-jobs N? OUTDIR ?BENCH ...?
 
 proc fail {message} {
     puts stderr "crossings: $message"
     exit 1
 }
 
-if {[llength $argv] != 1} {
-    fail "usage: crossings.tcl OUTDIR"
+set usage "usage: crossings.tcl ?-jobs N? OUTDIR ?BENCH ...?"
+set jobs 4
+if {[lindex $argv 0] eq "-jobs"} {
+    set jobs [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        fail $usage
+    }
+}
+if {[llength $argv] < 1} {
+    fail $usage
 }
 set out [file normalize [lindex $argv 0]]
+set selected [lrange $argv 1 end]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set sim [file join $root scripts sim.tcl]
-set jobs 4
 
 # CROSSINGS
 set crossings {
@@ -32,6 +41,25 @@ set benches {
     comparator {10k 75k} {delay_ns d_hi_ns d_lo_ns diff_ns vl_rest vl_cross i_supply_ua}
     switch {{}} {ron_s ron_r ron_pre pre_err_mv pre_settle_ns leak_na c_rsns_ff c_rref_ff gap_min_ns events_found}
     ratio {10k 75k} {error_pct error_signed_pct}
+    release {{}} {step_min_ns step_max_ns delay_s0_ns delay_s3_ns delay_r0_ns delay_r3_ns turnoff_ns gap_ns}
+}
+
+# Only the benches named on the command line, if any
+if {[llength $selected]} {
+    set known [list]
+    set chosen [list]
+    foreach {bench values figures} $benches {
+        lappend known $bench
+        if {$bench in $selected} {
+            lappend chosen $bench $values $figures
+        }
+    }
+    foreach bench $selected {
+        if {$bench ni $known} {
+            fail "no bench '$bench' (one of [join $known {, }])"
+        }
+    }
+    set benches $chosen
 }
 
 set queue [list]
