@@ -138,6 +138,18 @@ $(LAYOUT_GDS): layout/core.tcl layout/comparator.tcl layout/switch.tcl
 		< /dev/null > magic.log 2>&1 || { tail -20 magic.log >&2; exit 1; }
 	@test -s $@ || { echo "make layout: Magic wrote no $@" >&2; exit 1; }
 
+# The release delay as a cell of its own. Magic runs in its own folder, and
+# KLayout adds the EXTBlock that Magic leaves off rppd.
+RELEASE_GDS := $(LAYOUT)/krait_release.gds
+
+$(RELEASE_GDS): layout/release.tcl layout/extblock.py
+	rm -rf $(LAYOUT)/release
+	mkdir -p $(LAYOUT)/release
+	cd $(LAYOUT)/release && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/release.tcl \
+		< /dev/null > magic.log 2>&1 || { tail -20 magic.log >&2; exit 1; }
+	klayout -zz -r layout/extblock.py -rd gds=$(LAYOUT)/release/krait_release.gds -rd out=$@
+	@test -s $@ || { echo "make: KLayout wrote no $@" >&2; exit 1; }
+
 layout:
 	rm -f $(LAYOUT_GDS)
 	$(MAKE) $(LAYOUT_GDS)
