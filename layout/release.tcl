@@ -7,7 +7,7 @@ set release_pbottom 8.6     ;# bottom of every PMOS channel
 set release_gate 7.1        ;# common gate inputs between the rows
 set release_resistor_x 1.0  ;# left edge of the first resistor
 set release_resistor_pitch 1.6
-set release_resistor_y 2.7  ;# bottom of every resistor
+set release_resistor_y 3.2  ;# bottom of every resistor
 set release_stage_x 14.3    ;# first stripe of the first stage
 set release_stage_pitch 2.2
 set release_logic_x 32.6
@@ -291,7 +291,7 @@ proc release_column {x nname nw nnf pname pw pnf nets gates} {
 proc release_resistor {name x low_net high_net} {
     global release_resistor_y
     box [release_um $x] [release_um $release_resistor_y] [release_um $x] [release_um $release_resistor_y]
-    magic::gencell sg13g2::rppd $name w 0.5 l 10.5 bar 0 guard 0 vias 0
+    magic::gencell sg13g2::rppd $name w 0.5 l 10 bar 0 guard 0 vias 0
     lassign [release_label $name/R2] low_x low_y
     lassign [release_label $name/R1] high_x high_y
     release_via1 $low_x $low_y
