@@ -87,10 +87,13 @@ foreach code 0 1 2 3
   meas tran t_s_in$code when v(sels$code)=vmid rise=1
   meas tran t_s_out$code when v(sels$code)=vmid fall=1
   meas tran t_s_pre$code when v(pre$code)=vmid fall=1
+  let v_level = -1
+  let i_on = 0
   let t_at = t_s_in$code - 1n
   meas tran v_level find v(rsns$code) at=$&t_at
   let t_at = t_s_pre$code - 1n
   meas tran i_on find i(vcx$code) at=$&t_at
+  let levels_s$code = (v_level gt 0) & (abs(i_on) gt 0)
   let half_level = 0.5 * v_level
   let start_level = 0.9 * v_level
   let off_level = 0.1 * v_level
@@ -105,10 +108,13 @@ foreach code 0 1 2 3
   meas tran t_r_in$code when v(selr$code)=vmid rise=1
   meas tran t_r_out$code when v(selr$code)=vmid fall=1
   meas tran t_r_pre$code when v(pre$code)=vmid fall=2
+  let v_level = -1
+  let i_on = 0
   let t_at = t_r_in$code - 1n
   meas tran v_level find v(rref$code) at=$&t_at
   let t_at = t_r_pre$code - 1n
   meas tran i_on find i(vcx$code) at=$&t_at
+  let levels_r$code = (v_level gt 0) & (abs(i_on) gt 0)
   let half_level = 0.5 * v_level
   let start_level = 0.9 * v_level
   let off_level = 0.1 * v_level
@@ -127,10 +133,10 @@ let gap_ns = 1e3
 foreach code 0 1 2 3
   let found = found & (t_s_in$code gt 0) & (t_s_out$code gt 0) & (t_s_on$code gt 0)
   let found = found & (t_s_start$code gt 0) & (t_s_off$code gt 0) & (t_s_pre$code gt 0)
-  let found = found & (t_s_preoff$code gt 0)
+  let found = found & (t_s_preoff$code gt 0) & levels_s$code
   let found = found & (t_r_in$code gt 0) & (t_r_out$code gt 0) & (t_r_on$code gt 0)
   let found = found & (t_r_start$code gt 0) & (t_r_off$code gt 0) & (t_r_pre$code gt 0)
-  let found = found & (t_r_preoff$code gt 0)
+  let found = found & (t_r_preoff$code gt 0) & levels_r$code
   let delay_s$code = (t_s_on$code - t_s_in$code) * 1e9
   let delay_r$code = (t_r_on$code - t_r_in$code) * 1e9
   let turnoff_ns = max(turnoff_ns, (t_s_off$code - t_s_out$code) * 1e9)
