@@ -4,8 +4,8 @@
 * PAIR SELECT
 * INM sits at 0.75 VDD in HI and at 0.25 VDD in LO. hsel is high in HI, which
 * keeps the NMOS tail and opens the PMOS one, and the reverse in LO. The idle
-* pair has no gain at that threshold anyway, but with its tail running it drew
-* its whole current whenever CX was away from the threshold.
+* pair has no gain at that threshold, and with its tail running it would draw
+* its whole current whenever CX is away from the threshold.
 XMS1P hselb INM VDD VDD sg13_lv_pmos w=0.15u l=0.13u ; INM is a threshold off either rail, crowbar stays in nA
 XMS1N hselb INM VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMS2P hsel hselb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -13,7 +13,7 @@ XMS2N hsel hselb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * NMOS INPUT PAIR
 * Current sources use unit fingers (1u NMOS, 2u PMOS at l=1u). A wide single
-* finger does not scale with the unit and starved the PMOS tail to 6 uA.
+* finger does not share the unit's threshold, so it does not copy its current.
 XMTN tn IBN VSS VSS sg13_lv_nmos w=4u l=1u ng=4 ; 10 uA
 XMSN tailn hsel tn VSS sg13_lv_nmos w=2u l=0.13u ; full gate drive, small drop
 XMN1 pfold INP tailn VSS sg13_lv_nmos w=4u l=0.13u ; 5 uA a side
@@ -32,8 +32,8 @@ XMP2 nsnk INM tailp VDD sg13_lv_pmos w=24u l=0.13u ng=6
 * For a given gm times mirror ratio this needs half the tail current of a
 * 1:2 mirror, and the current X draws from the clamp at rest stays the same.
 * Every diode whose copy lands on a far node is cascoded like its copy, so
-* diode and copy see the same drain voltage. Unmatched, the fold mirrors were
-* 12% off at the fast corner and LO tripped 8 mV early.
+* diode and copy see the same drain voltage. An uncascoded fold mirror runs
+* high at the fast corner and moves LO's trip point by millivolts.
 XDPS psd psrc VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
 XDPSC psrc pcas psd VDD sg13_lv_pmos w=8u l=0.3u ng=2
 XDPF pfd pfold VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
@@ -48,7 +48,7 @@ XMNFC psrc ncas nfc VSS sg13_lv_nmos w=4u l=0.3u ng=2
 
 * FOLD BLEEDS
 * A standing 2.5 uA in each fold diode keeps the idle path warm. Without it
-* the P1 drain coupled to -0.2 V while CX fell and LO started from cold.
+* the idle diode's drain couples below VSS as CX falls, and LO starts cold.
 XMBN nfold IBP VDD VDD sg13_lv_pmos w=2u l=1u
 XMBP pfold IBN VSS VSS sg13_lv_nmos w=1u l=1u
 
