@@ -34,7 +34,10 @@ module krait_model (
   real lo_slope_10k   = 1.5e-3;
   real lo_delay_75k   = 9.0;
   real lo_slope_75k   = 0.2e-3;
-  real noise_v        = 0.0;       // comparator input noise, rms (V)
+  real hi_noise_10k   = 0.0;       // comparator input noise, rms, at the 10 kOhm slope (V)
+  real hi_noise_75k   = 0.0;
+  real lo_noise_10k   = 0.0;
+  real lo_noise_75k   = 0.0;
   real step_ns        = 0.1;       // integration step (ns)
   integer seed        = 1;
 
@@ -66,7 +69,10 @@ module krait_model (
       else if (name == "lo_slope_10k") lo_slope_10k = value;
       else if (name == "lo_delay_75k") lo_delay_75k = value;
       else if (name == "lo_slope_75k") lo_slope_75k = value;
-      else if (name == "noise_v") noise_v = value;
+      else if (name == "hi_noise_10k") hi_noise_10k = value;
+      else if (name == "hi_noise_75k") hi_noise_75k = value;
+      else if (name == "lo_noise_10k") lo_noise_10k = value;
+      else if (name == "lo_noise_75k") lo_noise_75k = value;
       else if (name == "step_ns") step_ns = value;
       else if (name == "seed") seed = integer'(value);
       else $fatal(1, "krait_model: unknown parameter %s in %s", name, path);
@@ -91,13 +97,37 @@ module krait_model (
     return d10 - offset_v(d10, s10, d75, s75) / s10;
   endfunction
 
-  // Comparator noise becomes timing jitter at the crossing: rms noise over slope.
-  function automatic real jitter_ns(input real slope);
-    if (noise_v <= 0.0)
+  // COMPARATOR NOISE
+  // The rms input noise is a power law of the slope through the two
+  // characterised points, held at the nearer one outside them, since a
+  // precharge edge is far steeper than any discharge. It becomes a timing
+  // jitter of noise over slope at the crossing.
+  function automatic real noise_at(input real slope, input real n10, input real s10,
+                                   input real n75, input real s75);
+    real position;
+    if (n10 <= 0.0 && n75 <= 0.0)
       return 0.0;
+    if (n10 <= 0.0 || n75 <= 0.0)
+      $fatal(1, "krait_model: comparator noise of %g and %g V cannot follow a power law", n10, n75);
+    position = $ln(slope / s10) / $ln(s75 / s10);
+    if (position < 0.0)
+      position = 0.0;
+    if (position > 1.0)
+      position = 1.0;
+    return n10 * $exp(position * $ln(n75 / n10));
+  endfunction
+
+  function automatic real jitter_ns(input logic high, input real slope);
+    real noise;
     if (slope < 1e-9)
       slope = 1e-9;
-    return noise_v / slope * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    if (high)
+      noise = noise_at(slope, hi_noise_10k, hi_slope_10k, hi_noise_75k, hi_slope_75k);
+    else
+      noise = noise_at(slope, lo_noise_10k, lo_slope_10k, lo_noise_75k, lo_slope_75k);
+    if (noise <= 0.0)
+      return 0.0;
+    return noise / slope * $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
 
   // NODES
@@ -215,12 +245,12 @@ module krait_model (
 
   // Output edge of a crossing inside the last step, from now: the
   // interpolated crossing, the fixed delay and the jitter.
-  function automatic real edge_after(input real last, input real now, input real h,
-                                     input real fixed);
+  function automatic real edge_after(input logic high, input real last, input real now,
+                                     input real h, input real fixed);
     real fraction, slope;
     fraction = last / (last - now);
     slope    = ((last > now) ? last - now : now - last) / h;
-    return (fraction - 1.0) * h + fixed + jitter_ns(slope);
+    return (fraction - 1.0) * h + fixed + jitter_ns(high, slope);
   endfunction
 
   task automatic compare(input real h);
@@ -228,10 +258,10 @@ module krait_model (
     hi_now = v_cx - hi_level_v();
     lo_now = v_cx - lo_level_v();
     if ((hi_last >= 0.0) != (hi_now >= 0.0))
-      schedule_hi(hi_now < 0.0, edge_after(hi_last, hi_now, h,
+      schedule_hi(hi_now < 0.0, edge_after(1'b1, hi_last, hi_now, h,
                   fixed_ns(hi_delay_10k, hi_slope_10k, hi_delay_75k, hi_slope_75k)));
     if ((lo_last >= 0.0) != (lo_now >= 0.0))
-      schedule_lo(lo_now < 0.0, edge_after(lo_last, lo_now, h,
+      schedule_lo(lo_now < 0.0, edge_after(1'b0, lo_last, lo_now, h,
                   fixed_ns(lo_delay_10k, lo_slope_10k, lo_delay_75k, lo_slope_75k)));
     hi_last = hi_now;
     lo_last = lo_now;

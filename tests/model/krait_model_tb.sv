@@ -150,7 +150,10 @@ module krait_model_tb;
     analog.lo_slope_10k = 1.5e-3;
     analog.lo_delay_75k = 5.0;
     analog.lo_slope_75k = 0.2e-3;
-    analog.noise_v      = 0.0;
+    analog.hi_noise_10k = 0.0;
+    analog.hi_noise_75k = 0.0;
+    analog.lo_noise_10k = 0.0;
+    analog.lo_noise_75k = 0.0;
     analog.step_ns      = 0.1;
     analog.seed         = 1;
     vdd                 = 1.2;
@@ -203,11 +206,14 @@ module krait_model_tb;
     check_parameter("lo_slope_10k", analog.lo_slope_10k, 1.45e-3);
     check_parameter("lo_delay_75k", analog.lo_delay_75k, 9.9);
     check_parameter("lo_slope_75k", analog.lo_slope_75k, 0.18e-3);
-    check_parameter("noise_v",      analog.noise_v,      0.2e-3);
+    check_parameter("hi_noise_10k", analog.hi_noise_10k, 0.45e-3);
+    check_parameter("hi_noise_75k", analog.hi_noise_75k, 0.4e-3);
+    check_parameter("lo_noise_10k", analog.lo_noise_10k, 0.28e-3);
+    check_parameter("lo_noise_75k", analog.lo_noise_75k, 0.25e-3);
     check_parameter("step_ns",      analog.step_ns,      0.2);
     check_parameter("seed",         analog.seed,         7);
-    $display("%-26s %0d of 18 values taken from %s", "parameter_file",
-             18 - (failures - failures_before), path);
+    $display("%-26s %0d of 21 values taken from %s", "parameter_file",
+             21 - (failures - failures_before), path);
   endtask
 
   // INTERVALS
@@ -406,6 +412,7 @@ module krait_model_tb;
   // the noiseless crossing plus the constant delay.
   real jitter_hi[JITTER_RUNS];
   real jitter_lo[JITTER_RUNS];
+  real resistances[2] = '{1e3, 4e3};
 
   // The seed is set with CX precharged, so every run draws the same
   // sequence of crossings from it: one falling and one rising each.
@@ -413,9 +420,9 @@ module krait_model_tb;
     precharge(PRECHARGE);
     analog.seed = seed;
     for (int i = 0; i < count; i++) begin
-      discharge(1'b0, 10.0 * tau(1e3));
-      jitter_hi[i] = t_hi - t_release - crossing(1e3, 0.75) - 5.0;
-      jitter_lo[i] = t_lo - t_release - crossing(1e3, 0.25) - 5.0;
+      discharge(1'b0, 10.0 * tau(r_sensor));
+      jitter_hi[i] = t_hi - t_release - crossing(r_sensor, 0.75) - 5.0;
+      jitter_lo[i] = t_lo - t_release - crossing(r_sensor, 0.25) - 5.0;
       precharge(PRECHARGE / 2.0);
     end
   endtask
@@ -424,8 +431,11 @@ module krait_model_tb;
     real first_hi[10], first_lo[10];
     int  same, moved;
     set_plain();
-    r_sensor       = 1e3;
-    analog.noise_v = 3e-3;
+    r_sensor            = 1e3;
+    analog.hi_noise_10k = 3e-3;
+    analog.hi_noise_75k = 3e-3;
+    analog.lo_noise_10k = 3e-3;
+    analog.lo_noise_75k = 3e-3;
     noisy_intervals(10, 11);
     for (int i = 0; i < 10; i++) begin
       first_hi[i] = jitter_hi[i];
@@ -452,34 +462,55 @@ module krait_model_tb;
       fail($sformatf("seed: only %0d of 10 intervals move with another seed", moved));
   endtask
 
-  task automatic check_jitter_side(input string name, input real k);
-    real sum, squares, mean, rms, expected;
+  // Closed form of the noise law, a power law of the slope through its two points
+  function automatic real noise_law(input real slope, input real n10, input real s10,
+                                    input real n75, input real s75);
+    return n10 * (n75 / n10) ** ($ln(slope / s10) / $ln(s75 / s10));
+  endfunction
+
+  task automatic check_jitter_side(input string name, input real k, input real expected);
+    real sum, squares, mean, rms;
     sum     = 0.0;
     squares = 0.0;
     for (int i = 0; i < JITTER_RUNS; i++) begin
       sum     += (k > 0.5) ? jitter_hi[i] : jitter_lo[i];
       squares += (k > 0.5) ? jitter_hi[i] ** 2 : jitter_lo[i] ** 2;
     end
-    mean     = sum / JITTER_RUNS;
-    rms      = $sqrt(squares / JITTER_RUNS);
-    expected = analog.noise_v / (k * vdd / tau(1e3));
+    mean = sum / JITTER_RUNS;
+    rms  = $sqrt(squares / JITTER_RUNS);
     check_relative($sformatf("%s_jitter_rms", name), rms, expected, RMS_TOLERANCE, "ns");
     if (magnitude(mean) > 4.0 * expected / $sqrt(JITTER_RUNS))
       fail($sformatf("%s jitter: mean %0.4f ns over %0d crossings", name, mean, JITTER_RUNS));
   endtask
 
-  // The step only sets where a crossing is interpolated (about 1 ps at
-  // 1 kOhm), so it is widened here to keep the run short.
+  // The characterised points bracket the slopes at 1 and 4 kOhm, with HI's
+  // noise falling and LO's rising towards the slower slope, so a constant
+  // noise or a swapped side misses by more than the tolerance. The step
+  // only sets where a crossing is interpolated (about 1 ps at 1 kOhm), so it
+  // is widened here to keep the run short.
   task automatic check_jitter;
+    real slope;
     set_plain();
-    r_sensor       = 1e3;
-    analog.noise_v = 5e-3;
-    analog.step_ns = 0.5;
-    noisy_intervals(JITTER_RUNS, 21);
-    check_jitter_side("hi", 0.75);
-    check_jitter_side("lo", 0.25);
-    analog.noise_v = 0.0;
-    analog.step_ns = 0.1;
+    analog.hi_slope_10k = 60e-3;
+    analog.hi_slope_75k = 6e-3;
+    analog.hi_noise_10k = 6e-3;
+    analog.hi_noise_75k = 2e-3;
+    analog.lo_slope_10k = 20e-3;
+    analog.lo_slope_75k = 2e-3;
+    analog.lo_noise_10k = 3e-3;
+    analog.lo_noise_75k = 4.5e-3;
+    analog.step_ns      = 0.5;
+    foreach (resistances[j]) begin
+      r_sensor = resistances[j];
+      noisy_intervals(JITTER_RUNS, 21 + j);
+      slope = 0.75 * vdd / tau(r_sensor);
+      check_jitter_side($sformatf("hi_%0.0fk", r_sensor / 1e3), 0.75,
+                        noise_law(slope, 6e-3, 60e-3, 2e-3, 6e-3) / slope);
+      slope = 0.25 * vdd / tau(r_sensor);
+      check_jitter_side($sformatf("lo_%0.0fk", r_sensor / 1e3), 0.25,
+                        noise_law(slope, 3e-3, 20e-3, 4.5e-3, 2e-3) / slope);
+    end
+    set_plain();
   endtask
 
   // TEST SEQUENCE
