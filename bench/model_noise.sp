@@ -1,12 +1,19 @@
-krait model characterisation: comparator noise at its trip point, from .noise
+krait model characterisation: comparator input noise over each comparator's bandwidth, from .noise
+.param hi_delay_10k=4.3 hi_slope_10k=4.3e-3 hi_delay_75k=9.7 hi_slope_75k=0.58e-3
+.param lo_delay_10k=3.8 lo_slope_10k=1.46e-3 lo_delay_75k=5.3 lo_slope_75k=0.195e-3
 .include ../spice/krait_macro.sp
+.include pins.sp
 
-* The noise is a small-signal estimate at the DC trip point of each
-* comparator, since ngspice has no periodic noise analysis and its devices
-* are silent in a transient.
+* The delays (ns) and slopes (V/ns) are those of bench/model_comparator.sp,
+* each delay taken from CX crossing its resting tap.
+.csparam hi_delay_10k={hi_delay_10k} hi_slope_10k={hi_slope_10k}
+.csparam hi_delay_75k={hi_delay_75k} hi_slope_75k={hi_slope_75k}
+.csparam lo_delay_10k={lo_delay_10k} lo_slope_10k={lo_slope_10k}
+.csparam lo_delay_75k={lo_delay_75k} lo_slope_75k={lo_slope_75k}
 
 * SUPPLY AND INPUT
-VSUP vdd 0 {vdd}
+VSUP vsrc 0 {vdd}
+XSUP vdd 0 vsrc krait_supply
 VON on 0 {vdd}
 VOFF off 0 0
 VHALF half 0 {vdd/2}
@@ -55,32 +62,156 @@ dc vcx $&start $&stop 2u
 meas dc trip_lo when v(lo)=v(half) fall=1
 set trip_lo = "$&trip_lo"
 
-* NOISE AT EACH TRIP POINT
-* The output noise from 1 kHz to 10 GHz, over the low-frequency gain,
-* is the equivalent input noise.
+* TAPS AT EACH TRIP POINT
 alter vcx dc = $trip_hi
-ac dec 10 1k 1k
-let gain = mag(v(hi))
-set gain_hi = "$&gain"
-noise v(hi) vcx dec 20 1k 10g
-let noise = onoise_total
-set noise_hi = "$&noise"
+op
+let tap = v(xdut.vh)
+set tap_hi = "$&tap"
+alter vcx dc = $trip_lo
+op
+let tap = v(xdut.vl)
+set tap_lo = "$&tap"
+
+* BANDWIDTHS
+* A comparator crossing a ramp sees its input noise up to 1/(2 t_d), where
+* t_d runs from CX crossing the comparator's own DC trip point to its output
+* edge. The characterised delays run from the resting tap and carry the
+* offset over the slope, which is negative at the fast corner, so the time
+* CX takes from the tap to the trip point is taken off. Unlike the model's
+* fixed delay, one figure for both slopes, this t_d grows at the slower
+* slope as the comparator's response does.
+let td_hi_10k = hi_delay_10k - ($tap_hi - $trip_hi) / hi_slope_10k
+let td_hi_75k = hi_delay_75k - ($tap_hi - $trip_hi) / hi_slope_75k
+let td_lo_10k = lo_delay_10k - ($tap_lo - $trip_lo) / lo_slope_10k
+let td_lo_75k = lo_delay_75k - ($tap_lo - $trip_lo) / lo_slope_75k
+let found = (td_hi_10k gt 0.1) & (td_hi_75k gt 0.1) & (td_lo_10k gt 0.1) & (td_lo_75k gt 0.1)
+let band = 0.5e9 / td_hi_10k
+set band_hi_10k = "$&band"
+let band = 0.5e9 / td_hi_75k
+set band_hi_75k = "$&band"
+let band = 0.5e9 / td_lo_10k
+set band_lo_10k = "$&band"
+let band = 0.5e9 / td_lo_75k
+set band_lo_75k = "$&band"
+let td = td_hi_10k
+set td_hi_10k = "$&td"
+let td = td_hi_75k
+set td_hi_75k = "$&td"
+let td = td_lo_10k
+set td_lo_10k = "$&td"
+let td = td_lo_75k
+set td_lo_75k = "$&td"
+set found = "$&found"
+
+* NOISE AT EACH TRIP POINT
+* The input-referred density is integrated from 1 kHz to each band, in
+* trapezoids on 50 points a decade with the last one cut at the band. Its
+* rms over the upper half of the band sizes the transient noise of
+* bench/comparator_jitter.sp.
+alter vcx dc = $trip_hi
+noise v(hi) vcx dec 50 1k 10g
+setplot previous
+let cuts = vector(4)
+let cuts[0] = $band_hi_10k
+let cuts[1] = $band_hi_10k / 2
+let cuts[2] = $band_hi_75k
+let cuts[3] = $band_hi_75k / 2
+let count = length(frequency)
+let f_low = real(frequency[0, count - 2])
+let f_high = real(frequency[1, count - 1])
+let d_low = inoise_spectrum[0, count - 2]^2
+let d_high = inoise_spectrum[1, count - 1]^2
+let power = vector(4)
+let item = 0
+dowhile item < 4
+  let cut = cuts[item]
+  let inside = f_high le cut
+  let across = (f_low lt cut) & (f_high gt cut)
+  let d_cut = d_low + (d_high - d_low) * (cut - f_low) / (f_high - f_low)
+  let parts = inside * (d_low + d_high) * (f_high - f_low) + across * (d_low + d_cut) * (cut - f_low)
+  let power[item] = 0.5 * mean(parts) * length(parts)
+  let item = item + 1
+end
+let found_here = (vecmax(f_high) gt cuts[0]) & (vecmax(f_high) gt cuts[2])
+let figure = sqrt(power[0])
+set hi_noise_10k_v = "$&figure"
+let figure = sqrt(power[2])
+set hi_noise_75k_v = "$&figure"
+let figure = sqrt((power[0] - power[1]) / cuts[1])
+set hi_density_10k = "$&figure"
+let figure = sqrt((power[2] - power[3]) / cuts[3])
+set hi_density_75k = "$&figure"
+set found_hi = "$&found_here"
 
 alter vcx dc = $trip_lo
-ac dec 10 1k 1k
-let gain = mag(v(lo))
-set gain_lo = "$&gain"
-noise v(lo) vcx dec 20 1k 10g
-let noise = onoise_total
-set noise_lo = "$&noise"
+noise v(lo) vcx dec 50 1k 10g
+setplot previous
+let cuts = vector(4)
+let cuts[0] = $band_lo_10k
+let cuts[1] = $band_lo_10k / 2
+let cuts[2] = $band_lo_75k
+let cuts[3] = $band_lo_75k / 2
+let count = length(frequency)
+let f_low = real(frequency[0, count - 2])
+let f_high = real(frequency[1, count - 1])
+let d_low = inoise_spectrum[0, count - 2]^2
+let d_high = inoise_spectrum[1, count - 1]^2
+let power = vector(4)
+let item = 0
+dowhile item < 4
+  let cut = cuts[item]
+  let inside = f_high le cut
+  let across = (f_low lt cut) & (f_high gt cut)
+  let d_cut = d_low + (d_high - d_low) * (cut - f_low) / (f_high - f_low)
+  let parts = inside * (d_low + d_high) * (f_high - f_low) + across * (d_low + d_cut) * (cut - f_low)
+  let power[item] = 0.5 * mean(parts) * length(parts)
+  let item = item + 1
+end
+let found_here = (vecmax(f_high) gt cuts[0]) & (vecmax(f_high) gt cuts[2])
+let figure = sqrt(power[0])
+set lo_noise_10k_v = "$&figure"
+let figure = sqrt(power[2])
+set lo_noise_75k_v = "$&figure"
+let figure = sqrt((power[0] - power[1]) / cuts[1])
+set lo_density_10k = "$&figure"
+let figure = sqrt((power[2] - power[3]) / cuts[3])
+set lo_density_75k = "$&figure"
+set found_lo = "$&found_here"
 
 * FIGURES
-let trip_hi = $trip_hi
-let trip_lo = $trip_lo
-let gain_hi = $gain_hi
-let gain_lo = $gain_lo
-let noise_hi_v = $noise_hi / $gain_hi
-let noise_lo_v = $noise_lo / $gain_lo
-print trip_hi trip_lo gain_hi gain_lo noise_hi_v noise_lo_v
+* A delay that leaves no positive t_d prints no figure, so the
+* characterisation fails.
+echo "Comparator noise: estimates from .noise at each DC trip point, since ngspice has"
+echo "no periodic noise analysis and its devices are silent in a transient."
+if $found & $found_hi & $found_lo
+  let hi_trip_v = $trip_hi
+  let lo_trip_v = $trip_lo
+  let hi_tap_v = $tap_hi
+  let lo_tap_v = $tap_lo
+  let hi_td_10k_ns = $td_hi_10k
+  let hi_td_75k_ns = $td_hi_75k
+  let lo_td_10k_ns = $td_lo_10k
+  let lo_td_75k_ns = $td_lo_75k
+  let hi_band_10k_hz = $band_hi_10k
+  let hi_band_75k_hz = $band_hi_75k
+  let lo_band_10k_hz = $band_lo_10k
+  let lo_band_75k_hz = $band_lo_75k
+  let hi_noise_10k_v = $hi_noise_10k_v
+  let hi_noise_75k_v = $hi_noise_75k_v
+  let lo_noise_10k_v = $lo_noise_10k_v
+  let lo_noise_75k_v = $lo_noise_75k_v
+  let hi_density_10k = $hi_density_10k
+  let hi_density_75k = $hi_density_75k
+  let lo_density_10k = $lo_density_10k
+  let lo_density_75k = $lo_density_75k
+  print hi_trip_v hi_tap_v lo_trip_v lo_tap_v
+  print hi_td_10k_ns hi_td_75k_ns lo_td_10k_ns lo_td_75k_ns
+  print hi_band_10k_hz hi_band_75k_hz lo_band_10k_hz lo_band_75k_hz
+  print hi_noise_10k_v hi_noise_75k_v lo_noise_10k_v lo_noise_75k_v
+  print hi_density_10k hi_density_75k lo_density_10k lo_density_75k
+else
+  echo "model noise: a delay from the trip point is not positive, or a band is past the sweep"
+  echo "t_d of $td_hi_10k, $td_hi_75k, $td_lo_10k and $td_lo_75k ns"
+end
 .endc
 .end

@@ -162,12 +162,26 @@ proc characterise::blocks {setting} {
     return $parameters
 }
 
-# Comparator noise at each trip point, the larger of the two.
-proc characterise::noise {setting} {
+# Comparator input noise at each trip point, over each comparator's band at
+# the 10 and 75 kOhm slopes, which the block runs' delays and slopes set.
+proc characterise::noise {setting parameters} {
     variable root
-    set log [run $setting noise [file join $root bench model_noise.sp] {}]
-    set figures [figures $log {noise_hi_v noise_lo_v}]
-    expr {max([dict get $figures noise_hi_v], [dict get $figures noise_lo_v])}
+    set inputs [list]
+    foreach side {hi lo} {
+        foreach rsens {10k 75k} {
+            foreach kind {delay slope} {
+                lappend inputs ${side}_${kind}_$rsens [dict get $parameters ${side}_${kind}_$rsens]
+            }
+        }
+    }
+    set log [run $setting noise [file join $root bench model_noise.sp] $inputs]
+    set names {hi_noise_10k hi_noise_75k lo_noise_10k lo_noise_75k}
+    set figures [figures $log [lmap name $names {string cat $name _v}]]
+    set noise [dict create]
+    foreach name $names {
+        dict set noise $name [dict get $figures ${name}_v]
+    }
+    return $noise
 }
 
 proc characterise::write_parameters {path parameters} {

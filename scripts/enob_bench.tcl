@@ -12,8 +12,8 @@ set points 200
 # solution is exact over a step, so a 1 ns step costs only the linear
 # interpolation of each crossing, under 1 ps at the fastest discharge.
 set parameters [characterise::blocks $setting]
-set noise [characterise::noise $setting]
-dict set parameters noise_v $noise
+set noise [characterise::noise $setting $parameters]
+set parameters [dict merge $parameters $noise]
 dict set parameters step_ns 1.0
 dict set parameters seed 1
 set parameter_file [file join $dir parameters.txt]
@@ -61,8 +61,18 @@ close $handle
 set worst [dict get [records::worst $errors error] error]
 
 # FIGURES
-puts "Comparator noise is an estimate from .noise at each trip point, the larger of HI and LO."
-puts "noise_mv = [format %.4f [expr {$noise * 1e3}]]"
+# The bands come from the noise run's own log. noise_mv is the largest of
+# the four, which the datasheet quotes.
+set bands [characterise::figures [file join $dir noise run.log] \
+               {hi_band_10k_hz hi_band_75k_hz lo_band_10k_hz lo_band_75k_hz}]
+puts "Comparator noise is an estimate from .noise at each DC trip point, over each comparator's band at the 10 and 75 kOhm slopes."
+dict for {name value} $noise {
+    puts "${name}_mv = [format %.4f [expr {$value * 1e3}]]"
+}
+dict for {name value} $bands {
+    puts "$name = [format %.4g $value]"
+}
+puts "noise_mv = [format %.4f [expr {[tcl::mathfunc::max {*}[dict values $noise]] * 1e3}]]"
 puts "count_ratio_error_worst_pct = [format %.4f [expr {abs($worst)}]]"
 puts "residual_rms_ohm = [format %.3f [enob::rms $left]]"
 puts "bits = [format %.3f $bits]"
