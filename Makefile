@@ -22,7 +22,7 @@ KLAYOUT_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 .DELETE_ON_ERROR:
 
 .PHONY: all build check sim test logic review review-comparator review-ladder review-pins bad-inputs \
-	crossings layout layout-plot pex datasheet model drift flow clean
+	crossings jitter layout layout-plot pex datasheet model drift flow clean
 
 all: build
 
@@ -106,6 +106,11 @@ bad-inputs: build
 # four runs at a time.
 crossings:
 	tclsh scripts/crossings.tcl $(BUILD)/crossings
+
+# Comparator edge jitter on seeded transient noise against the .noise
+# estimate, at tt, slow and fast, two runs at a time.
+jitter:
+	tclsh scripts/jitter.tcl $(BUILD)/jitter
 
 # SIGN-OFF
 # The configurations run side by side, so the short one fills the cores that
