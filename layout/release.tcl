@@ -1,16 +1,16 @@
 # FLOORPLAN
-# The resistors stand at the left under the MIM array, the delay stages
-# follow in order, then the tap selection, the gating and the NOR.
-set release_height 17.4
+# Each delay stage is its resistor with its inverter on the right and its
+# MIM above both, so the RC node stays short. The tap selection, the gating
+# and the NOR follow the eighth stage.
+set release_height 18.2
 set release_ntop 5.6        ;# top of every NMOS channel
 set release_pbottom 8.6     ;# bottom of every PMOS channel
 set release_gate 7.1        ;# common gate inputs between the rows
-set release_resistor_x 1.0  ;# left edge of the first resistor
-set release_resistor_pitch 1.6
-set release_resistor_y 3.2  ;# bottom of every resistor
-set release_stage_x 14.3    ;# first stripe of the first stage
-set release_stage_pitch 2.2
-set release_logic_x 32.6
+set release_stage_x 2.4     ;# left edge of the first resistor
+set release_stage_pitch 4.8
+set release_inverter_x 2.1  ;# from a resistor's left edge to its inverter's first stripe
+set release_resistor_y 2.6  ;# bottom of every resistor
+set release_mim_y 2.4       ;# bottom of every MIM plate
 set release_logic_pitch 2.3
 
 # Horizontal Metal3 tracks, lower band and upper band
@@ -291,7 +291,7 @@ proc release_column {x nname nw nnf pname pw pnf nets gates} {
 proc release_resistor {name x low_net high_net} {
     global release_resistor_y
     box [release_um $x] [release_um $release_resistor_y] [release_um $x] [release_um $release_resistor_y]
-    magic::gencell sg13g2::rppd $name w 0.5 l 10 bar 0 guard 0 vias 0
+    magic::gencell sg13g2::rppd $name w 0.5 l 12 bar 0 guard 0 vias 0
     lassign [release_label $name/R2] low_x low_y
     lassign [release_label $name/R1] high_x high_y
     release_via1 $low_x $low_y
@@ -316,8 +316,8 @@ proc release_mim {name x y drop net} {
 # CELL
 proc krait_release_draw {} {
     global release_height release_ntop release_pbottom release_tracks
-    global release_resistor_x release_resistor_pitch release_stage_x release_stage_pitch
-    global release_logic_x release_logic_pitch
+    global release_stage_x release_stage_pitch release_inverter_x release_mim_y
+    global release_logic_pitch
 
     set saved_units [units]
     units microns
@@ -327,36 +327,40 @@ proc krait_release_draw {} {
     box 0 0 0 0
 
     # DELAY LINE
+    # Each RC node stays on its own short piece of L4, each odd output on
+    # U0, and each tap runs on a track of its own to the tap selection.
     set drives {selb tap0 odd1 tap1 odd3 tap2 odd5 tap3}
     set outputs {tap0 odd1 tap1 odd3 tap2 odd5 tap3 spare}
+    foreach net {line0 line1 line2 line3 line4 line5 line6 line7} {
+        release_track $net L4
+    }
+    foreach net {odd1 odd3 odd5} {
+        release_track $net U0
+    }
+    foreach net {tap0 tap1 tap2 tap3} track {U1 U2 U3 U4} {
+        release_track $net $track
+    }
+    release_track selb U5
+    lappend ::release_local spare
+    set drops {}
+    set wells {}
     for {set k 0} {$k < 8} {incr k} {
         set line line$k
-        release_track $line L$k
-        release_track [lindex $drives $k] U$k
-        release_resistor XR$k [expr {$release_resistor_x + $k * $release_resistor_pitch}] $line [lindex $drives $k]
-        set x [expr {$release_stage_x + $k * $release_stage_pitch}]
+        set resistor_x [expr {$release_stage_x + $k * $release_stage_pitch}]
+        set x [expr {$resistor_x + $release_inverter_x}]
+        release_resistor XR$k $resistor_x $line [lindex $drives $k]
         set out [lindex $outputs $k]
         release_column $x XI${k}N 3 2 XI${k}P 6 2 [list [list vss $out vss] [list vdd $out vdd]] $line
+        lappend wells [expr {$x - 0.6}] [expr {$x + 1.7}]
+        lappend drops [release_mim XC$k [expr {$resistor_x - 0.4}] $release_mim_y 1.4 $line] $line
     }
-    lappend ::release_local spare
-
-    # MIM ARRAY
-    # Three columns of plates over the resistors, each with its drops at
-    # its own offsets.
-    set drops {}
-    for {set k 0} {$k < 8} {incr k} {
-        set column [expr {$k % 3}]
-        set row [expr {$k / 3}]
-        set drop_x [release_mim XC$k [expr {0.4 + 4.2 * $column}] [expr {2.4 + 4.2 * $row}] \
-            [expr {0.6 + 1.0 * $row}] line$k]
-        lappend drops $drop_x line$k
-    }
-    set mim_right [expr {0.4 + 4.2 * 2 + 3.2}]
-    set mim_top [expr {2.4 + 4.2 * 2 + 3.2}]
+    set mim_right [expr {$release_stage_x + 7 * $release_stage_pitch + 2.8}]
+    set mim_top [expr {$release_mim_y + 3.2}]
 
     # TAP SELECTION
     # tap0 and tap1 pass to low, tap2 and tap3 to high, low or high to tap.
-    set x $release_logic_x
+    set x [expr {$release_stage_x + 7 * $release_stage_pitch + $release_inverter_x + 2.7}]
+    set logic_x $x
     foreach {name a b ngate pgate} {
         XM0 tap0 low dly0b DLY0
         XM1 tap1 low DLY0 dly0b
@@ -394,7 +398,7 @@ proc krait_release_draw {} {
     # LOGIC TRACKS
     foreach {net track} {
         low L0 high L1 tap L2 DLY0 L3 dly0b L4 DLY1 L5 dly1b L6 SEL_S L7
-        mid_s L0 mid_r L1 gate_s U5 gate_r U6 nor_mid U4 SEL_R U1 SEL_S_D U2 SEL_R_D U3
+        mid_s L0 mid_r L1 gate_s U6 gate_r U7 nor_mid U4 SEL_R U1 SEL_S_D U2 SEL_R_D U3
     } {
         release_track $net $track
     }
@@ -422,21 +426,22 @@ proc krait_release_draw {} {
     release_tie psd psc 0.5 0.3 [expr {$width - 0.5}] 1.7
     release_paint m1 0.3 0.25 [expr {$width - 0.3}] 1.75
     release_paint via1 0.6 0.5 [expr {$width - 0.6}] 1.5
-    set well_x [expr {$release_stage_x - 1.0}]
-    release_paint nwell $well_x [expr {$release_pbottom - 0.4}] [expr {$width - 0.2}] [expr {$height - 0.3}]
-    release_tie nsd nsc [expr {$well_x + 0.3}] [expr {$height - 2.05}] [expr {$width - 0.5}] [expr {$height - 0.65}]
-    release_paint m1 [expr {$well_x + 0.3}] [expr {$height - 2.2}] [expr {$width - 0.3}] [expr {$height - 0.5}]
-    release_paint via1 [expr {$well_x + 0.6}] [expr {$height - 1.8}] [expr {$width - 0.6}] [expr {$height - 0.8}]
+    # One NWell for each stage, clear of the resistors, and one for the logic
+    lappend wells [expr {$logic_x - 1.0}] [expr {$width - 0.2}]
+    foreach {left right} $wells {
+        release_paint nwell $left [expr {$release_pbottom - 0.4}] $right [expr {$height - 0.3}]
+        release_tie nsd nsc [expr {$left + 0.3}] [expr {$height - 2.05}] [expr {$right - 0.3}] [expr {$height - 0.65}]
+    }
+    release_paint m1 0.3 [expr {$height - 2.2}] [expr {$width - 0.3}] [expr {$height - 0.5}]
+    release_paint via1 0.6 [expr {$height - 1.8}] [expr {$width - 0.6}] [expr {$height - 0.8}]
 
     # VSS SHEET
-    # TopMetal1 over every MIM, down to the VSS rail at the lower right of
-    # the array.
+    # TopMetal1 over every MIM, down to the VSS rail left of the first plate
     release_paint m6 0.2 0.2 [expr {$mim_right + 0.2}] [expr {$mim_top + 0.2}]
-    set stack_x0 [expr {$mim_right - 1.2}]
-    release_via via5 m5 m6 $stack_x0 0.5 [expr {$stack_x0 + 0.9}] 1.4
-    release_via via4 m4 m5 $stack_x0 0.5 [expr {$stack_x0 + 0.9}] 1.4
-    release_via via3 m3 m4 $stack_x0 0.5 [expr {$stack_x0 + 0.9}] 1.4
-    release_via via2 m2 m3 $stack_x0 0.5 [expr {$stack_x0 + 0.9}] 1.4
+    release_via via5 m5 m6 0.4 0.5 1.3 1.4
+    release_via via4 m4 m5 0.4 0.5 1.3 1.4
+    release_via via3 m3 m4 0.4 0.5 1.3 1.4
+    release_via via2 m2 m3 0.4 0.5 1.3 1.4
 
     # MIM DROPS
     foreach {drop_x net} $drops {

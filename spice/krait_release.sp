@@ -16,44 +16,44 @@ XNP2 nor_mid SEL_R VDD VDD sg13_lv_pmos w=4u l=0.13u
 * rppd corner and widens the spread of the step. Its top plate is on VSS,
 * so one TopMetal1 sheet covers every MIM. The first half step gives tap 0
 * the same edge as the later taps.
-XR0 selb line0 VSS rppd w=0.5u l=10u ; 5.2 kOhm, sets the step
+XR0 selb line0 VSS rppd w=0.5u l=12u ; 6.2 kOhm, sets the step
 XC0 VSS line0 cap_cmim w=2u l=2u ; 6 fF, smallest MIM
-XI0N tap0 line0 VSS VSS sg13_lv_nmos w=6u l=0.13u ; fast crossing at ss, -40 C
-XI0P tap0 line0 VDD VDD sg13_lv_pmos w=12u l=0.13u
+XI0N tap0 line0 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; fast crossing at ss, -40 C
+XI0P tap0 line0 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2
 
-XR1 tap0 line1 VSS rppd w=0.5u l=10u
+XR1 tap0 line1 VSS rppd w=0.5u l=12u
 XC1 VSS line1 cap_cmim w=2u l=2u
-XI1N odd1 line1 VSS VSS sg13_lv_nmos w=6u l=0.13u
-XI1P odd1 line1 VDD VDD sg13_lv_pmos w=12u l=0.13u
-XR2 odd1 line2 VSS rppd w=0.5u l=10u
+XI1N odd1 line1 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XI1P odd1 line1 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XR2 odd1 line2 VSS rppd w=0.5u l=12u
 XC2 VSS line2 cap_cmim w=2u l=2u
-XI2N tap1 line2 VSS VSS sg13_lv_nmos w=6u l=0.13u
-XI2P tap1 line2 VDD VDD sg13_lv_pmos w=12u l=0.13u
+XI2N tap1 line2 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XI2P tap1 line2 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2
 
-XR3 tap1 line3 VSS rppd w=0.5u l=10u
+XR3 tap1 line3 VSS rppd w=0.5u l=12u
 XC3 VSS line3 cap_cmim w=2u l=2u
-XI3N odd3 line3 VSS VSS sg13_lv_nmos w=6u l=0.13u
-XI3P odd3 line3 VDD VDD sg13_lv_pmos w=12u l=0.13u
-XR4 odd3 line4 VSS rppd w=0.5u l=10u
+XI3N odd3 line3 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XI3P odd3 line3 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XR4 odd3 line4 VSS rppd w=0.5u l=12u
 XC4 VSS line4 cap_cmim w=2u l=2u
-XI4N tap2 line4 VSS VSS sg13_lv_nmos w=6u l=0.13u
-XI4P tap2 line4 VDD VDD sg13_lv_pmos w=12u l=0.13u
+XI4N tap2 line4 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XI4P tap2 line4 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2
 
-XR5 tap2 line5 VSS rppd w=0.5u l=10u
+XR5 tap2 line5 VSS rppd w=0.5u l=12u
 XC5 VSS line5 cap_cmim w=2u l=2u
-XI5N odd5 line5 VSS VSS sg13_lv_nmos w=6u l=0.13u
-XI5P odd5 line5 VDD VDD sg13_lv_pmos w=12u l=0.13u
-XR6 odd5 line6 VSS rppd w=0.5u l=10u
+XI5N odd5 line5 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XI5P odd5 line5 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2
+XR6 odd5 line6 VSS rppd w=0.5u l=12u
 XC6 VSS line6 cap_cmim w=2u l=2u
-XI6N tap3 line6 VSS VSS sg13_lv_nmos w=6u l=0.13u
-XI6P tap3 line6 VDD VDD sg13_lv_pmos w=12u l=0.13u
+XI6N tap3 line6 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XI6P tap3 line6 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2
 
 * DUMMY STAGE
 * It loads tap 3 as the next stage loads taps 0 to 2.
-XR7 tap3 line7 VSS rppd w=0.5u l=10u
+XR7 tap3 line7 VSS rppd w=0.5u l=12u
 XC7 VSS line7 cap_cmim w=2u l=2u
-XI7N spare line7 VSS VSS sg13_lv_nmos w=6u l=0.13u
-XI7P spare line7 VDD VDD sg13_lv_pmos w=12u l=0.13u
+XI7N spare line7 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XI7P spare line7 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2
 
 * TAP SELECTION
 * Two levels of transmission gates, so every tap passes through the same
