@@ -20,6 +20,15 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **Precharge too slow at the slow corner.** With a 40 um thick-oxide PMOS, CX was 1.75 mV short of VDD after 128 ns (`switch` bench, slow), because the device is current-limited for the first 80 ns and its time constant alone understated the settling. The device is now 64 um wide (7 uV short, settled by 88 ns), which raised the fast-corner leakage from 4.5 to 6.7 nA (`switch` bench, fast).
 - **Driver skew reversed.** In the first sizing, turn-off at half VDD was slower than turn-on (`switch` bench, tt), so break-before-make inside the block failed. The last driver stages were reskewed (turn-off about 0.15 ns, turn-on about 0.5 ns).
 
+## Release delay
+
+- **Steps twice too long.** The first cut, 1u/2u inverters on about 20 kOhm of rppd with a 3 um square of MIM on each node, gave steps of 0.81 to 0.94 ns at tt and 1.14 to 1.40 ns at slow (`release` bench), because each small inverter spent about 250 ps crossing a slow RC edge, and 2.2 times that at ss and -40 C. Each stage is now a short rppd into a large two-finger inverter whose gate is most of the node's capacitance.
+- **Unequal steps.** Step 1 was 80 ps longer than the others and step 3 shorter (`release` bench, tt), since tap 0 came from a sharp logic edge and tap 3 had no load after it. A half stage now leads tap 0, and a dummy stage loads tap 3.
+- **MIM widened the corner spread.** rppd and MIM move together at the wcs and bcs corners, so the step's spread over the corners grew with the MIM: 1.69 to 1 with a 4 um square, 1.49 with 2 um, 1.42 with none (chains of stages run at the three corners while designing). Each node has the smallest MIM that the kit allows.
+- **Long RC nodes in the first drawing.** With the resistors drawn in one block, each RC node ran 13 to 20 um and carried 7 to 11 fF, and the extracted step at slow was 0.637 ns against 0.576 ns on the schematic (`release` bench on the extracted cell). Each resistor now sits beside its inverter under its MIM, which brings a node down to 3.6 fF.
+- **Schematic inverters of one finger.** They had 12% more drain capacitance than the drawn two-finger devices. The schematic now has ng=2, and the resistors were recentred to 12 um.
+- **Convergence at the crossings.** An intermediate version of the delay line, with 10 um resistors and the resistors drawn in a block, stopped the `ratio` bench with "Timestep too small" on the supply node at four of fourteen crossing runs (`make crossings BENCHES=ratio` on afde2c7). The same four runs complete with the final cell (f911cdf), and the crossings were run again on it (doc/results.md).
+
 ## Layout
 
 - **Devices landed in the wrong cell.** In batch Magic, `magic::gencell` drew the first device into its own new cell, with no box and the edit cell unset ("The box is in cell sg13_lv_nmos_..., not in the edit cell", a scratch script under /tmp). Each drawing script now loads its cell and makes it the edit cell first, and sets the box before every call to a device generator.
@@ -48,6 +57,12 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **Every 75 kOhm characterisation ran at 10 kOhm.** The run's `.param rsens=75k` was written ahead of the deck, whose own `.param rsens=10k` came later and won (`model` bench, tt, first run). The run's parameters now follow the deck body, as the sign-off writes them.
 - **The ENOB bench failed after its model run.** The record reader returns every field as a real, and `format %d` refused "500.0" after ten minutes of simulation (`enob` bench, slow, `signoff sim`). The counts are written with `%.0f`.
 - **The old control testbench counted from the wrong LO edge.** After the falling-edge release, four late reference intervals of the 75 kOhm chatter case counted 111 against 110 clock edges. The stand-in's LO rose 0.55 ns after a clock edge and its injected chatter pulled it low again before the next one, so the synchroniser first took LO one edge later, and the logic counted to that edge correctly. The testbench around the model records the first clock edge that samples each input high.
+
+## Noise
+
+- **ngspice's integrated noise is not the integral of its spectrum.** At tt to 100 MHz, `inoise_total` read 0.451 mV against 0.431 mV for the integral of the same run's `inoise_spectrum` squared, and a `dec` sweep stops short of its end frequency. bench/model_noise.sp integrates the spectrum itself, by trapezoids, and cuts the last interval at the band edge.
+- **The jitter bench stepped at 20 ps.** With no largest step, `.tran 20p` ran 1.7 us in 5 minutes (bench/comparator_jitter.sp, tt). The noise source already breaks the run every 0.5 ns, which is now the largest step.
+- **A repeated ramp's last point fell on its period,** and ngspice warned of times that do not increase. The ramp now settles 10 ns before its period ends.
 
 ## Speed
 
