@@ -129,14 +129,18 @@ test: build check logic model $(LAYOUT_GDS)
 	exit $$status
 
 # LAYOUT
-# Magic runs in build/layout, where it writes every cell's .mag file beside
-# the GDS.
-$(LAYOUT_GDS): layout/core.tcl layout/comparator.tcl layout/switch.tcl layout/draw.tcl
-	rm -rf $(LAYOUT)
-	mkdir -p $(LAYOUT)
-	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl \
+# Magic runs in build/layout/core, where it writes every cell's .mag file,
+# and draws krait_release there too. KLayout then adds the EXTBlock that
+# Magic leaves off rppd.
+$(LAYOUT_GDS): layout/core.tcl layout/comparator.tcl layout/switch.tcl layout/release.tcl layout/draw.tcl \
+		layout/extblock.py
+	rm -rf $(LAYOUT)/core $@
+	mkdir -p $(LAYOUT)/core
+	cd $(LAYOUT)/core && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl \
 		< /dev/null > magic.log 2>&1 || { tail -20 magic.log >&2; exit 1; }
-	@test -s $@ || { echo "make layout: Magic wrote no $@" >&2; exit 1; }
+	@test -s $(LAYOUT)/core/krait_core.gds || { echo "make layout: Magic wrote no krait_core.gds" >&2; exit 1; }
+	klayout -zz -r layout/extblock.py -rd gds=$(LAYOUT)/core/krait_core.gds -rd out=$@
+	@test -s $@ || { echo "make layout: KLayout wrote no $@" >&2; exit 1; }
 
 # The release delay as a cell of its own. Magic runs in its own folder, and
 # KLayout adds the EXTBlock that Magic leaves off rppd.

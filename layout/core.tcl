@@ -87,11 +87,11 @@ proc krait_core_draw {} {
     draw_via via3 m3 m4 [expr {$cx - 1.5}] [expr {$cx_bottom + 0.2}] [expr {$cx + 1.5}] [expr {$cx_top - 0.2}]
     set lo_inp [lindex [draw_centre [draw_pin XLO INP]] 0]
     draw_paint m3 [expr {$cx - 1.56}] $cx_bottom [expr {$lo_inp + 0.6}] $cx_top
-    draw_port CX m4 [expr {$cx - 1.56}] 0 [expr {$cx + 1.56}] 0.5 6
+    draw_port CX m4 [expr {$cx - 1.56}] 0 [expr {$cx + 1.56}] 0.5 8
 
     # COMPARATOR PADS
     # The same risers on both comparators
-    foreach instance {XHI XLO} threshold {VH VL} threshold_index {9 10} output {HI LO} output_index {13 14} {
+    foreach instance {XHI XLO} threshold {VH VL} threshold_index {11 12} output {HI LO} output_index {15 16} {
         foreach pin {INP INM IBN IBP OUT} {
             lassign [draw_pin $instance $pin] x0 y0 x1 y1
             lassign [draw_centre [list $x0 $y0 $x1 $y1]] x y
@@ -121,28 +121,25 @@ proc krait_core_draw {} {
     set ibp_x [lindex [draw_centre [draw_pin XHI IBP]] 0]
     draw_paint m3 [expr {$ibn_x - 0.42}] $ibn_bottom $width $ibn_top
     draw_paint m3 [expr {$ibp_x - 0.42}] $ibp_bottom $width $ibp_top
-    draw_port IBN m3 [expr {$width - 0.5}] $ibn_bottom $width $ibn_top 11
-    draw_port IBP m3 [expr {$width - 0.5}] $ibp_bottom $width $ibp_top 12
+    draw_port IBN m3 [expr {$width - 0.5}] $ibn_bottom $width $ibn_top 13
+    draw_port IBP m3 [expr {$width - 0.5}] $ibp_bottom $width $ibp_top 14
 
     # SWITCH PADS
     # RSNS and RREF drop on Metal4 to the bottom edge as mirror images about
-    # CX. SEL_S faces the left edge, PRE and SEL_R the top.
-    foreach pin {RSNS RREF} index {7 8} {
+    # CX. SEL_S faces the left edge, PRE, SEL_R, DLY0 and DLY1 the top.
+    foreach pin {RSNS RREF} index {9 10} {
         lassign [draw_pin XSW $pin] x0 y0 x1 y1
         draw_via via2 m2 m3 [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
         draw_via via3 m3 m4 [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
         draw_paint m4 $x0 0 $x1 [expr {$y1 - 0.24}]
         draw_port $pin m4 $x0 0 $x1 0.5 $index
     }
-    lassign [draw_pin XSW SEL_S] x0 y0 x1 y1
-    draw_via via2 m2 m3 [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
-    draw_paint m3 0 [expr {$y0 + 0.24}] [expr {$x1 - 0.24}] [expr {$y1 - 0.24}]
-    draw_port SEL_S m3 0 [expr {$y0 + 0.24}] 0.5 [expr {$y1 - 0.24}] 4
-    foreach pin {PRE SEL_R} index {3 5} {
-        lassign [draw_centre [draw_pin XSW $pin]] x y
-        core_stack $x $y 0.3
-        draw_paint m4 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] $height
-        draw_port $pin m4 [expr {$x - 0.36}] [expr {$height - 0.5}] [expr {$x + 0.36}] $height $index
+    lassign [draw_centre [draw_pin XSW PRE]] x y
+    core_stack $x $y 0.3
+    draw_paint m4 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] $height
+    draw_port PRE m4 [expr {$x - 0.36}] [expr {$height - 0.5}] [expr {$x + 0.36}] $height 3
+    foreach pin {SEL_S SEL_R DLY0 DLY1} layer {m3 m4 m4 m4} index {4 5 6 7} {
+        draw_port $pin $layer {*}[draw_pin XSW $pin] $index
     }
 
     select top cell

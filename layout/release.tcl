@@ -451,6 +451,9 @@ proc krait_release_draw {} {
     units {*}$saved_units
 }
 
+# The core's flow sources this file for the drawing alone.
+if {[info exists release_as_subcell]} return
+
 if {[catch {
     krait_release_draw
     writeall force

@@ -1,4 +1,6 @@
 source [file join [file dirname [info script]] draw.tcl]
+set release_as_subcell 1
+source [file join [file dirname [info script]] release.tcl]
 
 # FLOORPLAN
 set switch_width 41.0
@@ -10,6 +12,13 @@ set switch_pbottom 21.6     ;# bottom of every driver PMOS channel
 set switch_vss_tap 15.0     ;# driver NMOS sources run down to here
 set switch_vdd_tap 25.3     ;# PMOS sources run up to here
 set switch_track 20.1       ;# gate inputs between the driver rows
+
+# The release cell stands right of the reference channel with its ports
+# facing away from RREF. The gap keeps it more than 8 um, the extraction's
+# coupling halo, from the RREF drop, so RREF sees none of its nets. Metal3
+# tracks above it carry the selects back.
+set switch_release_gap 8.0
+set switch_release_tracks {SEL_S 18.0 SEL_S_D 18.6 SEL_R_D 19.2 SEL_R 20.8}
 
 # DRAWING HELPERS
 # Coordinates are in um from the cell's lower-left corner. The reference
@@ -150,7 +159,7 @@ proc switch_link {from x} {
 # SELECT CHANNEL
 # The upper device sits at the cell's edge with the resistor pad, the lower
 # one next to the CX strap.
-proc switch_select_half {names select_pin select_index resistor_pin resistor_index} {
+proc switch_select_half {names resistor_pin resistor_index} {
     lassign $names n1 p1 n2 p2 upper lower pullup
 
     # T-SWITCH
@@ -184,8 +193,7 @@ proc switch_select_half {names select_pin select_index resistor_pin resistor_ind
     set mid [switch_inverter "" $pullup 8.5 0 0 1 1]
     switch_link $out1 4.0
     switch_link $out2 8.5
-    switch_paint m2 0.5 19.5 2.1 20.7
-    switch_port $select_pin $select_index 0.5 19.5 2.1 20.7
+    switch_paint m2 0.5 19.5 2.1 20.7   ;# delayed select lands here
 
     # Gate riser to the bus
     switch_paint m2 [expr {$out2 - 0.15}] 13.05 [expr {$out2 + 0.15}] 18.0
@@ -202,12 +210,84 @@ proc switch_select_half {names select_pin select_index resistor_pin resistor_ind
     switch_tie nsd nsc 0.5 25.35 9.7 26.75
 }
 
+# RELEASE DELAY
+# Each port of XREL rises on Metal4 in a column right of the cell. DLY0 and
+# DLY1 go on to the top edge, and the selects turn left on their tracks.
+# SEL_S_D and SEL_R_D land on the first drivers' input pads, SEL_S leaves
+# at the left edge and SEL_R at the top. Returns the cell's width.
+proc switch_release {} {
+    global switch_width switch_height switch_track switch_release_gap switch_release_tracks
+
+    lassign [draw_place krait_release XREL [expr {$switch_width + $switch_release_gap}] 0] x0 y0 x1 y1
+    set lowest [tcl::mathfunc::min {*}[dict values $switch_release_tracks]]
+    if {$y1 > $lowest - 0.55} {
+        error "krait_release is too tall for the select tracks above it"
+    }
+
+    # Port column
+    set x [expr {$x1 + 0.6}]
+    set index 6
+    foreach net {SEL_S SEL_R DLY0 DLY1 SEL_S_D SEL_R_D} {
+        lassign [draw_centre [draw_pin XREL $net]] pad_x y
+        draw_paint m2 $pad_x [expr {$y - 0.17}] [expr {$x + 0.16}] [expr {$y + 0.17}]
+        draw_via via2 m2 m3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        draw_via via3 m3 m4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        draw_paint m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        if {[dict exists $switch_release_tracks $net]} {
+            set track [dict get $switch_release_tracks $net]
+            draw_via via3 m3 m4 [expr {$x - 0.1}] [expr {$track - 0.1}] [expr {$x + 0.1}] [expr {$track + 0.1}]
+            draw_paint m4 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$track + 0.16}]
+            dict set column $net $x
+        } else {
+            draw_paint m4 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] $switch_height
+            draw_port $net metal4 [expr {$x - 0.16}] [expr {$switch_height - 0.5}] [expr {$x + 0.16}] $switch_height $index
+            incr index
+        }
+        set x [expr {$x + 0.7}]
+    }
+    set width $x
+
+    # Tracks, each from its landing to the column
+    set landing [dict create SEL_S 0.15 SEL_S_D 1.2 SEL_R_D [expr {$switch_width - 1.2}] SEL_R [expr {$switch_width - 1.3}]]
+    dict for {net track} $switch_release_tracks {
+        draw_paint m3 [expr {[dict get $landing $net] - 0.15}] [expr {$track - 0.15}] \
+            [expr {[dict get $column $net] + 0.16}] [expr {$track + 0.15}]
+    }
+
+    # SEL_S out at the left edge, level with the driver inputs
+    draw_paint m3 0 [expr {[dict get $switch_release_tracks SEL_S] - 0.15}] 0.5 [expr {$switch_track + 0.36}]
+    draw_port SEL_S metal3 0 [expr {$switch_track - 0.36}] 0.5 [expr {$switch_track + 0.36}] 4
+
+    # Delayed selects down to the input pads
+    foreach net {SEL_S_D SEL_R_D} {
+        set x [dict get $landing $net]
+        draw_via via2 m2 m3 [expr {$x - 0.1}] [expr {$switch_track - 0.1}] [expr {$x + 0.1}] [expr {$switch_track + 0.1}]
+        draw_paint m3 [expr {$x - 0.15}] [dict get $switch_release_tracks $net] [expr {$x + 0.15}] $switch_track
+    }
+
+    # SEL_R up to the top edge
+    set x [dict get $landing SEL_R]
+    set track [dict get $switch_release_tracks SEL_R]
+    draw_via via3 m3 m4 [expr {$x - 0.1}] [expr {$track - 0.1}] [expr {$x + 0.1}] [expr {$track + 0.1}]
+    draw_paint m4 [expr {$x - 0.36}] [expr {$track - 0.16}] [expr {$x + 0.36}] $switch_height
+    draw_port SEL_R metal4 [expr {$x - 0.36}] [expr {$switch_height - 0.5}] [expr {$x + 0.36}] $switch_height 5
+
+    # VDD straps from the cell's rail to the switch's
+    lassign [draw_pin XREL VDD] rail_x0 rail_y0 rail_x1 rail_y1
+    foreach fraction {0.1 0.5 0.9} {
+        set strap [expr {$rail_x0 + $fraction * ($rail_x1 - $rail_x0)}]
+        draw_paint m2 [expr {$strap - 1.0}] [expr {$rail_y1 - 0.5}] [expr {$strap + 1.0}] [expr {$switch_height - 1.0}]
+    }
+    return $width
+}
+
 # CELL
 proc krait_switch_draw {} {
     global switch_mirror switch_width switch_height
-    set width $switch_width
+    krait_release_draw
+
     set height $switch_height
-    set centre [expr {$width / 2.0}]
+    set centre [expr {$switch_width / 2.0}]
 
     set saved_units [units]
     units microns
@@ -216,23 +296,29 @@ proc krait_switch_draw {} {
     edit
     box 0 0 0 0
 
-    # RAILS
     set switch_mirror 0
+    set width [switch_release]
+
+    # RAILS
+    # The ties stop at the reference channel, since the release cell has its
+    # own. The VSS label stops there too, because the core lays a via strip
+    # along it and the release cell has Via2 of its own on its rail.
+    set tied $switch_width
     switch_paint m2 0 [expr {$height - 2.0}] $width $height
     switch_port VDD 1 0 [expr {$height - 2.0}] $width $height
     switch_paint m2 0 0 $width 2.0
-    switch_port VSS 2 0 0 $width 2.0
+    switch_port VSS 2 0 0 $tied 2.0
 
-    switch_tie psd psc 0.5 0.3 [expr {$width - 0.5}] 1.7
-    switch_paint m1 0.3 0.25 [expr {$width - 0.3}] 1.75
-    switch_paint via1 0.6 0.5 [expr {$width - 0.6}] 1.5
-    switch_paint m1 0.3 25.2 [expr {$width - 0.3}] 26.9
-    switch_paint via1 0.6 25.6 [expr {$width - 0.6}] 26.6
+    switch_tie psd psc 0.5 0.3 [expr {$tied - 0.5}] 1.7
+    switch_paint m1 0.3 0.25 [expr {$tied - 0.3}] 1.75
+    switch_paint via1 0.6 0.5 [expr {$tied - 0.6}] 1.5
+    switch_paint m1 0.3 25.2 [expr {$tied - 0.3}] 26.9
+    switch_paint via1 0.6 25.6 [expr {$tied - 0.6}] 26.6
 
     # SENSOR AND REFERENCE CHANNELS
-    switch_select_half {XSS1N XSS1P XSS2N XSS2P XMSU XMSL XMSM} SEL_S 4 RSNS 7
+    switch_select_half {XSS1N XSS1P XSS2N XSS2P XMSU XMSL XMSM} RSNS 9
     set switch_mirror 1
-    switch_select_half {XSR1N XSR1P XSR2N XSR2P XMRU XMRL XMRM} SEL_R 5 RREF 8
+    switch_select_half {XSR1N XSR1P XSR2N XSR2P XMRU XMRL XMRM} RREF 10
     set switch_mirror 0
 
     # PRECHARGE DRIVER
@@ -274,7 +360,7 @@ proc krait_switch_draw {} {
     switch_paint m2 18.7 16.6 27.4 24.4
     switch_paint m2 [expr {$centre - 1.5}] 3.0 [expr {$centre + 1.5}] 16.6
     switch_paint m2 [expr {$centre - 2.0}] 3.0 [expr {$centre + 2.0}] 7.0
-    switch_port CX 6 [expr {$centre - 2.0}] 3.0 [expr {$centre + 2.0}] 7.0
+    switch_port CX 8 [expr {$centre - 2.0}] 3.0 [expr {$centre + 2.0}] 7.0
 
     # npre2 under the CX plate
     set gate_y [dict get $nmos gate_y]
