@@ -18,7 +18,7 @@ set switch_track 20.1       ;# gate inputs between the driver rows
 # coupling halo, from the RREF drop, so RREF sees none of its nets. Metal3
 # tracks above it carry the selects back.
 set switch_release_gap 8.0
-set switch_release_tracks {SEL_S 18.0 SEL_S_D 18.6 SEL_R_D 19.2 SEL_R 20.8}
+set switch_release_tracks {SEL_S 0.0 SEL_S_D 0.6 SEL_R_D 1.2 SEL_R 2.8}  ;# above the cell's top
 
 # DRAWING HELPERS
 # Coordinates are in um from the cell's lower-left corner. The reference
@@ -219,8 +219,11 @@ proc switch_release {} {
     global switch_width switch_height switch_track switch_release_gap switch_release_tracks
 
     lassign [draw_place krait_release XREL [expr {$switch_width + $switch_release_gap}] 0] x0 y0 x1 y1
-    set lowest [tcl::mathfunc::min {*}[dict values $switch_release_tracks]]
-    if {$y1 > $lowest - 0.55} {
+    set base [expr {max(18.0, $y1 + 0.55)}]
+    dict for {net offset} $switch_release_tracks {
+        dict set switch_release_tracks $net [expr {$base + $offset}]
+    }
+    if {[dict get $switch_release_tracks SEL_R] > $switch_height - 2.6} {
         error "krait_release is too tall for the select tracks above it"
     }
 
