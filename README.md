@@ -146,7 +146,7 @@ The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim
 | Command | What it does |
 |---|---|
 | `make sim CORNER=tt VDD=1.2 TEMP=27 RSENS=10k` | The whole circuit on the schematics in ngspice, with the control logic through d_cosim (Icarus). Prints both counts, each interval's count against its edge-timed length, the edge-timed and count-ratio errors, the supply current and the energy. The run stops 100 ns after DONE, and fails with its own message when DONE never comes or the conversion ends in FAULT. A conversion that did not complete prints no ratio, count or current figure. CORNER is tt, ss, ff, sf or fs, and the passives follow it. |
-| `make layout` | Magic draws krait_core from layout/core.tcl into build/layout, then the sign-off's DRC (KLayout) and LVS (netgen) check it. |
+| `make layout` | Magic draws krait_core from layout/core.tcl into build/layout/core, KLayout adds the EXTBlock layer over the release cell's rppd (layout/extblock.py), and the sign-off's DRC (KLayout) and LVS (netgen) check build/layout/krait_core.gds. |
 | `make pex CORNER=ff` | The `ratio` bench at 10, 30 and 75 kOhm with krait_core extracted from its layout, at one sign-off corner (tt, ss or ff). |
 | `make model` | The timed model's own testbench in Icarus: each interval, delay, switch resistance, release delay, route capacitance, leakage, precharge, idle-branch, supply and noise case against its closed form, and a parameter file with an unknown name, which must stop the run. |
 | `make flow` | The stock OpenROAD flow on sg13g2_stdcell for krait_control at 250 MHz into build/flow, then the routed design's worst slack at the slow and fast Liberty corners with a 5% derate, and its routing and antenna violations. |

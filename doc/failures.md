@@ -34,6 +34,11 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **Devices landed in the wrong cell.** In batch Magic, `magic::gencell` drew the first device into its own new cell, with no box and the edit cell unset ("The box is in cell sg13_lv_nmos_..., not in the edit cell", a scratch script under /tmp). Each drawing script now loads its cell and makes it the edit cell first, and sets the box before every call to a device generator.
 - **Comparator pads shorted to inner nets.** Early versions of the comparator cell failed LVS with INM and OUT shorted to internal nets, and DRC on Metal2 spacing (M2.b), and the first core inherited both (`signoff run` on a scratch configuration of the comparator alone, and `make layout`). Vertical Metal2 stubs of different nets ran too close to each other and to the pads. The device positions and the channel's track order were then chosen with a Metal2 clearance check, and the cell passes DRC and LVS alone and in the core.
 - **The reference path was 5 Ohm longer than the sensor path.** On an RC extraction RREF read 4.97 Ohm more than RSNS from port through its switch to VSS (`make rc-paths` on a404cff), because RREF left the switch cell through a 4-cut Via2 and Via3 stack and 0.92 um of Metal4, while RSNS left through an 18-cut Via2 array on Metal3 to the left edge. The extraction that the sign-off simulates is capacitance only, so no row saw it. Both pins now leave through mirrored 18-cut Via2 and Via3 arrays and 2 um of Metal4 to the bottom edge (design review C3).
+- **Via areas that gave no cut.** The release cell's port column first had 0.19 um via areas, for which Magic writes no cut, so LVS saw six extra nets with the release ports open (`make layout`). Every via area is now 0.2 um or more.
+- **Stacked Via2 cuts (V2.b).** The core lays a Via2 strip along the switch's VSS label, and it landed on the release cell's own Via2 at its MIM stack (`make layout`). The switch's VSS label now stops at the reference channel, while its Metal2 rail runs the full width.
+- **Metal3 pads under minimum area (M3.d).** Lone 0.31 um Metal3 pads of stacked vias failed DRC; they are 0.4 um squares.
+- **The release cell coupled into RREF.** With the cell 3 um from the reference channel, RREF picked up about 0.17 fF from the delay line's nodes and c_pin_difference_ff read 0.136 fF (`loads` bench, tt). An 8 um gap, beyond the extraction's coupling halo, brings it to 0.02 fF.
+- **The final release cell did not fit under the select tracks.** The tracks were set at fixed heights for an earlier, lower cell, and the final one (18.2 um tall) stopped layout/core.tcl. The tracks now follow the cell's own height.
 - **Blank layout picture.** Magic's `plot pnm` under `-dnull` drew only the cell's outline and scattered contacts, without the display styles that give its layers their colours (`plot pnm` on the comparator cell). The picture in the README comes from KLayout with the kit's layer properties instead (`make layout-plot`).
 
 ## Benches and co-simulation
