@@ -51,7 +51,7 @@ foreach {file section} [list MOSlv mos_$corner MOShv mos_$corner RES res_$passiv
     lappend header ".lib [file join $models corner$file.lib] $section"
 }
 lappend header ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
-lappend header ".option seed=1 method=gear reltol=1e-4 rshunt=1e12" ".temp $temp" ".param vdd=$vdd"
+lappend header ".option seed=1 method=gear reltol=1e-4" ".temp $temp" ".param vdd=$vdd"
 
 # DECK
 file mkdir $out
