@@ -13,8 +13,11 @@ VHALFH halfh 0 {0.55*vdd}
 
 * Every node starts at 0 V, and the bias settles within the first 1 us,
 * because the operating point with the macro at rest does not converge at
-* -40 C. The largest step, tmax, sets the run time.
+* -40 C. The largest step, tmax, sets the run time. The comparators' edges
+* need the tight truncation-error bound, without which some mismatch samples
+* and temperatures stop with "Timestep too small".
 .param tmax=0.5n
+.option trtol=1
 .tran 0.2n {tstop} 0 {tmax} uic
 
 * EDGES

@@ -18,29 +18,30 @@ module krait_model (
 );
 
   // PARAMETERS
-  // Typical-corner values. A characterisation run passes its own with
+  // The typical corner's characterisation (the `model` and `enob` benches at
+  // tt, extracted core). A characterisation run passes its own with
   // +krait_parameters=FILE, one "name value" pair a line.
-  real c_x            = 20.4e-12;  // capacitance on CX, comparator inputs included (F)
-  real r_precharge    = 330.0;     // precharge gate (ohm)
-  real r_switch_s     = 16.0;      // sensor select switch, port to VSS (ohm)
-  real r_switch_r     = 16.0;      // reference select switch (ohm)
-  real release_0      = 1.0;       // select rise to switch on, at each DLY code (ns)
-  real release_1      = 1.5;
-  real release_2      = 2.0;
-  real release_3      = 2.5;
-  real c_idle         = 50e-15;    // the macro's own capacitance on RSNS and RREF (F)
-  real i_leak         = 0.0;       // drawn from CX with every switch off (A)
-  real k_hi           = 0.75;      // HI threshold over VDD
-  real k_lo           = 0.25;      // LO threshold over VDD
-  real hi_delay_10k   = 5.0;       // delay at the 10 kOhm slope (ns)
-  real hi_slope_10k   = 4.5e-3;    // CX slope at 0.75 VDD, 10 kOhm (V/ns)
-  real hi_delay_75k   = 9.0;
-  real hi_slope_75k   = 0.6e-3;
-  real lo_delay_10k   = 5.0;
-  real lo_slope_10k   = 1.5e-3;
-  real lo_delay_75k   = 9.0;
-  real lo_slope_75k   = 0.2e-3;
-  real hi_noise_10k   = 0.0;       // comparator input noise, rms, at the 10 kOhm slope (V)
+  real c_x            = 20.52e-12; // capacitance on CX, comparator inputs included (F)
+  real r_precharge    = 224.8;     // precharge gate (ohm)
+  real r_switch_s     = 17.57;     // sensor select switch, port to VSS (ohm)
+  real r_switch_r     = 17.57;     // reference select switch (ohm)
+  real release_0      = 1.141;     // select rise to switch on, at each DLY code (ns)
+  real release_1      = 1.590;
+  real release_2      = 2.040;
+  real release_3      = 2.485;
+  real c_idle         = 51.4e-15;  // the macro's own capacitance on RSNS and RREF (F)
+  real i_leak         = 0.145e-9;  // drawn from CX with every switch off (A)
+  real k_hi           = 0.7475;    // HI threshold over VDD
+  real k_lo           = 0.2518;    // LO threshold over VDD
+  real hi_delay_10k   = 5.637;     // delay at the 10 kOhm slope (ns)
+  real hi_slope_10k   = 4.307e-3;  // CX slope at 0.75 VDD, 10 kOhm (V/ns)
+  real hi_delay_75k   = 12.51;
+  real hi_slope_75k   = 0.5758e-3;
+  real lo_delay_10k   = 5.243;
+  real lo_slope_10k   = 1.450e-3;
+  real lo_delay_75k   = 8.302;
+  real lo_slope_75k   = 0.1934e-3;
+  real hi_noise_10k   = 0.0;        // comparator input noise, rms, at the 10 kOhm slope (V)
   real hi_noise_75k   = 0.0;
   real lo_noise_10k   = 0.0;
   real lo_noise_75k   = 0.0;

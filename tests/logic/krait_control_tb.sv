@@ -427,9 +427,14 @@ module krait_control_tb;
   endtask
 
   // TEST SEQUENCE
-  // The model's step is widened from 0.1 ns to keep the run short. It sets
-  // only where a crossing is interpolated, well under 1 ps here.
+  // The model's comparators are noiseless, so every count follows its edges.
+  // Its step is widened from 0.1 ns to keep the run short. It sets only
+  // where a crossing is interpolated, well under 1 ps here.
   initial begin
+    analog.hi_noise_10k = 0.0;
+    analog.hi_noise_75k = 0.0;
+    analog.lo_noise_10k = 0.0;
+    analog.lo_noise_75k = 0.0;
     analog.step_ns   = 0.5;
     analog.release_0 = RELEASE_0;
     analog.release_1 = RELEASE_0 + PERIOD / 8.0;

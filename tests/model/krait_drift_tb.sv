@@ -153,13 +153,18 @@ module krait_drift_tb;
   task automatic threshold_estimate(input real length);
     real slope, tau_s, tau_r;
     slope = RAMP / length / SUPPLY;
-    tau_s = (SENSOR + analog.r_switch) * analog.c_x * 1e9;
-    tau_r = (r_reference + analog.r_switch) * analog.c_x * 1e9;
+    tau_s = (SENSOR + analog.r_switch_s) * analog.c_x * 1e9;
+    tau_r = (r_reference + analog.r_switch_r) * analog.c_x * 1e9;
     $display("drift_threshold_estimate = %+0.5f %% (both orders)", 100.0 * slope * (tau_r - tau_s));
   endtask
 
+  // Noiseless comparators, so the intervals move with the drift alone
   initial begin
     real srrs, srsr;
+    analog.hi_noise_10k = 0.0;
+    analog.hi_noise_75k = 0.0;
+    analog.lo_noise_10k = 0.0;
+    analog.lo_noise_75k = 0.0;
     repeat (10) @(posedge clk);
     drift("S R R S", 16'h6666, SUPPLY_RAMP, srrs);
     drift("S R S R", 16'hAAAA, SUPPLY_RAMP, srsr);
