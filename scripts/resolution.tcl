@@ -27,6 +27,7 @@ set runs [dict create \
     enob [list signoff sim signoff/krait.toml enob --corner [join $corners ,] --out [file join $out enob]] \
     conversion [list signoff sim signoff/krait.toml conversion --corner [join $corners ,] --at rsens=$rsens \
                     --out [file join $out conversion]]]
+set commit [string trim [exec git describe --always --dirty]]
 set started [clock seconds]
 dict for {name command} $runs {
     set log [file join $out $name.log]
@@ -80,7 +81,6 @@ foreach corner $corners {
 
 # RECORD
 # A generated file, committed with its generator.
-set commit [string trim [exec git describe --always --dirty]]
 set minutes [expr {$elapsed / 60}]
 set seconds [expr {$elapsed % 60}]
 set lines [list]
