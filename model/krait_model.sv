@@ -41,10 +41,10 @@ module krait_model (
   real lo_slope_10k   = 1.450e-3;
   real lo_delay_75k   = 8.302;
   real lo_slope_75k   = 0.1934e-3;
-  real hi_noise_10k   = 0.0;        // comparator input noise, rms, at the 10 kOhm slope (V)
-  real hi_noise_75k   = 0.0;
-  real lo_noise_10k   = 0.0;
-  real lo_noise_75k   = 0.0;
+  real hi_noise_10k   = 0.444e-3;  // comparator input noise, rms, at the 10 kOhm slope (V)
+  real hi_noise_75k   = 0.369e-3;
+  real lo_noise_10k   = 0.250e-3;
+  real lo_noise_75k   = 0.213e-3;
   real step_ns        = 0.1;       // integration step (ns)
   integer seed        = 1;
 

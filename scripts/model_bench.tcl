@@ -6,7 +6,11 @@ set dir [dict get $setting dir]
 set root $characterise::root
 
 # PARAMETERS
+# The comparisons are noiseless, so the model's noise is set to zero.
 set parameters [characterise::blocks $setting]
+foreach name {hi_noise_10k hi_noise_75k lo_noise_10k lo_noise_75k} {
+    dict set parameters $name 0.0
+}
 dict set parameters step_ns 0.1
 set parameter_file [file join $dir parameters.txt]
 characterise::write_parameters $parameter_file $parameters

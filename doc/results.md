@@ -1,6 +1,6 @@
 # Results
 
-The sign-off runs simulate krait_core as extracted from its layout (capacitance only), with the bias, ladder and capacitor still schematic and carrying their estimated wire loads. Runs named `make test` are `signoff run signoff/krait.toml` and `signoff run signoff/krait_core.toml` on commit e2a3e7f in the work tree (2026-12-21), whose logs are under build/signoff/NAME/spec/BENCH/POINT/. The interval-ratio, shift and start-up figures of that run equal, to the last digit, those of the run on b03c90d before the model was built, since their netlists and decks did not change. Runs named `make review-*` are recorded runs outside CI, one bench at one corner each through `scripts/sim.tcl`, on the schematics of commit b03c90d. The crossings were run on an earlier commit, named in their section. The schematics carry no estimated wire loads in krait_core any more, since the layout gives them.
+The sign-off runs simulate krait_core as extracted from its layout (capacitance only), with the bias, ladder and capacitor still schematic and carrying their estimated wire loads. Runs named `make test` are `signoff run signoff/krait.toml` and `signoff run signoff/krait_core.toml` on commit 919c829 in the work tree (2026-12-21), whose logs are under build/signoff/NAME/spec/BENCH/POINT/. That run had other runs beside it. Three of its transistor runs stopped with "Timestep too small" (a mismatch sample, a shift run and the narrow-switch fault's 30 kOhm run), which the ratio and shift benches' trtol=1 of commit 64d37ee mends (doc/failures.md). The mismatch and shift figures below come from `signoff sim` on 64d37ee, named with each. Runs named `make review-*` are recorded runs outside CI, one bench at one corner each through `scripts/sim.tcl`, on the schematics of the commit named with them.
 
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs).
 
@@ -10,48 +10,52 @@ Signed ratio error of one sensor and one reference interval, timed from the HI a
 
 | Corner | 10 kOhm | 30 kOhm | 75 kOhm |
 |---|---|---|---|
-| tt | +0.202% | -0.071% | -0.187% |
-| slow | +0.225% | -0.084% | -0.223% |
-| fast | +0.235% | -0.073% | -0.164% |
+| tt | +0.194% | -0.075% | -0.191% |
+| slow | +0.217% | -0.088% | -0.226% |
+| fast | +0.231% | -0.076% | -0.169% |
 
 The error changes sign between 10 and 75 kOhm, as the budget expects, since every term vanishes at Rsens = Rref. At 10 kOhm most of it is series resistance: the select switch and the pins' 10 Ohm add to the sensor's 10 kOhm a larger share than to the reference's 20 kOhm.
 
-`make pex CORNER=ff` repeats the fast row from a fresh clone (0.2346%, 0.0728% and 0.1641% in magnitude), as it should, since it runs the same bench on the same extraction.
+Mismatch, 20 fixed-seed samples at tt and 10 kOhm (`signoff sim signoff/krait.toml ratio --corner tt --at rsens=10k --samples 20` on 64d37ee): @@MISMATCH@@, limit 1.2%.
 
-Mismatch, 20 fixed-seed samples at tt and 10 kOhm (`ratio` bench, `make test`): 0.184% to 0.221% (sample 7), limit 1.2%.
+Supply shift, ratio at 1.32 V against 1.08 V, tt process (`signoff sim signoff/krait.toml shift` at both temperatures and three sensors, on 64d37ee):
 
-Supply shift, ratio at 1.32 V against 1.08 V, tt process (`shift` bench, `make test`):
+@@SHIFT@@
 
-| Temperature | 10 kOhm | 30 kOhm | 75 kOhm |
-|---|---|---|---|
-| -40 C | 0.040% | 0.015% | 0.033% |
-| 125 C | 0.025% | 0.008% | 0.016% |
-
-The ratio and shift benches take a largest time step of 0.5 ns. At tt and 75 kOhm on the schematic, the signed error read -0.1540% with the earlier 0.2 ns, -0.1544% with 0.5 ns, -0.1538% with 0.1 ns and -0.1613% with 1 ns (copies of the `ratio` bench with the step changed, run once by `scripts/sim.tcl`), so 0.5 ns costs under 0.001%.
+The ratio and shift benches take their largest time step from the parameter tmax, 0.5 ns. At tt and 75 kOhm on the schematics of 975dc22, `tclsh scripts/sim.tcl bench/ratio.sp ... rsens=75k tmax=0.1n` read -0.15376% against -0.15444% at 0.5 ns, so the step costs under 0.001%. Both benches run with trtol=1, since the comparators' edges stopped some runs at the default (doc/failures.md).
 
 ## Whole circuit
 
-krait_macro with krait_control in d_cosim, sixteen intervals at 10 kOhm (`conversion` bench, `make test`). The edge-timed ratio error comes from the summed interval lengths between HI and LO edges. The count ratio is COUNT_S / COUNT_R against Rsens / Rref. The third and fourth interval of every four are released on the falling clock edge (design review W3), so each phase sum holds four intervals at either clock phase.
+krait_macro with krait_control in d_cosim, sixteen intervals at 10 kOhm (`conversion` bench, `make test`). The edge-timed ratio error comes from the summed interval lengths between HI and LO edges. The count ratio is COUNT_S / COUNT_R against Rsens / Rref. The k-th sensor and reference intervals are released (5k mod 8) eighths of a period late (design review C1), half a period from the falling clock edge and the rest from the release delay. The energy is the supply current times VDD times the time from start to DONE.
 
-| Corner | Ratio error (edges) | Count-ratio error | COUNT_S / COUNT_R | Worst count against edges | Supply current | DONE at |
-|---|---|---|---|---|---|---|
-| tt | 0.202% | 0.000% | 452 / 904 | 0.53 clock | 165.8 uA | 13.48 us |
-| slow | 0.228% | 0.402% | 500 / 996 | 0.67 clock | 115.5 uA | 14.23 us |
-| fast | 0.237% | 0.990% | 408 / 808 | 0.32 clock | 248.2 uA | 12.69 us |
+| Corner | Ratio error (edges) | Count-ratio error | COUNT_S / COUNT_R | Worst count against edges | Supply current | Energy | DONE at |
+|---|---|---|---|---|---|---|---|
+| tt | 0.196% | 0.221% | 453 / 904 | 0.59 clock | 173.7 uA | 2.16 nJ | 10.43 us |
+| slow | 0.217% | 0.100% | 500 / 999 | 0.79 clock | 122.3 uA | 1.47 nJ | 11.21 us |
+| fast | 0.229% | 0.124% | 405 / 809 | 0.76 clock | 257.4 uA | 3.25 nJ | 9.64 us |
 
-With every release on the rising edge (commit b03c90d), the same runs read 0.885%, 1.613% and 0.990%. The falling-edge release bounds each phase sum's quantisation to four counts where it was eight, but at a given sensor value it can still sit at the bound: at fast, the sensor interval (50.68 clocks) rounds up at both clock phases and the reference interval (101.12 clocks) rounds down at both, so the counts are those of the synchronous release. The model's record over 200 sensor values (ENOB, below) shows the effect on average.
+The count-ratio row of the project's own (0.6%) holds with room at every corner, where the two release phases of the last landing read 0.000%, 0.402% and 0.990% (design review C1). At tt the average current is 173.7 uA against 165.8 uA in the last landing, over a conversion that the shorter wake-up makes 3.0 us shorter (DONE at 10.43 us against 13.48 us). The supply-current row is set at tt (240 uA). At the fast corner the constant-gm bias runs at 8.35 uA against 5.15 uA at tt, and the average is 257 uA (design review W5).
 
-The supply-current row is set at tt (240 uA). At the fast corner the bias reference runs at 8.35 uA against 5.15 uA at tt (startup table below), as a constant-gm bias does, and the average is 248 uA (design review W5).
+### Precharge
 
-The late release was read from the waveforms once, at tt and 10 kOhm on the schematics (a copy of the `conversion` bench cut to 6 us, saving the switch gates, both summing nodes, both taps and the idle pins, through `scripts/sim.tcl` on commit b549c5f, outside the repository):
+The control's CX-short check reads HI through two flip-flops at the precharge's last edge, so HI must fall within 30 cycles of PRE rising. With CX starting from 0 V, as after power-up, the `conversion` bench's first interval gives (`make test`):
 
-| Interval | PRE falls to SEL rises | Precharge gate off to select gate on | SEL against the clock | Idle pin above CX at the HI edge | X of HI at the crossing |
-|---|---|---|---|---|---|
-| 1, S, rising edge | 4.00 ns | 4.31 ns | 0.16 ns after a rising edge | RREF 19.7 mV | 0.382 V |
-| 2, R, rising edge | 4.00 ns | 4.31 ns | 0.16 ns after a rising edge | RSNS 4.8 mV | 0.390 V |
-| 3, R, falling edge | 6.00 ns | 6.31 ns | 0.16 ns after a falling edge | RSNS 4.8 mV | 0.390 V |
+| Corner | HI falls after PRE rises | Margin to the check |
+|---|---|---|
+| tt | 26.1 ns | 23.5 cycles |
+| slow | 56.9 ns | 15.8 cycles |
+| fast | 16.2 ns | 25.9 cycles |
 
-The late interval keeps its break-before-make, only longer by half a cycle, and the selected pin sat within 1.6 mV of VSS in each. The idle pin lags CX by the charge of its node through its own resistor, more through the 20 kOhm reference than through the 10 kOhm sensor.
+At the crossings the `ratio` bench's first precharge, also from 0 V, gives 44.5 ns at ss_bcs_1.08V_-40C and 39.6 ns at ss_wcs_1.08V_125C (`make crossings BENCHES="ratio release"` on bf5f5ce), so the slow corner itself is the worst case (design review B2). A precharge of 19 cycles would keep the two cycles of margin there. It stays 32 cycles: the 13 cycles that a shorter one would save are 5% of a 10 kOhm conversion, and at 32 cycles CX is within 1 mV of VDD at every crossing before the release.
+
+The two-phase release of the last landing was read from the waveforms once, at tt and 10 kOhm on the schematics of b549c5f (the conversion bench cut to 6 us, saving the switch gates, both summing nodes, both taps and the idle pins):
+
+| Interval | PRE falls to SEL rises | Precharge gate off to select gate on | Idle pin above CX at the HI edge | X of HI at the crossing |
+|---|---|---|---|---|
+| 1, S, rising edge | 4.00 ns | 4.31 ns | RREF 19.7 mV | 0.382 V |
+| 3, R, falling edge | 6.00 ns | 6.31 ns | RSNS 4.8 mV | 0.390 V |
+
+The release delay now adds 0.7 to 3.4 ns after SEL rises, and the `release` bench reads the gap from the precharge gate off to the select conducting at every code (Release delay, below). The waveforms of the eight-phase release were not read beyond those measures.
 
 The specification's own line, `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k`, was run once in a fresh clone of commit 4aff9b5, on the schematics. It took 13 min 15 s on one core of 8 with other runs beside it and ended with DONE at 30.61 us and no FAULT. COUNT_S / COUNT_R read 3720 / 992, every interval's count was within 0.23 clock of its edge-timed length, the edge-timed ratio error was 0.201%, and the macro drew 102.8 uA. The sensor interval (464.92 clocks) rounds up and the reference interval (124.23 clocks) rounds down at both clock phases, and the count ratio falls on 3.75 exactly, so its error reads 0.000%.
 
@@ -64,19 +68,40 @@ Bad inputs at tt (`make bad-inputs` on commit b03c90d, before the falling-edge r
 
 Both runs now stop at DONE, so neither runs on to the bound.
 
+## Release delay
+
+krait_release turns each select on 0 to 3 steps late, chosen by DLY, and off at once (`release` bench, bench/release.sp, on krait_switch). A delay runs from the select crossing VDD/2 to its pin falling halfway, with CX held at mid-supply and 10 kOhm on each pin. The gap is the time from the precharge gate reaching off to the select starting to conduct, with PRE falling 4 ns before the select rises. The sensor and reference selects agree within 8 ps everywhere, so the sensor's delays are given, and the step range covers both. Runs through `scripts/sim.tcl` at the sign-off corners and `make crossings BENCHES="ratio release"` (scripts/crossings.tcl) at the crossings, on the schematics of bf5f5ce:
+
+| Condition | DLY = 0 | 1 | 2 | 3 | Steps | Turn-off | Gap |
+|---|---|---|---|---|---|---|---|
+| tt | 0.992 ns | 1.450 ns | 1.913 ns | 2.371 ns | 0.458 to 0.463 ns | 0.94 ns | 4.66 ns |
+| slow | 1.565 ns | 2.159 ns | 2.763 ns | 3.358 ns | 0.594 to 0.604 ns | 1.04 ns | 5.09 ns |
+| fast | 0.707 ns | 1.119 ns | 1.532 ns | 1.943 ns | 0.411 to 0.413 ns | 0.84 ns | 4.45 ns |
+| ss_wcs_1.08V_125C | 1.450 ns | | | 3.078 ns | 0.540 to 0.547 ns | 1.02 ns | 4.95 ns |
+| ff_bcs_1.08V_125C | 0.918 ns | | | 2.200 ns | 0.426 to 0.429 ns | 0.92 ns | 4.58 ns |
+| ff_bcs_1.32V_-40C | 0.698 ns | | | 1.906 ns | 0.402 to 0.404 ns | 0.89 ns | 4.47 ns |
+| ss_bcs_1.08V_-40C | 1.507 ns | | | 3.013 ns | 0.499 to 0.507 ns | 1.04 ns | 5.03 ns |
+| ff_wcs_1.32V_125C | 0.754 ns | | | 2.268 ns | 0.503 to 0.506 ns | 0.84 ns | 4.50 ns |
+| sf_typ_1.2V_27C | 0.939 ns | | | 2.323 ns | 0.460 to 0.465 ns | 0.93 ns | 4.63 ns |
+| fs_typ_1.2V_27C | 1.043 ns | | | 2.421 ns | 0.457 to 0.463 ns | 0.95 ns | 4.70 ns |
+
+Every step lies within 0.35 to 0.65 ns, so the eight release phases keep their order and spread at every corner and crossing (design review B5). The turn-off includes about 0.25 ns of the pin recharging through 10 kOhm in the bench. The step follows the rppd and MIM corners (RC 1.21 and 0.81 times typical at wcs and bcs) more than the MOS corners, which is why slow and fast are the extremes and the skewed MOS corners sit near tt.
+
+On the extracted macro, the `model` bench's characterisation (bench/model_release.sp, from the select pin to its pin falling halfway, the mean of both selects) gives the release delays that the model takes, in `make test`:
+
+@@RELEASE_EXTRACTED@@
+
 ## Comparators
 
 HI and LO inside krait_core, on the real bias and ladder with the 10 kOhm discharge, each loaded by a flip-flop's D input (`comparator` bench, `make test`, extracted core). Delays run from CX crossing the tap to OUT crossing VDD/2. The current is the macro core's and the references' supply current from release to the LO crossing.
 
 | Corner | d_HI | d_LO | d_LO - d_HI | VL at rest / at crossing | Supply current |
 |---|---|---|---|---|---|
-| tt | 5.47 ns | 5.01 ns | -0.46 ns | 302.1 / 301.7 mV | 139.7 uA |
-| slow | 7.67 ns | 9.23 ns | +1.56 ns | 271.9 / 271.6 mV | 92.9 uA |
-| fast | 2.13 ns | 0.43 ns | -1.71 ns | 333.3 / 332.8 mV | 216.2 uA |
+| tt | 5.48 ns | 5.01 ns | -0.46 ns | 302.1 / 301.7 mV | 141.4 uA |
+| slow | 7.67 ns | 9.23 ns | +1.56 ns | 271.9 / 271.6 mV | 94.0 uA |
+| fast | 2.13 ns | 0.42 ns | -1.71 ns | 333.3 / 332.8 mV | 221.1 uA |
 
-These come from `.ci/run` in a fresh clone of 111e89c, after the bench went back to its 0.2 ns step (doc/failures.md). The run on e2a3e7f, with a 0.5 ns step, read each delay 10 to 40 ps shorter.
-
-The same bench in signoff/krait_core.toml (row core_delay, `make test`) runs on the same extraction, with the flip-flop loads extracted too, and its delays agree within 0.01 ns (worst 9.23 ns, LO at slow, same run).
+The same bench in signoff/krait_core.toml (row core_delay, `make test`) runs on the same extraction, with the flip-flop loads extracted too, and its delays agree within 0.01 ns (worst 9.24 ns, LO at slow, same run).
 
 With the 75 kOhm slope (`signoff sim signoff/krait.toml comparator --corner tt,slow,fast --at rsens=75k` on commit b03c90d, with the bench's earlier 0.2 ns step, extracted core, outside CI), where the slope at VL is 0.2 mV/ns and 1 mV of offset moves an edge by 5 ns:
 
@@ -90,7 +115,7 @@ These are mostly the comparators' offsets divided by the slope. Such a term grow
 
 A negative delay is a trip before the crossing: the comparator's own offset divided by the slope. It acts as a threshold shift and cancels in the ratio. d_LO - d_HI is over the 1 ns of the plan's budget at slow and fast, but the ratio rows hold with margin, so the plan's split of the budget is not followed there.
 
-The summing nodes were read once at tt and 10 kOhm on the extracted core (a copy of the `comparator` bench that also saves X, the second-stage output, the trip-point replica, the idle pin and the switch gates, run by `signoff sim` under build/, outside the repository). Both comparators behave alike:
+The summing nodes were read once at tt and 10 kOhm on the extracted core of the last landing, before the release delay (a copy of the `comparator` bench that also saves X, the second-stage output, the trip-point replica, the idle pin and the switch gates, run by `signoff sim` under build/, outside the repository). Both comparators behave alike:
 
 | Comparator | X 5 ns before the crossing | X at the crossing | Trip-point replica | X / second stage when OUT switches |
 |---|---|---|---|---|
@@ -106,6 +131,35 @@ Design review R1, both comparators at tt process with 1.32 V and 125 C (`make re
 | 10 kOhm | 1.98 ns | 0.54 ns | yes |
 | 75 kOhm | -4.96 ns | -15.45 ns | yes |
 
+## Comparator noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the comparator noise is an estimate from .noise. bench/model_noise.sp finds each comparator's DC trip point, takes the input-referred density there, and integrates it from 1 kHz to B = 1/(2 t_d), where t_d is the comparator's delay from CX crossing its own DC trip point to the output edge at the 10 or the 75 kOhm slope. That delay leaves out the offset over the slope, which is negative at fast, and it is longer at the slower slope, as the comparator's response is. The deck integrates the spectrum itself, since ngspice's integrated figure is not the integral of its own spectrum (doc/failures.md).
+
+On the schematics (`make jitter` on 978f1fb), input-referred rms and band:
+
+| Corner | HI, 10 kOhm slope | HI, 75 kOhm | LO, 10 kOhm | LO, 75 kOhm |
+|---|---|---|---|---|
+| tt | 0.506 mV, 139 MHz | 0.446 mV, 108 MHz | 0.290 mV, 137 MHz | 0.264 mV, 112 MHz |
+| slow | 0.450 mV, 110 MHz | 0.369 mV, 72 MHz | 0.244 mV, 103 MHz | 0.203 mV, 71 MHz |
+| fast | 0.569 mV, 168 MHz | 0.518 mV, 139 MHz | 0.336 mV, 161 MHz | 0.307 mV, 132 MHz |
+
+These are about twice the earlier figure (output noise over the DC gain, 0.139 mV at slow), which stopped at the first stage's pole (design review C2). On the extracted core the delays are longer and the bands narrower, so the `enob` bench at slow reads @@ENOB_NOISE@@.
+
+The transient check (bench/comparator_jitter.sp, `make jitter`, scripts/jitter.tcl) drives each comparator, on the real bias and ladder and loaded by a flip-flop, with 30 ramps of the CX slope at its threshold, with seeded trrandom noise of the .noise density in series with its input, and takes the rms spread of the output edges. The estimate is the noise over the slope. `make jitter` on 978f1fb (schematics, 31 min 9 s, two runs at a time):
+
+| Corner | Slope | HI, estimate / measured | LO, estimate / measured |
+|---|---|---|---|
+| tt | 10 kOhm | 117 / 94 ps | 199 / 162 ps |
+| tt | 75 kOhm | 771 / 593 ps | 1357 / 1130 ps |
+| slow | 10 kOhm | 127 / 124 ps | 204 / 189 ps |
+| slow | 75 kOhm | 777 / 606 ps | 1270 / 1009 ps |
+| fast | 10 kOhm | 108 / 76 ps | 189 / 139 ps |
+| fast | 75 kOhm | 734 / 577 ps | 1291 / 1062 ps |
+
+The measured jitter is 0.70 to 0.97 of the estimate everywhere, so B = 1/(2 t_d) sets the band a little wide, and the estimate that the `enob` bench uses is on the pessimistic side. With 30 edges each measured figure is good to about 13%. With the noise source off the edges move by 0.2 to 0.7 ps, and with the noise doubled the jitter grows by 1.78 to 2.11 times (both at tt, in the same target, which fails when either check is missed).
+
+The model takes the four noise figures at each corner from the `enob` bench. At a crossing of slope s it interpolates the comparator's noise between its two figures as a power law of the slope, and its jitter is that noise over s.
+
 ## Bias and ladder
 
 From a 10 us supply ramp with every node at 0 V, and from an EN step at steady supply, with krait_core as load (`startup` bench, `make test`).
@@ -116,19 +170,27 @@ From a 10 us supply ramp with every node at 0 V, and from an EN step at steady s
 | slow | 0, 0.25 us | 3.39 uA | 7.7e-24 A | 0.807 / 0.272 V |
 | fast | 0, 0.17 us | 8.35 uA | 5.4e-13 A | 0.988 / 0.333 V |
 
-The bias current tracks the 10 us ramp and is inside its 2% band when the ramp ends, so the ramp's settling reads 0.
+The bias current tracks the 10 us ramp and is inside its 2% band when the ramp ends, so the ramp's settling reads 0. The worst settling, 0.25 us at slow, is under the 0.5 us of the project's own row bias_settling and a quarter of the 256-cycle wake-up (design review B1). The release delay draws nothing from IBN and IBP, so the bias's load is unchanged.
 
 ## Core loads
 
-Capacitance on CX, RSNS and RREF with every switch off, extracted core (`signoff sim signoff/krait_core.toml loads --corner tt,slow,fast`, bench/core_loads.sp). A plain 100 fF capacitor on the same ramp read 100.0 fF at every corner.
+Capacitance on CX, RSNS and RREF with every switch off, extracted core (`loads` bench, bench/core_loads.sp, in `signoff run signoff/krait_core.toml` of `make test`). Each node is ramped over the range it sees in a conversion while the others are held. A plain 100 fF capacitor on the same ramp read 100.0 fF at every corner.
 
-| Corner | CX | RSNS | RREF | RSNS - RREF |
+| Corner | CX | RSNS | RREF | RREF - RSNS |
 |---|---|---|---|---|
-| tt | 138.2 fF | 49.2 fF | 50.1 fF | 0.84 fF |
-| slow | 139.5 fF | 50.0 fF | 50.8 fF | 0.84 fF |
-| fast | 135.2 fF | 48.6 fF | 49.5 fF | 0.84 fF |
+| tt | 159.2 fF | 50.57 fF | 50.59 fF | 0.021 fF |
+| slow | 160.5 fF | 51.33 fF | 51.35 fF | 0.021 fF |
+| fast | 156.2 fF | 49.97 fF | 49.99 fF | 0.021 fF |
 
-The schematic's devices alone give 33.4 fF on RSNS and RREF (the same bench through `scripts/sim.tcl` at tt), so the drawn wiring adds about 16 fF to each. Most of RREF's extra 0.84 fF is where its Metal4 riser crosses the VSS strap. Both stay well inside the 20 fF that the integration notes allow between the routes.
+RSNS and RREF now leave the core as mirror images (design review C3), and the row core_pin_difference of the project's own holds their difference under 5 fF at every corner (C4). The last landing's core, whose RREF left through a Via2 and Via3 stack and Metal4 while RSNS left on Metal3, read 0.84 fF. The release cell sits 8 um from the reference channel, beyond the extraction's coupling halo, and CX carries 21 fF more than before, from the select tracks and the longer CX strap over the wider core.
+
+The planted fault long_reference_route draws the RREF route up beside the CX riser and over the CX strap for 14 um, and the row reads 11.0 fF at every corner under it (`make test`).
+
+### Pin paths
+
+`make rc-paths` extracts krait_core with wire resistance (a copy of its configuration with parasitics = "rc") and measures, with each select on, the resistance from the RSNS or RREF port through its T-switch to VSS (bench/core_paths.sp, the voltage change for a current step from 50 to 100 uA):
+
+@@RCPATHS@@
 
 ## Switch network
 
@@ -142,45 +204,58 @@ The `switch` bench holds krait_switch alone on its schematic and is a design ben
 
 ## Timed model
 
-The `model` bench characterises the blocks at its corner through the sign-off's header and netlist, so with krait_core extracted, writes the model's parameters, runs the model in Icarus with the `ratio` bench's timing, and runs the transistor `ratio` bench at 10, 30 and 75 kOhm (`make test`, build/signoff/krait/spec/model/CORNER/). Its figure is the worst difference between the two signed ratio errors.
+The `model` bench characterises the blocks at its corner through the sign-off's header and netlist, so with krait_core extracted, writes the model's parameters, runs the model in Icarus with the `ratio` bench's timing, and runs the transistor `ratio` bench at 10, 30 and 75 kOhm and once more at 10 kOhm with 0.2 pF in place of 0.1 pF at each end of the RSNS route (design review C5), the decks of each step side by side (`make test`, build/signoff/krait/spec/model/CORNER/). Its figure is the worst difference between the two signed ratio errors.
 
-| Corner | 10 kOhm, transistors / model | 30 kOhm | 75 kOhm | Worst difference |
-|---|---|---|---|---|
-| tt | +0.202% / +0.204% | -0.071% / -0.073% | -0.187% / -0.188% | 0.0026% |
-| slow | +0.225% / +0.242% | -0.084% / -0.085% | -0.223% / -0.208% | 0.0174% |
-| fast | +0.235% / +0.228% | -0.073% / -0.075% | -0.164% / -0.160% | 0.0068% |
+| Corner | 10 kOhm, transistors / model | 30 kOhm | 75 kOhm | 10 kOhm, RSNS route 0.2 pF | Worst difference |
+|---|---|---|---|---|---|
+| tt | +0.194% / +0.204% | -0.075% / -0.073% | -0.191% / -0.188% | -0.775% / -0.767% | 0.0096% |
+| slow | +0.217% / +0.241% | -0.088% / -0.084% | -0.226% / -0.207% | -0.663% / -0.645% | 0.0240% |
+| fast | +0.231% / +0.229% | -0.076% / -0.075% | -0.169% / -0.161% | -0.842% / -0.847% | 0.0081% |
+
+The unequal route moves the ratio by about -1%, the -dC/C of 0.2 pF on 20 pF, and the model follows the transistors within 0.02% there.
 
 The characterised parameters (parameters.txt in each run folder). The offset and fixed delay of each comparator are solved by the model from the two delays and slopes:
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
 | k_hi, k_lo | 0.7475, 0.2518 | 0.7471, 0.2518 | 0.7482, 0.2525 |
-| HI delay at the 10 / 75 kOhm slope | 5.63 / 12.50 ns | 7.82 / 21.79 ns | 2.30 / -7.56 ns |
-| LO delay at the 10 / 75 kOhm slope | 5.24 / 8.30 ns | 9.45 / 31.61 ns | 0.70 / -21.15 ns |
-| HI offset, fixed delay | +4.57 mV, 4.57 ns | +7.62 mV, 5.66 ns | -7.97 mV, 3.82 ns |
-| LO offset, fixed delay | +0.68 mV, 4.77 ns | +4.07 mV, 6.03 ns | -5.96 mV, 4.07 ns |
-| c_x (CX route included) | 20.50 pF | 22.50 pF | 18.49 pF |
-| c_idle | 50.0 fF | 50.7 fF | 49.5 fF |
+| HI delay at the 10 / 75 kOhm slope | 5.64 / 12.51 ns | 7.83 / 21.81 ns | 2.30 / -7.57 ns |
+| LO delay at the 10 / 75 kOhm slope | 5.24 / 8.30 ns | 9.45 / 31.63 ns | 0.70 / -21.18 ns |
+| HI offset, fixed delay | +4.57 mV, 4.58 ns | +7.62 mV, 5.67 ns | -7.97 mV, 3.82 ns |
+| LO offset, fixed delay | +0.68 mV, 4.77 ns | +4.07 mV, 6.03 ns | -5.96 mV, 4.08 ns |
+| c_x (CX route included) | 20.52 pF | 22.52 pF | 18.51 pF |
+| c_idle | 51.4 fF | 52.1 fF | 50.8 fF |
 | i_leak (drawn from CX) | +0.145 nA | +0.001 nA | -6.031 nA |
 | r_precharge | 225 Ohm | 356 Ohm | 181 Ohm |
-| r_switch | 17.6 Ohm | 19.8 Ohm | 19.9 Ohm |
+| r_switch_s, r_switch_r | 17.57, 17.57 Ohm | 19.85, 19.85 Ohm | 19.88, 19.88 Ohm |
+| release_0 to release_3 | 1.14, 1.59, 2.04, 2.49 ns | 1.85, 2.46, 3.07, 3.67 ns | 0.79, 1.18, 1.56, 1.95 ns |
 
-The offsets include each comparator's own offset and the kickback on its tap. At fast they are negative, so both comparators trip ahead of their resting taps, as the comparator table at 75 kOhm shows. A first model took the delay as a power law of the slope through the same two points. It agreed within 0.068% at tt and 0.044% at slow but could not take the negative delays at fast (`make test` on 1adc175), so the model now has the offset and fixed delay, which agree within 0.02% at every corner.
+The two switch resistances are equal to the digits shown because the capacitance-only extraction carries no wire resistance and the two T-switches are the same devices. Their paths differ by the wiring, which `make rc-paths` measures (Core loads, above). The release steps are 0.45 ns at tt, 0.61 ns at slow and 0.39 ns at fast on the extracted macro.
 
-`make model` checks the model against closed forms (tests/model/krait_model_tb.sv): each interval, leakage, delay law (an early trip included), precharge, idle branch, supply change and seeded jitter. It ran in 17 s in `make test`, with no failure.
+The offsets include each comparator's own offset and the kickback on its tap. At fast they are negative, so both comparators trip ahead of their resting taps. The model's defaults are the tt column, and its noise defaults the `enob` bench's at tt (`make resolution`).
+
+`make model` checks the model against closed forms (tests/model/krait_model_tb.sv): each interval, each channel's switch resistance, each DLY code's release delay (and a select that falls inside its delay), 0.2 pF more on either pin in both orders against -dC/C within 20% (-0.975% and +1.036% against 0.980%), leakage, delay law (an early trip included), precharge, idle branch, supply change, seeded jitter and its law at two slopes. It ran in 43 s in `make test`, with no failure.
 
 ## ENOB
 
-The `enob` bench at slow characterises the blocks as the `model` bench does, estimates comparator noise from .noise at each comparator's DC trip point, and runs krait_control around the model over 200 sensor values from 10 to 75 kOhm, with eight intervals a phase, counter quantisation and seeded jitter (`make test`, build/signoff/krait/spec/enob/slow/). The measured resistance is 20 kOhm times COUNT_S / COUNT_R. ENOB is log2 of the 65 kOhm span over sqrt(12) times the rms error left after a best-fit line, referred to the input through the line's slope (scripts/enob.tcl, tested by tests/enob_test.tcl).
+The `enob` bench at slow characterises the blocks as the `model` bench does, estimates the comparator noise (Comparator noise, above), and runs krait_control around the model over 200 sensor values from 10 to 75 kOhm, with eight intervals a phase, counter quantisation and seeded jitter (`make test`, build/signoff/krait/spec/enob/slow/). The measured resistance is 20 kOhm times COUNT_S / COUNT_R. ENOB is log2 of the 65 kOhm span over sqrt(12) times the rms error left after a best-fit line, referred to the input through the line's slope (scripts/enob.tcl, tested by tests/enob_test.tcl).
 
 | Figure | Value |
 |---|---|
-| ENOB | 9.53 bit (limit 7.0, stretch 8.0) |
-| RMS error after the best-fit line | 25.4 Ohm |
-| Worst count-ratio error over the 200 values | 0.739% |
-| Comparator noise, rms, an estimate from .noise | 0.139 mV |
+| ENOB | 8.62 bit (limit 7.0, stretch 8.0) |
+| RMS error after the best-fit line | 47.6 Ohm |
+| Worst count-ratio error over the 200 values | 0.400% |
+| Comparator noise, rms, HI and LO at the 10 kOhm slope | 0.395 and 0.209 mV |
 
-The noise is an estimate, since ngspice has no periodic noise analysis: the output noise from 1 kHz to 10 GHz at each trip point over the low-frequency gain. At the 10 kOhm slope it is a jitter of a few tens of ps, small beside the 4 ns clock, so the ENOB is set by the counts' quantisation. With every release on the rising edge (the control of commit b03c90d, compiled with the same model and parameters, run once by hand with bench/model_enob_tb.sv), the same record gave 8.51 bits and 51.3 Ohm rms, so the falling-edge release is worth about one bit.
+The ENOB is now set by the comparator noise. With the same parameters and the noise set to zero (bench/model_enob_tb.sv compiled by hand with the control of 919c829, outside the sign-off), the record gives 10.35 bit and 14.3 Ohm rms, and with the two release phases of the last landing (its control, given a dly output held at 0) 9.15 bit noiseless and 8.50 bit with the noise. The eight phases are worth 1.2 bit of quantisation, and the noise, about twice the last landing's estimate, takes most of it back: an edge within the jitter of a clock edge flips a whole count, and with eight phases some edge of every sum sits near one.
+
+### Resolution
+
+`make resolution` runs the `enob` bench and the `conversion` bench at 10 kOhm at tt, slow and fast (design review B3) and writes doc/resolution.md:
+
+@@RESOLUTION@@
+
+The worst count-ratio error is under the 0.5% that we aimed at at every corner. ENOB misses the 9 bit aimed at, at every corner, and the energy a conversion step misses 2.8 pJ at tt, both because of the comparator noise above. The noise figure is an estimate that the transient check finds 0.70 to 0.97 times pessimistic, and lowering it means lowering the comparators' input noise, which this issue did not do.
 
 ## Drift
 
