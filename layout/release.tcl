@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] draw.tcl]
+
 # FLOORPLAN
 # Each delay stage is its resistor with its inverter on the right and its
 # MIM above both, so the RC node stays short. The tap selection, the gating
@@ -20,61 +22,28 @@ set release_tracks {
 }
 
 # DRAWING HELPERS
-proc release_um {value} {
-    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc release_paint {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box [release_um $x0] [release_um $y0] [release_um $x1] [release_um $y1]
-    paint $layer
-}
-
-# A via area filled with cuts, with both metals grown by 0.06 um
-proc release_via {via lower upper x0 y0 x1 y1} {
-    release_paint $lower [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
-    release_paint $upper [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
-    release_paint $via $x0 $y0 $x1 $y1
-}
-
 proc release_via1 {x y} {
-    release_via via1 m1 m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    draw_via via1 m1 m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 proc release_via2 {x y} {
-    release_via via2 m2 m3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    draw_via via2 m2 m3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 proc release_via3 {x y} {
-    release_via via3 m3 m4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    draw_via via3 m3 m4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 proc release_tie {diffusion contact x0 y0 x1 y1} {
-    release_paint $diffusion $x0 $y0 $x1 $y1
-    release_paint $contact [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
-    release_paint m1 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
-}
-
-proc release_port {name index layer x0 y0 x1 y1} {
-    box [release_um $x0] [release_um $y0] [release_um $x1] [release_um $y1]
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
-proc release_label {name} {
-    if {[goto $name] eq ""} {
-        error "no label $name"
-    }
-    return [box values]
+    draw_paint $diffusion $x0 $y0 $x1 $y1
+    draw_paint $contact [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
+    draw_paint m1 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
 }
 
 # A kit device with its lower-left corner at (x, y). Returns the stripe
 # geometry read from the generator's labels.
 proc release_device {name type x y w l nf args} {
-    box [release_um $x] [release_um $y] [release_um $x] [release_um $y]
+    draw_box $x $y $x $y
     magic::gencell sg13g2::$type $name w $w l $l nf $nf \
         viasrc 0 viadrn 0 viagate 0 conn_gates 1 {*}$args
     if {$nf == 1} {
@@ -82,9 +51,9 @@ proc release_device {name type x y w l nf args} {
     } else {
         set labels {D0 S1}
     }
-    lassign [release_label $name/[lindex $labels 0]] first centre
-    set pitch [expr {[lindex [release_label $name/[lindex $labels 1]] 0] - $first}]
-    lassign [release_label $name/G] gate_x gate_y
+    lassign [draw_pin $name [lindex $labels 0]] first centre
+    set pitch [expr {[lindex [draw_pin $name [lindex $labels 1]] 0] - $first}]
+    lassign [draw_pin $name G] gate_x gate_y
     return [dict create first $first pitch $pitch \
         bottom [expr {$centre - $w / 2.0}] top [expr {$centre + $w / 2.0}] \
         gate_x $gate_x gate_y $gate_y]
@@ -191,7 +160,7 @@ proc release_route {} {
     foreach span $spans {
         lassign $span net x low high via
         set half [expr {$via ? 0.16 : 0.13}]
-        release_paint m2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+        draw_paint m2 [expr {$x - $half}] $low [expr {$x + $half}] $high
     }
     foreach join $joins {
         lassign $join net x y0 y1 layer name
@@ -202,7 +171,7 @@ proc release_route {} {
     foreach row $rows {
         lassign $row name net lo hi
         set y [dict get $release_tracks $name]
-        release_paint m3 [expr {$lo - 0.16}] [expr {$y - 0.15}] [expr {$hi + 0.16}] [expr {$y + 0.15}]
+        draw_paint m3 [expr {$lo - 0.16}] [expr {$y - 0.15}] [expr {$hi + 0.16}] [expr {$y + 0.15}]
     }
 }
 
@@ -232,27 +201,27 @@ proc release_column {x nname nw nnf pname pw pnf nets gates} {
         set phigh [expr {[dict get $p top] - 0.15}]
 
         if {$nnet eq "vss"} {
-            release_paint m1 [expr {$xn - 0.13}] 0.25 [expr {$xn + 0.13}] [expr {$nlow + 0.05}]
+            draw_paint m1 [expr {$xn - 0.13}] 0.25 [expr {$xn + 0.13}] [expr {$nlow + 0.05}]
         } else {
-            release_paint via1 [expr {$xn - 0.12}] $nlow [expr {$xn + 0.12}] $nhigh
+            draw_paint via1 [expr {$xn - 0.12}] $nlow [expr {$xn + 0.12}] $nhigh
             if {$k == 0} {set left_m2 1}
         }
         if {$pnet eq "vdd"} {
-            release_paint m1 [expr {$xn - 0.13}] [expr {$phigh - 0.05}] [expr {$xn + 0.13}] [expr {$release_height - 2.1}]
+            draw_paint m1 [expr {$xn - 0.13}] [expr {$phigh - 0.05}] [expr {$xn + 0.13}] [expr {$release_height - 2.1}]
         } else {
-            release_paint via1 [expr {$xn - 0.12}] $plow [expr {$xn + 0.12}] $phigh
+            draw_paint via1 [expr {$xn - 0.12}] $plow [expr {$xn + 0.12}] $phigh
             if {$k == 0} {set left_m2 1}
         }
         if {$nnet ne "vss" && $nnet eq $pnet} {
-            release_paint m2 [expr {$xn - 0.13}] [expr {$nlow - 0.05}] [expr {$xn + 0.13}] [expr {$phigh + 0.05}]
+            draw_paint m2 [expr {$xn - 0.13}] [expr {$nlow - 0.05}] [expr {$xn + 0.13}] [expr {$phigh + 0.05}]
             release_pin $nnet $xn $nlow $phigh
         } else {
             if {$nnet ne "vss"} {
-                release_paint m2 [expr {$xn - 0.13}] [expr {$nlow - 0.05}] [expr {$xn + 0.13}] [expr {$nhigh + 0.05}]
+                draw_paint m2 [expr {$xn - 0.13}] [expr {$nlow - 0.05}] [expr {$xn + 0.13}] [expr {$nhigh + 0.05}]
                 release_pin $nnet $xn $nlow $nhigh
             }
             if {$pnet ne "vdd"} {
-                release_paint m2 [expr {$xn - 0.13}] [expr {$plow - 0.05}] [expr {$xn + 0.13}] [expr {$phigh + 0.05}]
+                draw_paint m2 [expr {$xn - 0.13}] [expr {$plow - 0.05}] [expr {$xn + 0.13}] [expr {$phigh + 0.05}]
                 release_pin $pnet $xn $plow $phigh
             }
         }
@@ -264,8 +233,8 @@ proc release_column {x nname nw nnf pname pw pnf nets gates} {
     set pgate_y [dict get $p gate_y]
     if {[llength $gates] == 1} {
         set input_x [expr {$left_m2 ? $x - 0.6 : $x - 0.35}]
-        release_paint m1 [expr {$ngate_x - 0.13}] [expr {$ngate_y - 0.08}] [expr {$pgate_x + 0.13}] [expr {$pgate_y + 0.08}]
-        release_paint m1 [expr {$input_x - 0.15}] [expr {$release_gate - 0.15}] [expr {$ngate_x + 0.13}] [expr {$release_gate + 0.15}]
+        draw_paint m1 [expr {$ngate_x - 0.13}] [expr {$ngate_y - 0.08}] [expr {$pgate_x + 0.13}] [expr {$pgate_y + 0.08}]
+        draw_paint m1 [expr {$input_x - 0.15}] [expr {$release_gate - 0.15}] [expr {$ngate_x + 0.13}] [expr {$release_gate + 0.15}]
         release_via1 $input_x $release_gate
         release_pin [lindex $gates 0] $input_x $release_gate $release_gate
     } else {
@@ -274,12 +243,12 @@ proc release_column {x nname nw nnf pname pw pnf nets gates} {
         set py [expr {$release_pbottom - 0.8}]
         set nx [expr {$x - 0.55}]
         set px [expr {$x + 1.05}]
-        release_paint m1 [expr {$ngate_x - 0.13}] [expr {$ngate_y - 0.08}] [expr {$ngate_x + 0.13}] [expr {$ny + 0.15}]
-        release_paint m1 [expr {$nx - 0.15}] [expr {$ny - 0.15}] [expr {$ngate_x + 0.13}] [expr {$ny + 0.15}]
+        draw_paint m1 [expr {$ngate_x - 0.13}] [expr {$ngate_y - 0.08}] [expr {$ngate_x + 0.13}] [expr {$ny + 0.15}]
+        draw_paint m1 [expr {$nx - 0.15}] [expr {$ny - 0.15}] [expr {$ngate_x + 0.13}] [expr {$ny + 0.15}]
         release_via1 $nx $ny
         release_pin $ngate $nx $ny $ny
-        release_paint m1 [expr {$pgate_x - 0.13}] [expr {$py - 0.15}] [expr {$pgate_x + 0.13}] [expr {$pgate_y + 0.08}]
-        release_paint m1 [expr {$pgate_x - 0.13}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
+        draw_paint m1 [expr {$pgate_x - 0.13}] [expr {$py - 0.15}] [expr {$pgate_x + 0.13}] [expr {$pgate_y + 0.08}]
+        draw_paint m1 [expr {$pgate_x - 0.13}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
         release_via1 $px $py
         release_pin $pgate $px $py $py
     }
@@ -290,10 +259,10 @@ proc release_column {x nname nw nnf pname pw pnf nets gates} {
 # and the upper end the other.
 proc release_resistor {name x low_net high_net} {
     global release_resistor_y
-    box [release_um $x] [release_um $release_resistor_y] [release_um $x] [release_um $release_resistor_y]
+    draw_box $x $release_resistor_y $x $release_resistor_y
     magic::gencell sg13g2::rppd $name w 0.5 l 12 bar 0 guard 0 vias 0
-    lassign [release_label $name/R2] low_x low_y
-    lassign [release_label $name/R1] high_x high_y
+    lassign [draw_pin $name R2] low_x low_y
+    lassign [draw_pin $name R1] high_x high_y
     release_via1 $low_x $low_y
     release_via1 $high_x $high_y
     release_pin $low_net $low_x $low_y $low_y
@@ -304,11 +273,11 @@ proc release_resistor {name x low_net high_net} {
 # Top plate to the VSS sheet on TopMetal1, bottom plate through a Metal5
 # tab and a Metal4 drop to its net's track.
 proc release_mim {name x y drop net} {
-    box [release_um $x] [release_um $y] [release_um $x] [release_um $y]
+    draw_box $x $y $x $y
     magic::gencell sg13g2::cap_cmim $name w 2 l 2
     set tab_x [expr {$x + $drop}]
-    release_paint m5 [expr {$tab_x - 0.3}] [expr {$y - 0.7}] [expr {$tab_x + 0.3}] [expr {$y + 0.1}]
-    release_via via4 m4 m5 [expr {$tab_x - 0.1}] [expr {$y - 0.5}] [expr {$tab_x + 0.1}] [expr {$y - 0.3}]
+    draw_paint m5 [expr {$tab_x - 0.3}] [expr {$y - 0.7}] [expr {$tab_x + 0.3}] [expr {$y + 0.1}]
+    draw_via via4 m4 m5 [expr {$tab_x - 0.1}] [expr {$y - 0.5}] [expr {$tab_x + 0.1}] [expr {$y - 0.3}]
     release_pin $net $tab_x [expr {$y - 0.4}] [expr {$y - 0.4}] m4
     return $tab_x
 }
@@ -410,45 +379,45 @@ proc krait_release_draw {} {
         set track [lindex [dict get $::release_net_track $net] 0]
         set y [dict get $release_tracks $track]
         release_pin $net [expr {$width - 0.4}] $y $y
-        release_paint m2 [expr {$width - 0.8}] [expr {$y - 0.17}] $width [expr {$y + 0.17}]
-        release_port $net $index m2 [expr {$width - 0.8}] [expr {$y - 0.17}] $width [expr {$y + 0.17}]
+        draw_paint m2 [expr {$width - 0.8}] [expr {$y - 0.17}] $width [expr {$y + 0.17}]
+        draw_port $net metal2 [expr {$width - 0.8}] [expr {$y - 0.17}] $width [expr {$y + 0.17}] $index
     }
 
     release_route
 
     # RAILS
     set height $release_height
-    release_paint m2 0 [expr {$height - 2.0}] $width $height
-    release_port VDD 1 m2 0 [expr {$height - 2.0}] $width $height
-    release_paint m2 0 0 $width 2.0
-    release_port VSS 2 m2 0 0 $width 2.0
+    draw_paint m2 0 [expr {$height - 2.0}] $width $height
+    draw_port VDD metal2 0 [expr {$height - 2.0}] $width $height 1
+    draw_paint m2 0 0 $width 2.0
+    draw_port VSS metal2 0 0 $width 2.0 2
 
     release_tie psd psc 0.5 0.3 [expr {$width - 0.5}] 1.7
-    release_paint m1 0.3 0.25 [expr {$width - 0.3}] 1.75
-    release_paint via1 0.6 0.5 [expr {$width - 0.6}] 1.5
+    draw_paint m1 0.3 0.25 [expr {$width - 0.3}] 1.75
+    draw_paint via1 0.6 0.5 [expr {$width - 0.6}] 1.5
     # One NWell for each stage, clear of the resistors, and one for the logic
     lappend wells [expr {$logic_x - 1.0}] [expr {$width - 0.2}]
     foreach {left right} $wells {
-        release_paint nwell $left [expr {$release_pbottom - 0.4}] $right [expr {$height - 0.3}]
+        draw_paint nwell $left [expr {$release_pbottom - 0.4}] $right [expr {$height - 0.3}]
         release_tie nsd nsc [expr {$left + 0.3}] [expr {$height - 2.05}] [expr {$right - 0.3}] [expr {$height - 0.65}]
     }
-    release_paint m1 0.3 [expr {$height - 2.2}] [expr {$width - 0.3}] [expr {$height - 0.5}]
-    release_paint via1 0.6 [expr {$height - 1.8}] [expr {$width - 0.6}] [expr {$height - 0.8}]
+    draw_paint m1 0.3 [expr {$height - 2.2}] [expr {$width - 0.3}] [expr {$height - 0.5}]
+    draw_paint via1 0.6 [expr {$height - 1.8}] [expr {$width - 0.6}] [expr {$height - 0.8}]
 
     # VSS SHEET
     # TopMetal1 over every MIM, down to the VSS rail left of the first plate
-    release_paint m6 0.2 0.2 [expr {$mim_right + 0.2}] [expr {$mim_top + 0.2}]
-    release_via via5 m5 m6 0.4 0.5 1.3 1.4
-    release_via via4 m4 m5 0.4 0.5 1.3 1.4
-    release_via via3 m3 m4 0.4 0.5 1.3 1.4
-    release_via via2 m2 m3 0.4 0.5 1.3 1.4
+    draw_paint m6 0.2 0.2 [expr {$mim_right + 0.2}] [expr {$mim_top + 0.2}]
+    draw_via via5 m5 m6 0.4 0.5 1.3 1.4
+    draw_via via4 m4 m5 0.4 0.5 1.3 1.4
+    draw_via via3 m3 m4 0.4 0.5 1.3 1.4
+    draw_via via2 m2 m3 0.4 0.5 1.3 1.4
 
     # MIM DROPS
     foreach {drop_x net} $drops {
         set track [lindex [dict get $::release_net_track $net] 0]
         set y [dict get $release_tracks $track]
-        set tab_y [expr {[lindex [release_label XC[string range $net 4 end]/C2] 1] - 1.6 - 0.4}]
-        release_paint m4 [expr {$drop_x - 0.16}] [expr {min($y, $tab_y) - 0.16}] [expr {$drop_x + 0.16}] [expr {max($y, $tab_y) + 0.16}]
+        set tab_y [expr {[lindex [draw_pin XC[string range $net 4 end] C2] 1] - 1.6 - 0.4}]
+        draw_paint m4 [expr {$drop_x - 0.16}] [expr {min($y, $tab_y) - 0.16}] [expr {$drop_x + 0.16}] [expr {max($y, $tab_y) + 0.16}]
         release_via3 $drop_x $y
     }
 

@@ -98,7 +98,7 @@ Its parameters default to the typical corner's characterisation and are read fro
 ## Integration
 
 - The sensor and the reference are joined at their top ends to CX, and at their bottom ends to RSNS and RREF. The bench models each connection as a short on-die route of 5 Ohm with 0.1 pF at each end, and the figures are taken with it. Route resistance counts against the ratio error.
-- The idle resistor's bottom node loads CX, so the capacitance on RSNS and on RREF enters the ratio to first order as (C_RREF - C_RSNS)/C. Keep the two routes within 20 fF of each other: 0.2 pF more on one side moves the ratio by about 1%. The drawn core adds @@CORE_DIFF@@ fF more on one pin than on the other.
+- The idle resistor's bottom node loads CX, so the capacitance on RSNS and on RREF enters the ratio to first order as (C_RREF - C_RSNS)/C. Keep the two routes within 20 fF of each other: 0.2 pF more on one side moves the ratio by about 1%. The drawn core adds 0.021 fF more on RREF than on RSNS (doc/results.md).
 - Keep each route under 0.2 pF at each end. With 0.5 pF at each end of both routes the 75 kOhm error grows by about a third of a percent.
 - A supply that moves during a conversion shifts the ratio, because the thresholds follow VDD while CX falls: each interval shortens by its time constant times the supply's relative slope. A 10 mV ramp across a 10 kOhm conversion moves the ratio by about +0.02%, in either interval order. A drift common to both resistors, such as the capacitor's, is what the order S R R S cancels (design review R6).
 - The clock must have a 50% duty. Half of the release phases come from the falling edge, so at 45/55 four of the eight phases move by 0.2 ns.

@@ -89,7 +89,13 @@ Every step lies within 0.35 to 0.65 ns, so the eight release phases keep their o
 
 On the extracted macro, the `model` bench's characterisation (bench/model_release.sp, from the select pin to its pin falling halfway, the mean of both selects) gives the release delays that the model takes, in `make test`:
 
-@@RELEASE_EXTRACTED@@
+| Corner | DLY = 0 | 1 | 2 | 3 | Steps |
+|---|---|---|---|---|---|
+| tt | 1.141 ns | 1.590 ns | 2.040 ns | 2.485 ns | 0.445 to 0.450 ns |
+| slow | 1.850 ns | 2.459 ns | 3.067 ns | 3.668 ns | 0.601 to 0.609 ns |
+| fast | 0.787 ns | 1.176 ns | 1.563 ns | 1.949 ns | 0.385 to 0.389 ns |
+
+The extracted steps stay within the 0.35 to 0.65 ns window. The drawn cell was also simulated alone on its extraction while it was designed, with steps of 0.375 ns at ff_bcs_1.32V_-40C and 0.603 ns at slow.
 
 ## Comparators
 
@@ -143,7 +149,7 @@ On the schematics (`make jitter` on 978f1fb), input-referred rms and band:
 | slow | 0.450 mV, 110 MHz | 0.369 mV, 72 MHz | 0.244 mV, 103 MHz | 0.203 mV, 71 MHz |
 | fast | 0.569 mV, 168 MHz | 0.518 mV, 139 MHz | 0.336 mV, 161 MHz | 0.307 mV, 132 MHz |
 
-These are about twice the earlier figure (output noise over the DC gain, 0.139 mV at slow), which stopped at the first stage's pole (design review C2). On the extracted core the delays are longer and the bands narrower, so the `enob` bench at slow reads @@ENOB_NOISE@@.
+These are about twice the earlier figure (output noise over the DC gain, 0.139 mV at slow), which stopped at the first stage's pole (design review C2). On the extracted core the delays are longer and the bands narrower, so the `enob` bench at slow reads 0.395 mV (HI) and 0.209 mV (LO) at the 10 kOhm slope, over bands of 80 and 75 MHz (`make test`).
 
 The transient check (bench/comparator_jitter.sp, `make jitter`, scripts/jitter.tcl) drives each comparator, on the real bias and ladder and loaded by a flip-flop, with 30 ramps of the CX slope at its threshold, with seeded trrandom noise of the .noise density in series with its input, and takes the rms spread of the output edges. The estimate is the noise over the slope. `make jitter` on 978f1fb (schematics, 31 min 9 s, two runs at a time):
 
@@ -259,14 +265,14 @@ The worst count-ratio error is under the 0.5% that we aimed at at every corner. 
 
 ## Drift
 
-`make drift` runs the model at its typical parameters over one conversion at 10 kOhm, with the control's timing, in the order S R R S and, for comparison, S R S R (design review R6). Intervals are edge-timed, with no quantisation or noise.
+`make drift` runs the model at its typical parameters, with its noise off, over one conversion at 10 kOhm in the order S R R S and, for comparison, S R S R (design review R6). Intervals are edge-timed, with no quantisation. On 64d37ee:
 
 | Drift across the conversion | S R R S | S R S R |
 |---|---|---|
-| Supply, +10 mV linear | +0.0185% | +0.0185% |
-| Timing capacitor, +0.1% linear | -0.0003% | -0.0065% |
+| Supply, +10 mV linear | +0.0185% | +0.0184% |
+| Timing capacitor, +0.1% linear | -0.0004% | -0.0065% |
 
-A drift common to both resistors, as of the capacitor, cancels in S R R S to 1/20 of what it leaves in S R S R. A supply ramp does not cancel in either order. The thresholds rise while CX falls, so each interval shortens by its own time constant times the supply's relative slope, and the sensor and reference intervals have different time constants. Its size, +0.0183% from (tau_R - tau_S) (dV/dt)/V, matches the run. The review asked for S R R S to hold the ratio within 0.01% on this ramp, and it does not: the miss is the ramp's own slope, which no order of intervals removes. It is written in the README's integration notes.
+A drift common to both resistors, as of the capacitor, cancels in S R R S to 1/18 of what it leaves in S R S R. A supply ramp does not cancel in either order. The thresholds rise while CX falls, so each interval shortens by its own time constant times the supply's relative slope, and the sensor and reference intervals have different time constants. Its size, +0.0183% from (tau_R - tau_S) (dV/dt)/V, matches the run. The review asked for S R R S to hold the ratio within 0.01% on this ramp, and it does not: the miss is the ramp's own slope, which no order of intervals removes. It is written in the README's integration notes.
 
 ## Control logic
 
@@ -274,24 +280,27 @@ A drift common to both resistors, as of the capacitor, cancels in S R R S to 1/2
 |---|---|---|
 | logic_bench: failures of the control's testbench around the model | 0 | `logic` bench, `make test` |
 | logic_reset: outputs unknown after reset | 0 | `logic` bench, `make test` |
-| flow_slack_slow: worst setup or hold slack, slow corner, 5% derate | 0.233 ns (hold) | `flow` bench, `make test` |
-| flow_slack_fast: the same, fast corner | 0.069 ns (hold) | `flow` bench, `make test` |
+| flow_slack_slow: worst setup or hold slack, slow corner, 5% derate | 0.218 ns (hold) | `flow` bench, `make test` |
+| flow_slack_fast: the same, fast corner | 0.064 ns (hold) | `flow` bench, `make test` |
 | flow_violations: routing and antenna violations | 0 | `flow` bench, `make test` |
 
-The control's testbench (tests/logic/krait_control_tb.sv) runs krait_control around the timed model: three conversions at 10, 30 and 75 kOhm (the last with comparator chatter injected on the model's outputs, and the 30 kOhm one with `start` held high), the order S R R S with the late release of the third and fourth interval of every four, each interval's count against the model's edge-timed interval within one clock (one clock plus the 10 ns of chatter in the chatter case), each phase sum within 4 counts of its edge-timed sum, DONE and BUSY, FAULT at its time-out for an open sensor, an open reference, a shorted sensor, a shorted CX and a missing LO, `start` while busy, and a reset in the middle of a conversion.
+The control's testbench (tests/logic/krait_control_tb.sv) runs krait_control around the timed model, with the model's noise off: three conversions at 10, 30 and 75 kOhm (the last with comparator chatter injected on the model's outputs, and the 30 kOhm one with `start` held high), the order S R R S, the 256-cycle wake-up, the release of every interval at its phase of (5k mod 8) eighths (half a period late from the falling edge where the phase is four eighths or more, dly equal to the rest at each release, dly settled a cycle or more before it and never moving while a select is high, and the model's switch turning on at exactly that phase, with its release delays set to exact eighths), each interval's count against the model's edge-timed interval within one clock (one clock plus the 10 ns of chatter in the chatter case), each phase sum within one count of its edge-timed sum, DONE and BUSY, FAULT at its time-out for an open sensor, an open reference, a shorted sensor, a shorted CX and a missing LO, intervals of exactly 7 counts (FAULT) and 8 counts (a whole conversion of 64 counts a phase) from scripted comparator edges (design review C5), `start` while busy, and a reset in the middle of a conversion. With the release phase computed as k in place of 5k mod 8, or the shortest interval set to 7, the testbench reports failures (copies of the control run once by hand).
 
-The flow (`make flow`, flow/) runs the stock OpenROAD flow on sg13g2_stdcell with the slow and fast Liberty corners, then times the routed design one corner at a time with a 5% derate on cell and wire delays. Its nominal extraction is scaled by 1.12 at slow and 0.88 at fast, a little beyond the kit's minimum and maximum rule sets. The worst slack at both corners is a hold path (lo_meta to lo_sync at fast); setup has 0.28 ns at slow and 0.82 ns at fast.
+The flow (`make flow`, flow/) runs the stock OpenROAD flow on sg13g2_stdcell with the slow and fast Liberty corners, then times the routed design one corner at a time with a 5% derate on cell and wire delays. Its nominal extraction is scaled by 1.12 at slow and 0.88 at fast, a little beyond the kit's minimum and maximum rule sets. The worst slack at both corners is a hold path.
 
 ## Planted faults
 
-| Fault | Patch | Caught by |
-|---|---|---|
-| Precharge one cycle short, in the control | tests/faults/short_precharge.patch | logic_bench |
-| Comparator PMOS tail of one bias unit where nine are meant, schematic and layout alike | tests/faults/pmos_tail_one_unit.patch | comparator_delay |
-| Lower device of the sensor T-switch at a tenth of its width, schematic and layout alike | tests/faults/narrow_sensor_switch.patch | ratio_typ |
-| Ladder taps swapped at the comparators in the top cell's wiring (krait_core.toml) | tests/faults/swapped_taps.patch | LVS |
+| Fault | Patch | Caught by | Figure under the fault (`make test`) |
+|---|---|---|---|
+| Precharge one cycle short, in the control | tests/faults/short_precharge.patch | logic_bench | failures |
+| Comparator PMOS tail of one bias unit where nine are meant, schematic and layout alike | tests/faults/pmos_tail_one_unit.patch | comparator_delay | delay over 12 ns |
+| Lower device of the sensor T-switch at a tenth of its width, schematic and layout alike | tests/faults/narrow_sensor_switch.patch | ratio_typ | 0.998% at 10 kOhm |
+| Ladder taps swapped at the comparators in the top cell's wiring (krait_core.toml) | tests/faults/swapped_taps.patch | LVS | |
+| RREF route drawn up beside the CX riser and over the CX strap (krait_core.toml) | tests/faults/long_reference_route.patch | core_pin_difference | 11.0 fF |
 
-The narrow switch reaches the model through its characterisation. In a copy of e2a3e7f with the patch applied, the `model` bench at tt (`signoff sim signoff/krait.toml model --corner tt`, run once by hand) characterised r_switch at 98.0 Ohm against 17.6 Ohm, and the model's ratio error at 10 kOhm moved from +0.204% to +0.602%. The transistors read +1.000%, since only the sensor's switch is narrow while the model puts one r_switch on both sides, so the model's agreement fell to 0.401%, past its 0.3% limit. The patched layout passes LVS but has four Metal1 spacing errors next to the narrow device, which the models configuration does not check.
+In the `make test` on 919c829 the narrow-switch fault's 30 kOhm run stopped with "Timestep too small", so the fault was not counted as caught there. A patched copy of 346634b, which tried a teraohm shunt on every node before trtol=1 replaced it, completed all three runs (`signoff sim signoff/krait.toml ratio --corner tt --at rsens=10k,30k,75k`, run once by hand) and read 0.998%, 0.192% and 0.085%, so ratio_typ fails at 10 kOhm.
+
+The narrow switch reaches the model through its characterisation. In a copy of e2a3e7f with the patch applied, the `model` bench at tt characterised the switch at 98.0 Ohm against 17.6 Ohm, and the model's ratio error at 10 kOhm moved from +0.204% to +0.602%, so that fault moves a figure of the model. The model now takes each channel's switch apart, and that run was not repeated. The patched layout passes LVS but has four Metal1 spacing errors next to the narrow device, which the models configuration does not check.
 
 ## Design-review runs
 
@@ -333,9 +342,25 @@ Every row and budget that we hold at the sign-off corners also holds at every cr
 | Net off leakage on CX | 20 nA at fast | 7.6 nA | ff_bcs_1.08V_125C |
 | CX precharged to VDD | within the 128 ns precharge | 75 ns to 1 mV | ss_wcs_1.08V_125C |
 
+### Release delay and interval ratio on the release delay
+
+`make crossings BENCHES="ratio release"` ran the `ratio` and `release` benches at every crossing on the schematics of bf5f5ce (21 runs, two at a time, 16 min 41 s with other runs beside it). The release steps are in the section Release delay above. The ratio runs gave:
+
+| Crossing | 10 kOhm | 75 kOhm | HI falls after PRE, CX from 0 V |
+|---|---|---|---|
+| ss_wcs_1.08V_125C | +0.209% | -0.161% | 39.6 ns |
+| ff_bcs_1.08V_125C | +0.228% | -0.111% | 20.6 ns |
+| ff_bcs_1.32V_-40C | stopped, then +0.183% | -0.183% | 14.5 ns |
+| ss_bcs_1.08V_-40C | +0.223% | -0.211% | 44.5 ns |
+| ff_wcs_1.32V_125C | +0.211% | -0.089% | 17.7 ns |
+| sf_typ_1.2V_27C | +0.199% | -0.172% | 22.3 ns |
+| fs_typ_1.2V_27C | +0.180% | -0.146% | 26.2 ns |
+
+The 10 kOhm run at ff_bcs_1.32V_-40C stopped with "Timestep too small" on the supply node at 2.26 us, near the reference interval's LO crossing. With the bench's trtol=1 of 64d37ee it completes (`tclsh scripts/sim.tcl bench/ratio.sp ... ff 1.32 -40 passive=bcs rsens=10k`) and reads +0.183%. Every ratio stays within 0.23%, as before the release delay.
+
 ### Interval ratio
 
-Ratio error from the HI and LO edges (`ratio` bench).
+Ratio error from the HI and LO edges (`ratio` bench, on 1ce4a37 and again on 111e89c as below).
 
 | Crossing | 10 kOhm | 10 kOhm, signed | 75 kOhm | 75 kOhm, signed |
 |---|---|---|---|---|
@@ -396,3 +421,11 @@ krait_switch alone (`switch` bench). Precharge settling is counted from the PRE 
 | fs_typ_1.2V_27C | 17.8 / 17.8 Ohm | 242 Ohm | 50 ns | 0.25 nA | 33.2 / 33.2 fF | 3.94 ns |
 
 At the end of precharge CX was within 1 uV of VDD at every crossing, and every switching edge of the bench was found. The select Ron is highest with slow transistors at 125 C, not at the slow corner itself (20.3 Ohm in the switch table above), and stays under the 40 Ohm budget. The leakage is highest with fast transistors at 125 C and 1.08 V.
+
+## Run times
+
+Recorded in fresh clones on 8 cores unless said otherwise.
+
+@@RUNTIMES@@
+
+Earlier runs, for comparison: `.ci/run` took 20 min 58 s on 4aff9b5, 28 min 57 s on 751f6b4 and 35 min 6 s on 111e89c (the last with `make crossings` beside it for its first 8 minutes), and the specification's `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` took 13 min 15 s on 4aff9b5, with the 1024-cycle wake-up of that time. `make jitter` took 31 min 9 s in the work tree on 978f1fb, two runs at a time. `make rc-paths` took 1 min 15 s in the work tree on 8bd67ca.
