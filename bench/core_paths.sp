@@ -29,7 +29,10 @@ RRREF rref 0 10Meg
 
 XCORE vdd 0 pre sel_s sel_r 0 0 cx rsns rref vh vl ibn ibp hi lo krait_core
 
-.tran 1n 1.1u 0 2n
+* Every node starts at 0 V, because the operating point with the release
+* delay's inverter chain does not converge at the slow corner. Every switch
+* has settled long before the first current step.
+.tran 1n 1.1u 0 2n uic
 
 .control
 set num_threads=1

@@ -16,11 +16,14 @@ Signed ratio error of one sensor and one reference interval, timed from the HI a
 
 The error changes sign between 10 and 75 kOhm, as the budget expects, since every term vanishes at Rsens = Rref. At 10 kOhm most of it is series resistance: the select switch and the pins' 10 Ohm add to the sensor's 10 kOhm a larger share than to the reference's 20 kOhm.
 
-Mismatch, 20 fixed-seed samples at tt and 10 kOhm (`signoff sim signoff/krait.toml ratio --corner tt --at rsens=10k --samples 20` on 64d37ee): @@MISMATCH@@, limit 1.2%.
+Mismatch, 20 fixed-seed samples at tt and 10 kOhm (`signoff sim signoff/krait.toml ratio --corner tt --at rsens=10k --samples 20` on 64d37ee): 0.166% to 0.226% (sample 17), limit 1.2%.
 
 Supply shift, ratio at 1.32 V against 1.08 V, tt process (`signoff sim signoff/krait.toml shift` at both temperatures and three sensors, on 64d37ee):
 
-@@SHIFT@@
+| Temperature | 10 kOhm | 30 kOhm | 75 kOhm |
+|---|---|---|---|
+| -40 C | 0.042% | 0.016% | 0.036% |
+| 125 C | 0.022% | 0.009% | 0.017% |
 
 The ratio and shift benches take their largest time step from the parameter tmax, 0.5 ns. At tt and 75 kOhm on the schematics of 975dc22, `tclsh scripts/sim.tcl bench/ratio.sp ... rsens=75k tmax=0.1n` read -0.15376% against -0.15444% at 0.5 ns, so the step costs under 0.001%. Both benches run with trtol=1, since the comparators' edges stopped some runs at the default (doc/failures.md).
 
@@ -196,7 +199,16 @@ The planted fault long_reference_route draws the RREF route up beside the CX ris
 
 `make rc-paths` extracts krait_core with wire resistance (a copy of its configuration with parasitics = "rc") and measures, with each select on, the resistance from the RSNS or RREF port through its T-switch to VSS (bench/core_paths.sp, the voltage change for a current step from 50 to 100 uA):
 
-@@RCPATHS@@
+| Layout | Corner | RSNS path | RREF path | Difference |
+|---|---|---|---|---|
+| last landing (a404cff) | tt | 24.89 Ohm | 29.86 Ohm | 4.97 Ohm |
+| last landing (a404cff) | slow | 27.21 Ohm | 32.18 Ohm | 4.97 Ohm |
+| last landing (a404cff) | fast | 27.18 Ohm | 32.15 Ohm | 4.97 Ohm |
+| mirrored exits, release cell placed | tt | 27.867 Ohm | 27.867 Ohm | 0.0001 Ohm |
+| mirrored exits, release cell placed | slow | 30.193 Ohm | 30.192 Ohm | 0.0002 Ohm |
+| mirrored exits, release cell placed | fast | 30.150 Ohm | 30.150 Ohm | 0.0001 Ohm |
+
+The last two rows are from `make rc-paths` in the work tree on the commit after 64d37ee, whose core_paths deck starts every node at 0 V (1 min 26 s). The difference is well under the 1 Ohm that the target holds. The paths are longer than the 1.2 and 6.2 Ohm from port to T-switch that the review measured, since these run through the switch to VSS.
 
 ## Switch network
 
