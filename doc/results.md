@@ -204,9 +204,9 @@ The planted fault long_reference_route draws the RREF route up beside the CX ris
 | last landing (a404cff) | tt | 24.89 Ohm | 29.86 Ohm | 4.97 Ohm |
 | last landing (a404cff) | slow | 27.21 Ohm | 32.18 Ohm | 4.97 Ohm |
 | last landing (a404cff) | fast | 27.18 Ohm | 32.15 Ohm | 4.97 Ohm |
-| mirrored exits, release cell placed | tt | 27.867 Ohm | 27.867 Ohm | 0.0001 Ohm |
-| mirrored exits, release cell placed | slow | 30.193 Ohm | 30.192 Ohm | 0.0002 Ohm |
-| mirrored exits, release cell placed | fast | 30.150 Ohm | 30.150 Ohm | 0.0001 Ohm |
+| mirrored exits, release cell placed | tt | 27.867 Ohm | 27.867 Ohm | 0.0004 Ohm |
+| mirrored exits, release cell placed | slow | 30.193 Ohm | 30.192 Ohm | 0.0004 Ohm |
+| mirrored exits, release cell placed | fast | 30.150 Ohm | 30.150 Ohm | 0.0004 Ohm |
 
 The last two rows are from `make rc-paths` in the work tree on the commit after 64d37ee, whose core_paths deck starts every node at 0 V (1 min 26 s). The difference is well under the 1 Ohm that the target holds. The paths are longer than the 1.2 and 6.2 Ohm from port to T-switch that the review measured, since these run through the switch to VSS.
 
