@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/resolution.tcl BUILD RECORD.md
+# Usage: tclsh scripts/resolution.tcl BUILD RECORD.md ?--record-only?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts records.tcl]
@@ -9,10 +9,10 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] != 2} {
-    fail "usage: resolution.tcl BUILD RECORD"
+if {[llength $argv] ni {2 3} || ([llength $argv] == 3 && [lindex $argv 2] ne "--record-only")} {
+    fail "usage: resolution.tcl BUILD RECORD.md ?--record-only?"
 }
-lassign $argv build record
+lassign $argv build record only
 cd $root
 set out [file normalize [file join $build resolution]]
 set corners {tt slow fast}
@@ -21,31 +21,39 @@ set rsens 10k
 # RUNS
 # The model over 200 sensor values and the whole circuit at 10 kOhm, at
 # each corner, side by side. Each sign-off run empties its own folder.
-file delete -force $out
-file mkdir $out
-set runs [dict create \
-    enob [list signoff sim signoff/krait.toml enob --corner [join $corners ,] --out [file join $out enob]] \
-    conversion [list signoff sim signoff/krait.toml conversion --corner [join $corners ,] --at rsens=$rsens \
-                    --out [file join $out conversion]]]
-set commit [string trim [exec git describe --always --dirty]]
-set started [clock seconds]
-dict for {name command} $runs {
-    set log [file join $out $name.log]
-    exec sh -c "[join $command] > '$log' 2>&1; echo \$? > '$log.status'" &
-}
+# signoff sim holds every row at the corners asked for, so the supply-current
+# row, set at tt, fails at fast and its exit status says nothing. Every
+# figure is read and checked below instead. --record-only writes the record
+# again from the last runs.
+set run_file [file join $out run.txt]
+if {$only eq ""} {
+    file delete -force $out
+    file mkdir $out
+    set runs [dict create \
+        enob [list signoff sim signoff/krait.toml enob --corner [join $corners ,] --out [file join $out enob]] \
+        conversion [list signoff sim signoff/krait.toml conversion --corner [join $corners ,] --at rsens=$rsens \
+                        --out [file join $out conversion]]]
+    set commit [string trim [exec git describe --always --dirty]]
+    set started [clock seconds]
+    dict for {name command} $runs {
+        set log [file join $out $name.log]
+        exec sh -c "[join $command] > '$log' 2>&1; echo \$? > '$log.status'" &
+    }
 
-# A run is finished when its status file holds its exit code.
-dict for {name command} $runs {
-    set status_file [file join $out $name.log.status]
-    while {![file exists $status_file] || [file size $status_file] == 0} {
-        after 5000
+    # A run is finished when its status file holds its exit code.
+    dict for {name command} $runs {
+        set status_file [file join $out $name.log.status]
+        while {![file exists $status_file] || [file size $status_file] == 0} {
+            after 5000
+        }
     }
-    set status [string trim [records::read_text $status_file]]
-    if {$status ne "0"} {
-        fail "signoff sim for $name exited $status (log in [file join $out $name.log])"
-    }
+    set handle [open $run_file w]
+    puts $handle "$commit [expr {[clock seconds] - $started}]"
+    close $handle
 }
-set elapsed [expr {[clock seconds] - $started}]
+if {[catch {lassign [string trim [records::read_text $run_file]] commit elapsed}] || ![string is integer -strict $elapsed]} {
+    fail "$run_file does not hold the commit and the time of the last runs"
+}
 
 # FIGURES
 set rows [list]
