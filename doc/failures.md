@@ -53,6 +53,9 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **A d_cosim output wider than 32 bits never completed.** The Icarus shim passes one 32-bit word a port, so the wrapper has an input vector and two output vectors (status and counts). A single 39-bit output never completed a conversion (`tests/cases/cosim_smoke.sp`, run by hand).
 - **The specification's `make sim` line failed, or printed partial figures.** Make passed the command line's TEMP=-40 on to iverilog, which took it as its folder for temporary files, and with the logic built first the slow 75 kOhm conversion ran past its fixed run length and printed a count-ratio error from partial counts (design review W1). The Makefile now keeps CORNER, VDD, TEMP and RSENS from the tools, the `conversion` bench stops 100 ns after DONE under a bound from the control's own time-outs, and it prints ratio, count and current figures only for a complete conversion. `scripts/sim.tcl` prints no figures from a run that failed, and `make sim` prints none when DONE never came.
 
+- **"Timestep too small" in the ratio and shift benches.** With the release delay in the extracted core, three runs of `make test` on 919c829 stopped with "Timestep too small" on the supply node or on LO's summing node, at a comparator edge or in the first nanoseconds of a precharge (mismatch sample 19, the shift run at 10 kOhm and -40 C, and the narrow-switch fault's 30 kOhm run), and so did one crossing run. A teraohm from every node to ground (346634b) made it worse, three of the twenty mismatch samples stopping, and was reverted. A truncation-error bound of trtol=1 in both benches completes every one of those runs, the twenty mismatch samples and the six shift runs (`signoff sim` on 64d37ee), at about 15% more run time.
+- **The path bench's operating point failed at slow.** With the release cell in the core, `make rc-paths` stopped at slow with "Transient op failed" (c326bce's parent). The bench starts every node at 0 V, as the other benches do.
+
 ## Model and its benches
 
 - **The model's parameter file was never read.** Icarus 13 stops a `case` on a string variable with "%cmp/u operand width mismatch", so the first model ignored +krait_parameters and, with its stepping loop dead, left CX at 0 V. The control then ended the first conversion in the CX-short fault (`bench/model_enob_tb.sv`, five sensor values, run by hand). The names are now matched by an if-else chain.
@@ -78,6 +81,9 @@ Each failure met while building krait, with its cause and the fix that went in. 
 
 - **The planted PMOS-tail fault stopped the comparator bench.** With the bench's first step raised from 20 ps to 0.2 ns along with its largest step, the faulty comparator's run at tt ended in "Timestep too small" at the start of precharge, so the fault gave no figure and counted as not caught (`make test` on 1adde60). The first step went back to 20 ps, and the fault's runs completed at every corner.
 - **The 0.5 ns step failed at a crossing.** With a largest step of 0.5 ns, the `comparator` bench stopped with "Timestep too small" near the end of the 75 kOhm discharge at ss, wcs passives, 1.08 V and 125 C (`make crossings` in a fresh clone of b549c5f). The same case completed at 0.4, 0.3 and 0.2 ns with the same delay. The bench is back at its 0.2 ns step, which passed every crossing before, and CI gives back the minute or two it had saved.
+
+- **make resolution stopped on the exit status of its conversion runs.** signoff sim holds every row at the corners it is asked for, so the supply-current row, set at tt, missed its 240 uA at fast and the run exited 1 after 24 minutes (`make resolution` on bc4b4f4). The script now reads and checks every figure that it records and does not use that status, and `--record-only` writes the record again from the last runs.
+- **The drift testbench did not compile.** It still named the model's single switch resistance after the model took one for each channel, and `make drift` is not part of `make test` (caught by running it on 64d37ee). It takes each channel's resistance.
 
 ## Build
 
