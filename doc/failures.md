@@ -83,7 +83,7 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **The 0.5 ns step failed at a crossing.** With a largest step of 0.5 ns, the `comparator` bench stopped with "Timestep too small" near the end of the 75 kOhm discharge at ss, wcs passives, 1.08 V and 125 C (`make crossings` in a fresh clone of b549c5f). The same case completed at 0.4, 0.3 and 0.2 ns with the same delay. The bench is back at its 0.2 ns step, which passed every crossing before, and CI gives back the minute or two it had saved.
 
 - **make resolution stopped on the exit status of its conversion runs.** signoff sim holds every row at the corners it is asked for, so the supply-current row, set at tt, missed its 240 uA at fast and the run exited 1 after 24 minutes (`make resolution` on bc4b4f4). The script now reads and checks every figure that it records and does not use that status, and `--record-only` writes the record again from the last runs.
-- **The drift testbench did not compile.** It still named the model's single switch resistance after the model took one for each channel, and `make drift` is not part of `make test` (caught by running it on 64d37ee). It takes each channel's resistance.
+- **The drift testbench did not compile.** It still named the model's single switch resistance after the model took one for each channel, and `make drift` is not part of `make test` (caught by running `make drift` in the work tree). It takes each channel's resistance.
 
 ## Build
 
