@@ -12,7 +12,7 @@ set_timing_derate -late 1.05
 
 # DRIVE AND LOAD
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n start hi lo}]
-set_load 0.01 [get_ports {en pre sel_s sel_r count_s* count_r* busy done fault}]
+set_load 0.01 [get_ports {en pre sel_s sel_r dly* count_s* count_r* busy done fault}]
 
 # CHIP LOGIC
 # start and rst_n come from registers on clk, and the counts and status go to
@@ -31,8 +31,8 @@ set_input_delay {*}$outside -max 0.8 [get_ports rst_n]
 # The switch drivers in the analog core are not clocked, so these outputs need
 # only a short delay. sel_s and sel_r can change on the falling edge, which
 # leaves them half a cycle.
-set_output_delay {*}$outside -max 0.5 [get_ports {en pre sel_s sel_r}]
-set_output_delay {*}$outside -min 0.0 [get_ports {en pre sel_s sel_r}]
+set_output_delay {*}$outside -max 0.5 [get_ports {en pre sel_s sel_r dly*}]
+set_output_delay {*}$outside -min 0.0 [get_ports {en pre sel_s sel_r dly*}]
 
 # COMPARATOR
 # hi and lo are asynchronous to clk and each feed a two-flop synchroniser, so
