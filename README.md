@@ -141,7 +141,7 @@ Every row is met, and signoff/pending lists nothing.
 
 ## Using it
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen, KLayout, OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`. `make`, `patch`, Tcl and gnuplot come from Debian and are installed by `.ci/run`.
+The project needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen, KLayout, OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow), the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`. `make`, `patch`, Tcl and gnuplot come from Debian and are installed by `.ci/run`. HOME must be set to a folder, because Magic crashes without one.
 
 | Command | What it does |
 |---|---|

@@ -87,4 +87,6 @@ Each failure met while building krait, with its cause and the fix that went in. 
 
 ## Build
 
+- **Magic crashed without HOME.** In a fresh clone with HOME unset, `make layout` and `make pex CORNER=ff` stopped with a segmentation fault in Magic (on a5921ce). With HOME set to any folder both complete. `.ci/run` sets HOME to a new folder when it is unset, and the README says that the commands need it.
+
 - **make test built no layout in a fresh clone.** The first `.ci/run` of the drawn core (commit d3fc061) ended SIGNOFF FAIL with "there is no file build/layout/krait_core.gds" in every row that holds the core, because the Makefile defined the GDS's path after the `test` rule that names it, and make expands a rule's prerequisites as it reads them. The work tree had a GDS from an earlier `make layout`, which hid it. The layout paths are now defined with the other paths at the top.
