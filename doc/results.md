@@ -444,6 +444,18 @@ At the end of precharge CX was within 1 uV of VDD at every crossing, and every s
 
 Recorded in fresh clones on 8 cores unless said otherwise.
 
-@@RUNTIMES@@
+| Run | Commit | Time | Ended |
+|---|---|---|---|
+| `.ci/run`, HOME unset, shared/ beside the clone | c916ca4 | 45 min 1 s | exit 0, both configurations SIGNOFF PASS, five faults caught. Nothing else ran for its first 34 minutes, then the runs below |
+| `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` | a5921ce | @@SIMTIME@@ | @@SIMEND@@ |
+| `make layout` (HOME set; without it Magic crashed, doc/failures.md) | a5921ce | 42 s | DRC 0 errors, LVS match, 7356.9 um2 |
+| `make pex CORNER=ff` | a5921ce | 2 min 55 s | 0.233%, 0.077% and 0.169% at 10, 30 and 75 kOhm, as in `.ci/run` |
+| `make model` | a5921ce | 35 s | no failure |
+| `make flow` | a5921ce | 5 min 25 s | slack 0.218 ns at slow and 0.064 ns at fast, no violation, with dly constrained like the other switch outputs |
+| `make rc-paths` | 974419e | 1 min 26 s, work tree | paths within 0.0004 Ohm |
+| `make resolution` | bc4b4f4 | 24 min 5 s, work tree, other runs beside it | doc/resolution.md |
+| `make crossings BENCHES="ratio release"` | bf5f5ce | 16 min 41 s, work tree, other runs beside it | 20 of 21 runs complete, one stopped (Crossings) |
+
+The fresh-clone runs of a5921ce ran side by side in one clone with shared/ beside it, during the last 11 minutes of the `.ci/run` above. a5921ce differs from c916ca4 in the flow's constraints on dly and in documents.
 
 Earlier runs, for comparison: `.ci/run` took 20 min 58 s on 4aff9b5, 28 min 57 s on 751f6b4 and 35 min 6 s on 111e89c (the last with `make crossings` beside it for its first 8 minutes), and the specification's `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` took 13 min 15 s on 4aff9b5, with the 1024-cycle wake-up of that time. `make jitter` took 31 min 9 s in the work tree on 978f1fb, two runs at a time. `make rc-paths` took 1 min 15 s in the work tree on 8bd67ca.
