@@ -60,7 +60,7 @@ The two-phase release of the last landing was read from the waveforms once, at t
 
 The release delay now adds 0.7 to 3.4 ns after SEL rises, and the `release` bench reads the gap from the precharge gate off to the select conducting at every code (Release delay, below). The waveforms of the eight-phase release were not read beyond those measures.
 
-The specification's own line, `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k`, was run once in a fresh clone of commit 4aff9b5, on the schematics. It took 13 min 15 s on one core of 8 with other runs beside it and ended with DONE at 30.61 us and no FAULT. COUNT_S / COUNT_R read 3720 / 992, every interval's count was within 0.23 clock of its edge-timed length, the edge-timed ratio error was 0.201%, and the macro drew 102.8 uA. The sensor interval (464.92 clocks) rounds up and the reference interval (124.23 clocks) rounds down at both clock phases, and the count ratio falls on 3.75 exactly, so its error reads 0.000%.
+The specification's own line, `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k`, was run in a fresh clone of a5921ce and stopped with "Timestep too small" at 24.24 us, late in the conversion, after 24 min 48 s, and `make sim` failed with its own message and printed no figure. It is open in signoff/pending. Before the release delay it was run once in a fresh clone of commit 4aff9b5, on the schematics. It took 13 min 15 s on one core of 8 with other runs beside it and ended with DONE at 30.61 us and no FAULT. COUNT_S / COUNT_R read 3720 / 992, every interval's count was within 0.23 clock of its edge-timed length, the edge-timed ratio error was 0.201%, and the macro drew 102.8 uA. The sensor interval (464.92 clocks) rounds up and the reference interval (124.23 clocks) rounds down at both clock phases, and the count ratio falls on 3.75 exactly, so its error reads 0.000%.
 
 Bad inputs at tt (`make bad-inputs` on commit b03c90d, before the falling-edge release, and again within `make review` in a fresh clone of b549c5f, with the same times):
 
@@ -447,7 +447,7 @@ Recorded in fresh clones on 8 cores unless said otherwise.
 | Run | Commit | Time | Ended |
 |---|---|---|---|
 | `.ci/run`, HOME unset, shared/ beside the clone | c916ca4 | 45 min 1 s | exit 0, both configurations SIGNOFF PASS, five faults caught. Nothing else ran for its first 34 minutes, then the runs below |
-| `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` | a5921ce | @@SIMTIME@@ | @@SIMEND@@ |
+| `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` | a5921ce | 24 min 48 s | FAILED: "Timestep too small" at 24.24 us of the conversion, no figures printed (signoff/pending) |
 | `make layout` (HOME set; without it Magic crashed, doc/failures.md) | a5921ce | 42 s | DRC 0 errors, LVS match, 7356.9 um2 |
 | `make pex CORNER=ff` | a5921ce | 2 min 55 s | 0.233%, 0.077% and 0.169% at 10, 30 and 75 kOhm, as in `.ci/run` |
 | `make model` | a5921ce | 35 s | no failure |
