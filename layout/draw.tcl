@@ -55,3 +55,22 @@ proc draw_place {cell instance x y} {
     select clear
     return $bbox
 }
+
+# A kit device with its lower-left corner at (x, y). Returns the stripe
+# geometry read from the generator's labels.
+proc draw_device {name type x y w l nf args} {
+    draw_box $x $y $x $y
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf \
+        viasrc 0 viadrn 0 viagate 0 conn_gates 1 {*}$args
+    if {$nf == 1} {
+        set labels {D S}
+    } else {
+        set labels {D0 S1}
+    }
+    lassign [draw_pin $name [lindex $labels 0]] first centre
+    set pitch [expr {[lindex [draw_pin $name [lindex $labels 1]] 0] - $first}]
+    lassign [draw_pin $name G] gate_x gate_y
+    return [dict create first $first pitch $pitch \
+        bottom [expr {$centre - $w / 2.0}] top [expr {$centre + $w / 2.0}] \
+        gate_x $gate_x gate_y $gate_y]
+}

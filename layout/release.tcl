@@ -40,24 +40,6 @@ proc release_tie {diffusion contact x0 y0 x1 y1} {
     draw_paint m1 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
 }
 
-# A kit device with its lower-left corner at (x, y). Returns the stripe
-# geometry read from the generator's labels.
-proc release_device {name type x y w l nf args} {
-    draw_box $x $y $x $y
-    magic::gencell sg13g2::$type $name w $w l $l nf $nf \
-        viasrc 0 viadrn 0 viagate 0 conn_gates 1 {*}$args
-    if {$nf == 1} {
-        set labels {D S}
-    } else {
-        set labels {D0 S1}
-    }
-    lassign [draw_pin $name [lindex $labels 0]] first centre
-    set pitch [expr {[lindex [draw_pin $name [lindex $labels 1]] 0] - $first}]
-    lassign [draw_pin $name G] gate_x gate_y
-    return [dict create first $first pitch $pitch \
-        bottom [expr {$centre - $w / 2.0}] top [expr {$centre + $w / 2.0}] \
-        gate_x $gate_x gate_y $gate_y]
-}
 
 proc release_stripe {geometry index} {
     return [expr {[dict get $geometry first] + $index * [dict get $geometry pitch]}]
@@ -184,9 +166,9 @@ proc release_route {} {
 proc release_column {x nname nw nnf pname pw pnf nets gates} {
     global release_ntop release_pbottom release_gate release_height
 
-    set n [release_device $nname sg13_lv_nmos [expr {$x - 0.15}] \
+    set n [draw_device $nname sg13_lv_nmos [expr {$x - 0.15}] \
         [expr {$release_ntop - $nw - 0.18}] $nw 0.13 $nnf topc 1 botc 0]
-    set p [release_device $pname sg13_lv_pmos [expr {$x - 0.46}] \
+    set p [draw_device $pname sg13_lv_pmos [expr {$x - 0.46}] \
         [expr {$release_pbottom - 0.37}] $pw 0.13 $pnf topc 0 botc 1]
     lassign $nets nnets pnets
 

@@ -65,21 +65,10 @@ proc switch_device {name type x y w l nf args} {
     # The mirrored copy is generated out of the way first, since Magic refuses
     # a use on top of an identical one.
     set lift [expr {$switch_mirror ? 500.0 : 0.0}]
-    draw_box $x [expr {$y + $lift}] $x [expr {$y + $lift}]
-    magic::gencell sg13g2::$type $name w $w l $l nf $nf \
-        viasrc 0 viadrn 0 viagate 0 conn_gates 1 {*}$args
-    if {$nf == 1} {
-        set labels {D S}
-    } else {
-        set labels {D0 S1}
+    set geometry [draw_device $name $type $x [expr {$y + $lift}] $w $l $nf {*}$args]
+    foreach key {bottom top gate_y} {
+        dict set geometry $key [expr {[dict get $geometry $key] - $lift}]
     }
-    lassign [draw_pin $name [lindex $labels 0]] first centre
-    set pitch [expr {[lindex [draw_pin $name [lindex $labels 1]] 0] - $first}]
-    lassign [draw_pin $name G] gate_x gate_y
-    set centre [expr {$centre - $lift}]
-    set geometry [dict create first $first pitch $pitch \
-        bottom [expr {$centre - $w / 2.0}] top [expr {$centre + $w / 2.0}] \
-        gate_x $gate_x gate_y [expr {$gate_y - $lift}]]
 
     if {$switch_mirror} {
         select cell $name
