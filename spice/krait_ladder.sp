@@ -9,6 +9,11 @@ XMINVP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMTOP VDD ENB ntop VDD sg13_lv_pmos w=8u l=0.13u
 XMBOT nbot EN VSS VSS sg13_lv_nmos w=3u l=0.13u
 
+* Holds the bottom at VSS while EN is low. Left open, the two tap
+* capacitors share charge through the string and both taps settle near
+* VDD/2, the switching point of each comparator's pair-select inverter.
+XMHOLD nbot ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
 * DIVIDER
 * 53 squares of 260 Ohm: four units draw 20 uA at 1.2 V, so the tap
 * impedance at VL is about 10.5 kOhm.
