@@ -251,7 +251,7 @@ proc krait_comparator_draw {} {
     # one, so the via pads clear.
     array set comparator::track {
         hselb 0 x 0 ref 1 pfold 1 xpc 1 tn 2 psrc 2 IBN 2 tailn 3 nfd 3
-        glo 3 nfc 4 INP 4 INM 5 pfc 5 hsel 6 psd 6 ncas 7 nfold 8 OUT 8
+        glo 3 xoff 3 nfc 4 INP 4 INM 5 pfc 5 hsel 6 psd 6 ncas 7 nfold 8 OUT 8
         pcas 9 IBP 9 tailp 10 pfd 10 y 10 tp 11 nsnk 11 VDD 11
     }
 
@@ -283,6 +283,8 @@ proc krait_comparator_draw {} {
     comparator::device XMNFC nmos 2 0.3 2 54.45 $nmos_row
     comparator::device XDNS nmos 2 0.5 2 56.81 $nmos_row
     comparator::device XMXN nmos 2 0.5 2 59.11 $nmos_row
+    comparator::device XMXOFF nmos 0.15 0.13 1 64.15 $nmos_row
+    comparator::device XMXOFFN nmos 0.5 0.13 1 65.36 $nmos_row
 
     # PMOS ROW
     # XMOFF is long and thin and lies under the pads. The select and output
@@ -317,6 +319,9 @@ proc krait_comparator_draw {} {
     comparator::device XDPSC pmos 4 0.3 2 59.71 $pmos_row
     comparator::device XMXPC pmos 4 0.3 2 61.61 $pmos_row
     comparator::device XMPCB pmos 1 1 1 63.97 $pmos_row
+
+    # XMXOFFP sits over XMPCB and shares its pcas column.
+    comparator::device XMXOFFP pmos 0.15 0.5 1 63.97 [expr {$pmos_row + 2.0}]
 
     # PAIR SELECT
     foreach {nmos pmos} {XMS1N XMS1P XMS2N XMS2P} net {hselb hsel} gate {INM hselb} {
@@ -435,7 +440,7 @@ proc krait_comparator_draw {} {
         comparator::gate $name [comparator::column $name 1] $gate
     }
     foreach {name drain gate} {
-        XMBP pfold IBN XMPCK pcas IBN XMG2 y x XMIN OUT y
+        XMBP pfold IBN XMPCK pcas IBN XMG2 y x XMIN OUT y XMXOFF x xoff XMXOFFN xoff ncas
     } {
         comparator::terminal $name 0 $drain
         comparator::terminal $name 1 VSS
@@ -461,6 +466,12 @@ proc krait_comparator_draw {} {
     comparator::terminal XMOFF 0 y
     comparator::terminal XMOFF 1 VDD
     comparator::gate XMOFF 9.0 IBN
+
+    # BIAS-OFF HOLD
+    # The pull-up's gate contact sits between its columns, clear of both stubs.
+    comparator::terminal XMXOFFP 0 pcas
+    comparator::terminal XMXOFFP 1 xoff
+    comparator::gate XMXOFFP [expr {([comparator::column XMXOFFP 0] + [comparator::column XMXOFFP 1]) / 2.0}] ncas
 
     # CLAMP DRAIN SUPPLY
     comparator::land VDD [comparator::column XMOFF 1] \

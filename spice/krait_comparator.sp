@@ -84,6 +84,15 @@ XMLD y IBP VDD VDD sg13_lv_pmos w=2u l=1u ; one unit
 * passes tens of nA while the bias runs.
 XMOFF y IBN VDD VDD sg13_lv_pmos w=0.15u l=10u
 
+* BIAS-OFF HOLD OF X
+* Left floating over a long idle, X drifts up to about 0.5 V and the second
+* stage pulls y down against XMOFF. With the bias off, ncas falls and pcas
+* rises, so xoff follows pcas and XMXOFF holds X at VSS. While the bias runs,
+* pcas sits less than a threshold above ncas, so the pull-up is off.
+XMXOFFP xoff ncas pcas VDD sg13_lv_pmos w=0.15u l=0.5u
+XMXOFFN xoff ncas VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMXOFF x xoff VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
 * OUTPUT INVERTER
 XMIP OUT y VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMIN OUT y VSS VSS sg13_lv_nmos w=0.5u l=0.13u
