@@ -37,11 +37,12 @@ set crossings {
 # BENCHES
 # Key figures of each bench, in the order of the summary.
 set benches {
-    startup {{}} {settle_us i_bias_ua i_startup_na vh_ratio vl_ratio}
+    startup {{}} {settle_us tap_settle_ns i_bias_ua i_startup_na vh_ratio vl_ratio}
     comparator {10k 75k} {delay_ns d_hi_ns d_lo_ns diff_ns vl_rest vl_cross i_supply_ua}
     switch {{}} {ron_s ron_r ron_pre pre_err_mv pre_settle_ns leak_na c_rsns_ff c_rref_ff gap_min_ns events_found}
     ratio {10k 75k} {error_pct error_signed_pct precharge_hi_ns}
     release {{}} {step_min_ns step_max_ns delay_s0_ns delay_s3_ns delay_r0_ns delay_r3_ns turnoff_ns gap_ns}
+    powerdown {{}} {idd_off_na outputs_high outputs_low_us vh_off_mv vl_off_mv}
 }
 
 # Only the benches named on the command line, if any
