@@ -76,6 +76,13 @@ let settle_ramp_us = max(tlast_r - 10e-6, 0) * 1e6
 let settle_en_us = max(tlast_e - 5e-6, 0) * 1e6
 let settle_us = max(settle_ramp_us, settle_en_us)
 
+* TAP SETTLING
+* The taps start at 0 V, where the ladder holds them while EN is low, and
+* are settled once both stay within 0.1% of their final values after the EN
+* step, a third of a millivolt at VL.
+let out_taps = (abs(v(vhe) - vh_v) gt 1e-3 * vh_v) | (abs(v(vle) - vl_v) gt 1e-3 * vl_v)
+let tap_settle_ns = max(vecmax(time * out_taps) - 5e-6, 0) * 1e9
+
 * FIGURES
 let i_bias_ua = abs(iref_a + iref_b) * 1e6
 let i_mon_ua = abs(fin_e) * 1e6
@@ -87,7 +94,7 @@ let vl_ratio = vl_v / vdd_v
 let i_supply_ua = abs(idd_e) * 1e6
 let i_bias_supply_ua = abs(ib_on) * 1e6
 let i_bias_off_na = abs(ib_off) * 1e9
-print settle_us settle_ramp_us settle_en_us
+print settle_us settle_ramp_us settle_en_us tap_settle_ns
 print i_bias_ua i_mon_ua i_mon_ramp_ua i_startup_na startup_pct
 print vh_v vl_v vh_ratio vl_ratio i_supply_ua i_bias_supply_ua i_bias_off_na
 .endc
