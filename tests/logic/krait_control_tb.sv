@@ -144,9 +144,17 @@ module krait_control_tb;
   // The k-th sensor and reference intervals (k = interval / 2) are released
   // (5k mod 8) eighths of a period late: half a period from the falling
   // clock edge, the rest from the model's release delay at the DLY code.
-  // The model's delays are set to exact eighths, so its switch must turn on
-  // at exactly that phase.
+  // Outside the release-delay cases the model's delays are exact eighths.
   localparam real RELEASE_0 = 1.0;  // ns, model's delay at DLY = 0
+
+  function automatic real model_release(input int code);
+    case (code)
+      0:       return analog.release_0;
+      1:       return analog.release_1;
+      2:       return analog.release_2;
+      default: return analog.release_3;
+    endcase
+  endfunction
 
   real t_dly_change;
   int  phase_expected;
@@ -183,7 +191,7 @@ module krait_control_tb;
 
   always @(posedge analog.sel_s_on or posedge analog.sel_r_on) if (rst_n) begin
     real expected;
-    expected = PERIOD + RELEASE_0 + phase_expected * PERIOD / 8.0;
+    expected = PERIOD + ((phase_expected >= 4) ? PERIOD / 2.0 : 0.0) + model_release(phase_expected % 4);
     if (!near($realtime - t_pre_fall, expected))
       fail($sformatf("interval %0d: model switch on %0.3f ns after precharge, %0.3f ns expected",
                      intervals + 1, $realtime - t_pre_fall, expected));
@@ -426,6 +434,103 @@ module krait_control_tb;
     repeat (3) @(posedge clk);
   endtask
 
+  // BOUND OF A PHASE SUM
+  // The bound that the datasheet states, from the release delay at each DLY
+  // code (records::phase_bound in scripts/records.tcl derives it): one count
+  // plus eight times the spread of d_j - j T/8 over the codes, in periods.
+  function automatic real phase_bound(input real delay_0, input real delay_1, input real delay_2,
+                                      input real delay_3);
+    real error_1, error_2, error_3, high, low;
+    error_1 = delay_1 - delay_0 - PERIOD / 8.0;
+    error_2 = delay_2 - delay_0 - 2.0 * PERIOD / 8.0;
+    error_3 = delay_3 - delay_0 - 3.0 * PERIOD / 8.0;
+    high = 0.0;
+    low  = 0.0;
+    high = (error_1 > high) ? error_1 : high;
+    high = (error_2 > high) ? error_2 : high;
+    high = (error_3 > high) ? error_3 : high;
+    low  = (error_1 < low) ? error_1 : low;
+    low  = (error_2 < low) ? error_2 : low;
+    low  = (error_3 < low) ? error_3 : low;
+    return 1.0 + 8.0 * (high - low) / PERIOD;
+  endfunction
+
+  // CHARACTERISED RELEASE DELAYS
+  // The model takes a corner's release delays in place of exact eighths,
+  // and every phase sum must stay within that corner's bound. The named
+  // sensor value is the one where the design review found the largest error
+  // at that corner. A sum's error falls by about 0.045 counts an ohm between
+  // jumps, so the sweep steps 10 ohm to come near each peak.
+  // The model steps 4 ns here to keep the sweep to about a minute. That moves
+  // a crossing by under 10 ps, and the sums are held to the model's own edges.
+  localparam real SWEEP_FIRST  = 10e3;  // ohm
+  localparam real SWEEP_STEP   = 10.0;
+  localparam int  SWEEP_POINTS = 201;
+  localparam real SWEEP_MODEL_STEP = 4.0;  // ns
+
+  task automatic release_corner(input string name, input real delay_0, input real delay_1,
+                                input real delay_2, input real delay_3, input real named_sensor);
+    bit  finished;
+    real bound, sensor, error_s, error_r, worst_s, worst_r, worst_s_at, worst_r_at, step;
+    int  over_one;
+    step = analog.step_ns;
+    analog.step_ns   = SWEEP_MODEL_STEP;
+    analog.release_0 = delay_0;
+    analog.release_1 = delay_1;
+    analog.release_2 = delay_2;
+    analog.release_3 = delay_3;
+    bound    = phase_bound(delay_0, delay_1, delay_2, delay_3);
+    worst_s  = 0.0;
+    worst_r  = 0.0;
+    over_one = 0;
+
+    for (int point = -1; point < SWEEP_POINTS; point++) begin
+      sensor = (point < 0) ? named_sensor : SWEEP_FIRST + point * SWEEP_STEP;
+      set_analog(sensor, 20e3);
+      clear_record();
+      pulse_start();
+      wait_done(20000, finished);
+      check_idle(1'b0);
+      if (intervals != 16)
+        fail($sformatf("%s at %0.2f kOhm: %0d intervals", name, sensor / 1e3, intervals));
+
+      error_s = count_s - edge_sum_s;
+      error_r = count_r - edge_sum_r;
+      if (magnitude(error_s) > bound)
+        fail($sformatf("%s at %0.2f kOhm: sensor sum %0d against %0.3f edge-timed, bound %0.3f",
+                       name, sensor / 1e3, count_s, edge_sum_s, bound));
+      if (magnitude(error_r) > bound)
+        fail($sformatf("%s at %0.2f kOhm: reference sum %0d against %0.3f edge-timed, bound %0.3f",
+                       name, sensor / 1e3, count_r, edge_sum_r, bound));
+      if (point < 0)
+        $display("%s at %0.2f kOhm: count_s = %0d (%0.3f edge-timed) count_r = %0d (%0.3f)", name,
+                 sensor / 1e3, count_s, edge_sum_s, count_r, edge_sum_r);
+
+      if (magnitude(error_s) >= 1.0) over_one++;
+      if (magnitude(error_r) >= 1.0) over_one++;
+      if (magnitude(error_s) > magnitude(worst_s)) begin
+        worst_s    = error_s;
+        worst_s_at = sensor;
+      end
+      if (magnitude(error_r) > magnitude(worst_r)) begin
+        worst_r    = error_r;
+        worst_r_at = sensor;
+      end
+      repeat (10) @(posedge clk);
+    end
+
+    $display("%s: release %0.3f %0.3f %0.3f %0.3f ns, bound %0.3f counts, %0d sensor values", name,
+             delay_0, delay_1, delay_2, delay_3, bound, SWEEP_POINTS + 1);
+    $display("%s: worst sensor sum error %0.3f at %0.2f kOhm, worst reference sum error %0.3f at %0.2f kOhm, %0d sums off by one count or more",
+             name, worst_s, worst_s_at / 1e3, worst_r, worst_r_at / 1e3, over_one);
+
+    analog.step_ns   = step;
+    analog.release_0 = RELEASE_0;
+    analog.release_1 = RELEASE_0 + PERIOD / 8.0;
+    analog.release_2 = RELEASE_0 + 2.0 * PERIOD / 8.0;
+    analog.release_3 = RELEASE_0 + 3.0 * PERIOD / 8.0;
+  endtask
+
   // TEST SEQUENCE
   // The model's comparators are noiseless, so every count follows its edges.
   // Its step is widened from 0.1 ns to keep the run short. It sets only
@@ -475,12 +580,16 @@ module krait_control_tb;
     reset_in_conversion();
     normal_conversion("after_reset", 10e3, 1'b0, 1'b0, 1'b0);
 
+    // Release delays characterised on the extracted macro at slow and fast
+    release_corner("release_slow", 1.850, 2.459, 3.067, 3.668, 11.17e3);
+    release_corner("release_fast", 0.787, 1.176, 1.563, 1.949, 10.92e3);
+
     $display("failures = %0d", failures);
     $finish;
   end
 
   initial begin
-    #5ms;
+    #10ms;
     $fatal(1, "testbench did not finish");
   end
 
