@@ -8,22 +8,24 @@ module krait_control_reset_tb;
   logic        hi = 1'b0;
   logic        lo = 1'b0;
   logic        en, pre, sel_s, sel_r, busy, done, fault;
+  logic [1:0]  dly;
   logic [15:0] count_s, count_r;
 
   krait_control dut (
     .clk, .rst_n, .start, .hi, .lo,
-    .en, .pre, .sel_s, .sel_r, .count_s, .count_r, .busy, .done, .fault
+    .en, .pre, .sel_s, .sel_r, .dly, .count_s, .count_r, .busy, .done, .fault
   );
 
-  bit [8:0] unknown;  // one bit an output port
+  bit [9:0] unknown;  // one bit an output port
 
   task automatic sample(input string when);
-    logic [8:0] seen;
-    seen = {$isunknown(en), $isunknown(pre), $isunknown(sel_s), $isunknown(sel_r),
+    logic [9:0] seen;
+    seen = {$isunknown(en), $isunknown(pre), $isunknown(sel_s), $isunknown(sel_r), $isunknown(dly),
             $isunknown(count_s), $isunknown(count_r), $isunknown(busy), $isunknown(done),
             $isunknown(fault)};
     if (seen != 0)
-      $display("unknown at %s: en pre sel_s sel_r count_s count_r busy done fault = %b", when, seen);
+      $display("unknown at %s: en pre sel_s sel_r dly count_s count_r busy done fault = %b", when,
+               seen);
     unknown |= seen;
   endtask
 
