@@ -268,6 +268,14 @@ foreach corner $corners {
     dict set parameters $corner [attempt {read_parameters [input [file join $krait spec model $corner parameters.txt]] $names}]
 }
 
+# Bound of a phase sum from each corner's release delays, in clock periods
+set period_ns 4.0
+set bounds [dict create]
+foreach corner $corners {
+    set delays [lmap code {0 1 2 3} {dict get $parameters $corner release_$code}]
+    dict set bounds $corner [attempt {records::phase_bound $delays $period_ns}]
+}
+
 # RESOLUTION
 # The record of the last make resolution, a generated file in doc/.
 set resolution_file [file join $doc resolution.md]
@@ -483,15 +491,16 @@ line "!\[Count-ratio error against Rsens\](count_error.png)"
 line
 line "Model at slow, `enob` bench of $krait_run."
 line
-line "The k-th sensor and the k-th reference interval are both released (5k mod 8) eighths of a clock period after a rising clock edge. The half period comes from the falling clock edge and the rest from the release delay, so the eight intervals of each sum are spread evenly over the clock period. With exact eighths each sum is less than one count from its edge-timed sum. The release delay at each DLY code, from the `model` bench's characterisation of $krait_run, is:"
+line "The k-th sensor and the k-th reference interval are both released (5k mod 8) eighths of a clock period after a rising clock edge. The half period comes from the falling clock edge and the rest from the release delay, so the eight intervals of each sum are spread over the clock period. The delay's steps are RC delays and not exact eighths, so the HI edge of an interval released with DLY = j lands e_j = d_j - d_0 - j T/8 off its eighth. Each sum is then less than 1 + 8 E / T counts from its edge-timed sum, where E is the spread of e_j over the four codes and T the clock period. That bound is one count with exact eighths, and it cannot be made smaller for the delays measured. The release delay at each DLY code, from the `model` bench's characterisation of $krait_run, and the bound of a sum are:"
 line
-line "| Corner | DLY = 0 | 1 | 2 | 3 |"
-line "|---|---|---|---|---|"
+line "| Corner | DLY = 0 | 1 | 2 | 3 | Bound of a sum |"
+line "|---|---|---|---|---|---|"
 foreach corner $corners {
     set row "| $corner |"
     foreach code {0 1 2 3} {
         append row " [format_number [dict get $parameters $corner release_$code] 2] ns |"
     }
+    append row " [format_number [dict get $bounds $corner] 2] counts |"
     line $row
 }
 line

@@ -223,6 +223,36 @@ proc records::rms {rows field} {
     expr {sqrt($sum / [llength $rows])}
 }
 
+# BOUND OF A PHASE SUM
+# The k-th interval of a phase is released (5k mod 8) T/8 late, half a
+# period from the falling edge and the rest from the delay d_j of DLY code
+# j, so its HI edge lands e_j = d_j - d_0 - j T/8 off its eighth. All eight
+# intervals have one length L, and each counts one more than floor(L/T)
+# when its HI edge lies within frac(L/T) before a clock edge, so the sum is
+# off by the number of HI edges in an arc of that length less 8 frac(L/T).
+# Exact eighths put that within one count for any arc, and shifts of e_j
+# only stretch or shrink the arc by E = max(e) - min(e), so the error stays
+# under 1 + 8 E / T periods. No smaller bound holds: each code has two edges
+# half a period apart, and an arc from an edge of the code with the largest
+# e to one with the smallest comes as close to it as wanted. A uniform step
+# s gives E = 3 |s - T/8|.
+proc records::phase_bound {delays period} {
+    if {[llength $delays] != 4} {
+        fail "release delays '$delays': expected one for each DLY code 0 to 3"
+    }
+    foreach delay $delays {
+        if {![string is double -strict $delay] || ![string is double -strict $period] || $period <= 0} {
+            fail "release delays '$delays' over a period of '$period' are not numbers"
+        }
+    }
+    set errors [list]
+    foreach delay $delays code {0 1 2 3} {
+        lappend errors [expr {$delay - [lindex $delays 0] - $code * $period / 8.0}]
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$errors] - [tcl::mathfunc::min {*}$errors]}]
+    expr {1.0 + 8.0 * $spread / $period}
+}
+
 # 10k, 1.5meg and 470 as ohms
 proc records::ohms {text} {
     if {![regexp -nocase {^([0-9.]+)(k|meg)?$} $text -> mantissa suffix]

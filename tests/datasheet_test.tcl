@@ -102,6 +102,16 @@ equal "kilohms" [records::ohms 10k] 10000.0
 equal "megohms" [records::ohms 1.5meg] 1500000.0
 refuses "not a resistance" {records::ohms 10x} "*10x*"
 
+# BOUND OF A PHASE SUM
+# Worked by hand: at slow e_3 = 3.668 - 1.850 - 1.5 = 0.318 ns is the spread,
+# and at fast e_3 = -0.338 ns. The uneven case has its spread inside the codes.
+equal "exact eighths" [records::phase_bound {1.0 1.5 2.0 2.5} 4.0] 1.0
+equal "long steps" [records::phase_bound {1.850 2.459 3.067 3.668} 4.0] 1.636
+equal "short steps" [records::phase_bound {0.787 1.176 1.563 1.949} 4.0] 1.676
+equal "uneven steps" [records::phase_bound {1.0 1.7 2.0 2.5} 4.0] 1.4
+refuses "three delays" {records::phase_bound {1.0 1.5 2.0} 4.0} "*expected one for each DLY code*"
+refuses "empty delay" {records::phase_bound {1.0 1.5 {} 2.5} 4.0} "*are not numbers"
+
 if {$failures} {
     puts "datasheet_test: $failures failed"
     exit 1
