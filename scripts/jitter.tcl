@@ -145,6 +145,16 @@ foreach {corner mos vdd temp passive} $corners {
 stage $runs
 
 # TABLE
+# Measured over estimate must lie within 0.55 to 1.4, three standard errors
+# either side of 0.9 to 1. Each measured figure is the rms of 30 edges, good
+# to about 13% (1/sqrt(2 x 29)). The ratio is expected a little under 1,
+# because the seeded noise is white at the density of the band's upper half
+# and leaves out the flicker that the estimate holds above its start. With
+# the integral started at 1 kHz the white part was 0.90 to 0.96 of the
+# estimate at tt, and a later start leaves less flicker.
+set ratio_low 0.55
+set ratio_high 1.4
+set failures [list]
 set lines [list "| Corner | Slope | Comparator | CX slope | Noise, rms | Band | t_d | Estimate | Measured | Measured / estimate | Run |" \
                "|---|---|---|---|---|---|---|---|---|---|---|"]
 foreach {corner mos vdd temp passive} $corners {
@@ -153,13 +163,18 @@ foreach {corner mos vdd temp passive} $corners {
         foreach side $sides {
             set estimate [figure $run ${side}_estimate_ps]
             set measured [figure $run ${side}_jitter_ps]
+            set ratio [expr {$measured / $estimate}]
+            if {$ratio < $ratio_low || $ratio > $ratio_high} {
+                lappend failures [format "%s %s %s: measured over estimate %.2f, outside %.2f to %.2f" \
+                    $corner $rsens [string toupper $side] $ratio $ratio_low $ratio_high]
+            }
             lappend lines [format "| %s | %s | %s | %.3f mV/ns | %.3f mV | %.0f MHz | %.2f ns | %.0f ps | %.0f ps | %.2f | %d s |" \
                 $corner $rsens [string toupper $side] \
                 [expr {[figure $corner-comparator-$rsens ${side}_slope_v_per_ns] * 1e3}] \
                 [expr {[figure $corner-noise ${side}_noise_${rsens}_v] * 1e3}] \
                 [expr {[figure $corner-noise ${side}_band_${rsens}_hz] / 1e6}] \
                 [figure $corner-noise ${side}_td_${rsens}_ns] \
-                $estimate $measured [expr {$measured / $estimate}] $seconds($run)]
+                $estimate $measured $ratio $seconds($run)]
         }
     }
 }
@@ -170,7 +185,6 @@ foreach {corner mos vdd temp passive} $corners {
 # mV about its trip point.
 set checks [list "| Slope | Comparator | Noise off | Noise | Noise doubled | Doubled / single |" \
                 "|---|---|---|---|---|---|"]
-set failures [list]
 foreach rsens $slopes {
     foreach side $sides {
         set off [figure tt-jitter-$rsens-x0 ${side}_jitter_ps]
@@ -190,6 +204,7 @@ foreach rsens $slopes {
 
 set summary [join [concat $lines [list ""] $checks] "\n"]
 append summary "\n\nEstimates from .noise, since ngspice's devices are silent in a transient.\n"
+append summary "Measured over estimate must lie within $ratio_low to $ratio_high.\n"
 append summary "make jitter took [expr {([clock seconds] - $started + 30) / 60}] min."
 set handle [open [file join $out table.md] w]
 puts $handle $summary
