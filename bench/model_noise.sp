@@ -104,12 +104,17 @@ set td_lo_75k = "$&td"
 set found = "$&found"
 
 * NOISE AT EACH TRIP POINT
-* The input-referred density is integrated from 1 kHz to each band, in
+* The input-referred density is integrated from 18 kHz to each band, in
 * trapezoids on 50 points a decade with the last one cut at the band. Its
 * rms over the upper half of the band sizes the transient noise of
 * bench/comparator_jitter.sp.
+* Noise below about 1/(2 x conversion time) moves every interval of a
+* conversion alike, as an offset or a drift that the order S R R S cancels,
+* so it is no edge jitter. The start is 1/(2 x 27.7 us), from the longest
+* conversion (75 kOhm at slow), so a shorter one, such as 10.4 us at
+* 10 kOhm, is given a little more noise than it sees.
 alter vcx dc = $trip_hi
-noise v(hi) vcx dec 50 1k 10g
+noise v(hi) vcx dec 50 18k 10g
 setplot previous
 let cuts = vector(4)
 let cuts[0] = $band_hi_10k
@@ -144,7 +149,7 @@ set hi_density_75k = "$&figure"
 set found_hi = "$&found_here"
 
 alter vcx dc = $trip_lo
-noise v(lo) vcx dec 50 1k 10g
+noise v(lo) vcx dec 50 18k 10g
 setplot previous
 let cuts = vector(4)
 let cuts[0] = $band_lo_10k
