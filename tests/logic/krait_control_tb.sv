@@ -458,9 +458,9 @@ module krait_control_tb;
   // CHARACTERISED RELEASE DELAYS
   // The model takes a corner's release delays in place of exact eighths,
   // and every phase sum must stay within that corner's bound. The named
-  // sensor value is the one where the design review found the largest error
-  // at that corner. A sum's error falls by about 0.045 counts an ohm between
-  // jumps, so the sweep steps 10 ohm to come near each peak.
+  // sensor value is the design review's example at that corner. Between its
+  // jumps a sum's error falls by about 0.045 counts an ohm, and the jumps
+  // come every 20 ohm or so, so the sweep steps 10 ohm.
   // The model steps 4 ns here to keep the sweep to about a minute. That moves
   // a crossing by under 10 ps, and the sums are held to the model's own edges.
   localparam real SWEEP_FIRST  = 10e3;  // ohm
