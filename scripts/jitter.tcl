@@ -145,13 +145,13 @@ foreach {corner mos vdd temp passive} $corners {
 stage $runs
 
 # TABLE
-# Measured over estimate must lie within 0.55 to 1.4, three standard errors
-# either side of 0.9 to 1. Each measured figure is the rms of 30 edges, good
-# to about 13% (1/sqrt(2 x 29)). The ratio is expected a little under 1,
-# because the seeded noise is white at the density of the band's upper half
-# and leaves out the flicker that the estimate holds above its start. With
-# the integral started at 1 kHz the white part was 0.90 to 0.96 of the
-# estimate at tt, and a later start leaves less flicker.
+# Measured over estimate must lie within 0.55 to 1.4. The estimate's band,
+# 1/(2 t_d), is a little wide, and the seeded noise is white at the density
+# of the band's upper half, without the flicker that the estimate holds, so
+# the ratio reads under 1 (0.71 to 0.98, 0.83 on average, `make jitter` on
+# 5a1df9d). Each measured figure is the rms of 30 edges, good to about 13%
+# (1/sqrt(2 x 29)). The band is 2.5 of those below the average reading and
+# 3 above a ratio of 1.
 set ratio_low 0.55
 set ratio_high 1.4
 set failures [list]
