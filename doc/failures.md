@@ -28,6 +28,7 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **Long RC nodes in the first drawing.** With the resistors drawn in one block, each RC node ran 13 to 20 um and carried 7 to 11 fF, and the extracted step at slow was 0.637 ns against 0.576 ns on the schematic (`release` bench on the extracted cell). Each resistor now sits beside its inverter under its MIM, which brings a node down to 3.6 fF.
 - **Schematic inverters of one finger.** They had 12% more drain capacitance than the drawn two-finger devices. The schematic now has ng=2, and the resistors were recentred to 12 um.
 - **Convergence at the crossings.** An intermediate version of the delay line, with 10 um resistors and the resistors drawn in a block, stopped the `ratio` bench with "Timestep too small" on the supply node at four of fourteen crossing runs (`make crossings BENCHES=ratio` on afde2c7). The same four runs complete with the final cell (f911cdf), and the crossings were run again on it (doc/results.md).
+- **Phase sums more than one count off.** The release steps are RC delays of 0.61 ns at slow and 0.39 ns at fast on the extracted macro, not the 0.5 ns eighth that the one-count claim assumed. With those delays the control around the model, noise off, read sums up to 1.27 counts (slow) and 1.43 counts (fast) from their edge-timed sums over 202 sensor values from 10 to 12 kOhm (`tclsh scripts/logic.tcl` in the work tree of 2f651d2), and a 5 ohm sweep of the same range reached 1.45 and 1.58 (a copy of that testbench at 5 ohm and 2 ns steps, run once). The steps are kept, since the comparator noise dithers the counts by more. The datasheet states the least bound of a sum at each corner instead, 1 + 8 E / T with E the spread of d_j - d_0 - j T/8 over the four codes (1.31, 1.64 and 1.68 counts at tt, slow and fast from the characterisation of the CI run of 63ba44e), and the logic bench holds every sum to it.
 
 ## Layout
 
@@ -56,6 +57,7 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **"Timestep too small" in the ratio and shift benches.** With the release delay in the extracted core, three runs of `make test` on 919c829 stopped with "Timestep too small" on the supply node or on LO's summing node, at a comparator edge or in the first nanoseconds of a precharge (mismatch sample 19, the shift run at 10 kOhm and -40 C, and the narrow-switch fault's 30 kOhm run), and so did one crossing run. A teraohm from every node to ground (346634b) made it worse, three of the twenty mismatch samples stopping, and was reverted. A truncation-error bound of trtol=1 in both benches completes every one of those runs, the twenty mismatch samples and the six shift runs (`signoff sim` on 64d37ee), at about 15% more run time.
 - **The specification's make sim line stopped late in its conversion.** `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` stopped with "Timestep too small" at 24.24 us of 28 us, in a fresh clone of a5921ce after 24 minutes. The conversion bench restores the analog trtol of 7 that its XSPICE parts would cut, and trtol=1, the mend of the ratio and shift benches, was not tried there for lack of time. Not mended: it is open in signoff/pending.
 - **The path bench's operating point failed at slow.** With the release cell in the core, `make rc-paths` stopped at slow with "Transient op failed" (c326bce's parent). The bench starts every node at 0 V, as the other benches do.
+- **The reset test missed dly.** tests/logic/krait_control_reset_tb.sv left dly unconnected, so a copy of the control with dly's reset deleted still read unknown_outputs = 0. The test now connects dly, and the same copy reads 1 (run once on 671cf45).
 
 ## Model and its benches
 
@@ -72,6 +74,7 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **ngspice's integrated noise is not the integral of its spectrum.** At tt to 100 MHz, `inoise_total` read 0.451 mV against 0.431 mV for the integral of the same run's `inoise_spectrum` squared, and a `dec` sweep stops short of its end frequency. bench/model_noise.sp integrates the spectrum itself, by trapezoids, and cuts the last interval at the band edge.
 - **The jitter bench stepped at 20 ps.** With no largest step, `.tran 20p` ran 1.7 us in 5 minutes (bench/comparator_jitter.sp, tt). The noise source already breaks the run every 0.5 ns, which is now the largest step.
 - **A repeated ramp's last point fell on its period,** and ngspice warned of times that do not increase. The ramp now settles 10 ns before its period ends.
+- **Slow noise was counted as edge jitter.** bench/model_noise.sp integrated the input-referred density from 1 kHz, so flicker that is common to a whole conversion, and cancels in the ratio, entered the jitter of each edge. The integral now starts at 18 kHz, 1/(2 x 27.7 us) of the longest conversion. At slow on the extracted core the four noise figures (HI and LO at the 10 and 75 kOhm slopes) fell from 0.3954, 0.3157, 0.2090 and 0.1686 mV to 0.3913, 0.3106, 0.2054 and 0.1642 mV, and ENOB rose from 8.62 to 8.644 bit (`signoff sim signoff/krait.toml enob --corner slow` on 63ba44e, then with the deck of 1077e00 in the work tree). On the schematics the estimates of `make jitter` fell by 1 to 2% (at tt, 10 kOhm, HI from 117 to 116 ps), the measured jitter did not move, and measured over estimate reads 0.71 to 0.98 (`make jitter` on 5a1df9d, 31 min 44 s), inside the band of 0.55 to 1.4 that the target now holds. Most of the gap to 1 is the band of 1/(2 t_d), not the flicker.
 
 ## Speed
 
