@@ -145,15 +145,15 @@ foreach {corner mos vdd temp passive} $corners {
 stage $runs
 
 # TABLE
-# Measured over estimate must lie within 0.55 to 1.4. The estimate's band,
+# Measured over estimate must lie within 0.6 to 1.1. The estimate's band,
 # 1/(2 t_d), is a little wide, and the seeded noise is white at the density
 # of the band's upper half, without the flicker that the estimate holds, so
-# the ratio reads under 1 (0.71 to 0.98, 0.83 on average, `make jitter` on
-# 5a1df9d). Each measured figure is the rms of 30 edges, good to about 13%
-# (1/sqrt(2 x 29)). The band is 2.5 of those below the average reading and
-# 3 above a ratio of 1.
-set ratio_low 0.55
-set ratio_high 1.4
+# the ratio reads under 1 (0.71 to 0.98, `make jitter` on 5a1df9d). Each
+# measured figure is the rms of 30 edges, good to about 13%
+# (1/sqrt(2 x 29)), so the upper end leaves one of those above 0.98 and the
+# lower end a little under one below 0.71.
+set ratio_low 0.6
+set ratio_high 1.1
 set failures [list]
 set lines [list "| Corner | Slope | Comparator | CX slope | Noise, rms | Band | t_d | Estimate | Measured | Measured / estimate | Run |" \
                "|---|---|---|---|---|---|---|---|---|---|---|"]
