@@ -58,11 +58,11 @@ save i(vsup) v(en) v(half) v(cx) v(hi) v(lo) v(xdut.vh) v(xdut.vl)
 run
 
 * WINDOW
-* 150 to 200 us after EN falls. Each figure is preset so that a missed
-* event cannot leave an old value behind.
+* The last 100 us of the 200 us after EN falls. Each figure is preset, so
+* that a missed event cannot leave an old value behind.
 let ten = -1
 meas tran ten when v(en)=v(half) fall=1
-let from = ten + 150e-6
+let from = ten + 100e-6
 let to = ten + 200e-6
 let found = ten gt 0
 
@@ -76,23 +76,27 @@ if found
   meas tran lo_max max v(lo) from=$&from to=$&to
   meas tran cx_end find v(cx) at=$&to
   meas tran vhalf avg v(half) from=$&from to=$&to
-  let idd_off_na = abs(idd) * 1e9
+  let current_ua = abs(idd) * 1e6
   let vh_off_mv = abs(vh_avg) * 1e3
   let vl_off_mv = abs(vl_avg) * 1e3
   let cx_off_mv = abs(cx_end) * 1e3
+  let hi_off_mv = abs(hi_max) * 1e3
+  let lo_off_mv = abs(lo_max) * 1e3
   let outputs_high = (hi_max gt vhalf) + (lo_max gt vhalf)
   let high = (v(hi) gt v(half)) | (v(lo) gt v(half))
   let outputs_low_us = max(vecmax(time * high) - ten, 0) * 1e6
 else
   echo "powerdown bench: EN did not fall"
-  let idd_off_na = 1e9
+  let current_ua = 1e9
   let vh_off_mv = 1e9
   let vl_off_mv = 1e9
   let cx_off_mv = 1e9
+  let hi_off_mv = 1e9
+  let lo_off_mv = 1e9
   let outputs_high = 2
   let outputs_low_us = 1e9
 end
-print idd_off_na outputs_high outputs_low_us
-print vh_off_mv vl_off_mv cx_off_mv
+print current_ua outputs_high outputs_low_us
+print hi_off_mv lo_off_mv vh_off_mv vl_off_mv cx_off_mv
 .endc
 .end
