@@ -155,8 +155,9 @@ of the README, each with the run that made it.
      - Eight release phases: the k-th sensor and reference intervals are
        released (5k mod 8) eighths of a period late, half a period from the
        falling clock edge and the rest from the release delay in
-       krait_switch, chosen by DLY[1:0]. Each sum is then less than one
-       count from its edge-timed sum.
+       krait_switch, chosen by DLY[1:0]. With exact eighths each sum is
+       less than one count from its edge-timed sum (D1 gives the bound of
+       the characterised steps).
      - Row count_ratio of the project's own (0.6% at 10 kOhm at every
        corner, ``conversion`` bench). The control's testbench holds each
        phase sum within one count, with the model's release delays set to
@@ -289,4 +290,90 @@ of the README, each with the run that made it.
      - The new analog configurations would name no locked limits.
      - minor
      - With the whole macro drawing.
+     - Not built yet.
+   * - D1
+     - The release steps are 0.445, 0.61 and 0.39 ns at tt, slow and fast,
+       not T/8, so a phase sum can be about 1.7 counts from its edge-timed
+       sum, while the documents said under one and the logic bench forced
+       exact eighths.
+     - serious
+     - The datasheet states the bound of each corner, 1 + 8E/T clock
+       periods with E the spread of the characterised delays about exact
+       eighths (records::phase_bound). With counting on both clock edges it
+       is restated in half periods.
+     - The control's testbench runs the model with the characterised slow
+       and fast release delays over 202 sensor values each and holds every
+       phase sum to that corner's bound. ``make check`` tests the bound's
+       arithmetic.
+   * - D2
+     - With EN low the opened ladder let both taps settle near VDD/2, where
+       each comparator's pair-select inverter conducts (7.3 uA at tt), and
+       the summing nodes floated up until HI and LO read high.
+     - serious
+     - An NMOS on ENB holds the ladder's bottom at VSS, and each
+       comparator holds its summing node at VSS while the bias is off
+       (redrawn, DRC and LVS clean).
+     - ``powerdown`` bench at every corner with the rows powerdown_current
+       (2 uA) and powerdown_outputs of the project's own, run once before
+       the repair and at the crossings. The ``startup`` bench prints the
+       taps' settling after EN rises. powerdown_current is missed at fast
+       (signoff/pending).
+   * - D3
+     - The specification's ``make sim`` line at ss, 75 kOhm stopped with
+       "Timestep too small", since the conversion bench ran its analog part
+       at trtol 7.
+     - serious
+     - The conversion bench runs at trtol 1, and its run time is won back
+       elsewhere (D4).
+     - The specification's line from a fresh clone, recorded in
+       doc/results.md. The ``conversion`` bench at every corner.
+   * - D4
+     - ``.ci/run`` took 45 minutes on 8 cores, and roughly 80 of its 120 on
+       two cores before the planned additions.
+     - serious
+     - The ratio, shift, mismatch and model runs start at an operating
+       point with EN high, and each bench's step and run length were cut,
+       each cut run both ways once.
+     - The run-time tables of ``make test`` before and after, with nothing
+       else running, in doc/results.md.
+   * - D5
+     - The reset test left dly unconnected, ``make jitter`` bounded neither
+       side of measured over estimate, and the noise integral from 1 kHz
+       counted flicker that is common to a conversion as jitter.
+     - minor
+     - dly is in the reset test, measured over estimate is held within 0.6
+       to 1.1, and the integral starts at 18 kHz, 1/(2 x the longest
+       conversion).
+     - ``logic_reset``, ``make jitter`` and the ``enob`` bench.
+   * - D6
+     - The planted layout fault moved the RREF pin and left a dead-end stub
+       over CX, not a slip that a designer makes.
+     - minor
+     - The fault takes the RREF exit the short way beside the CX riser,
+       connected and LVS-clean.
+     - Caught by core_pin_difference in ``signoff/krait_core.toml``.
+   * - D7
+     - ``make layout`` ends with "SIGNOFF PARTIAL", which the README did not
+       explain, and the README was 24.8 kB.
+     - minor
+     - The README explains the verdict and stays under 16 kB.
+     - Reading the README.
+   * - E1
+     - Counting on both clock edges folds the eight release phases into
+       four, so the falling-edge release does nothing there and the bound
+       in time does not halve.
+     - serious
+     - With counting on both edges, the phases come from DLY alone in the
+       order 0, 2, 1, 3, and the gain is quoted from the noise flips.
+     - Not built yet.
+   * - E2
+     - Removing the wake-up alone cannot bring CI to its budget.
+     - serious
+     - The conversion bench and the model's characterisation get cuts of
+       their own, measured the same way before and after.
+     - As D4.
+   * - E3
+     - The second channel's idle-sensor term is +0.084% at tt, not +0.118%.
+     - minor
+     - Corrected in the plan.
      - Not built yet.
