@@ -11,7 +11,7 @@ Each failure met while building krait, with its cause and the fix that went in. 
 
 - **Comparators over the current budget.** The first cut drew about 125 uA in each comparator at tt (`comparator` bench, tt, 10 kOhm), so the two alone exceeded the 240 uA of the whole macro. Both pairs conducted for much of every interval (the NMOS pair of LO while CX was high, the PMOS pair of HI once CX was low), and each pair's current was mirrored twice more. Each comparator now selects its pair from the level of its reference input and switches the other tail off, the tails are halved (10 and 22.5 uA) with 1:1 mirrors onto X, and the upper clamp is gone. The macro averages 166 uA over a conversion at tt (`conversion` bench, `make test`).
 
-- **Crowbar current and high outputs with EN low.** The ladder was opened at both ends, so its two tap capacitors shared their charge through the string and both taps settled near mid-supply (0.617 V at tt), at the switching point of each comparator's pair-select inverter. Each summing node X floated up with the bias off until the second stage won over XMOFF. 150 to 200 us after EN fell, the macro drew 6.78 uA at tt, 0.97 uA at slow, 5.77 uA at fast and 22.2 uA at ff, 1.32 V, -40 C, with HI and LO high (LO alone at slow), where the timed model holds both low (`powerdown` bench on the extracted core, `signoff sim signoff/krait.toml powerdown --corner tt,slow,fast` and `--corner fast --at temp=-40` on a copy of 63ba44e with the bench added, design review D2). A small NMOS on ENB now holds the ladder's bottom at VSS, and a pull-down at X turns on once the bias is off. The same runs on 5cd272d read 20.3 nA, 18.4 nA, 4.10 uA and 15.2 nA, with both outputs low.
+- **Crowbar current and high outputs with EN low.** The ladder was opened at both ends, so its two tap capacitors shared their charge through the string and both taps settled near mid-supply (0.617 V at tt), at the switching point of each comparator's pair-select inverter. Each summing node X floated up with the bias off until the second stage won over XMOFF. 150 to 200 us after EN fell, the macro drew 6.78 uA at tt, 0.97 uA at slow, 5.77 uA at fast and 22.2 uA at ff, 1.32 V, -40 C, with HI and LO high (LO alone at slow), where the timed model holds both low (`powerdown` bench on the extracted core, `signoff sim signoff/krait.toml powerdown --corner tt,slow,fast` and `--corner fast --at temp=-40` on a copy of 63ba44e with the bench added, design review D2). A small NMOS on ENB now holds the ladder's bottom at VSS, and a pull-down at X turns on once the bias is off. The same runs on 7dc1de6 read 20.3 nA, 18.4 nA, 4.10 uA and 15.2 nA, with both outputs low.
 - **A summing-node hold from VDD drew current with EN low.** A weak PMOS (0.15/10 um) from VDD into the nsnk diode, gated by IBN, makes the XMXN copy sink X while the bias is off. It draws its full current into the diode whenever IBN is low, so the macro drew 1.17 uA with EN low at tt against 20.5 nA without it. While the bias ran, 55 to 336 nA flowed into each diode over the three corners, which lengthened the delays by 0.20 to 0.55 ns (`powerdown` and `comparator` benches on copies of the schematics of 4b07331, `tclsh scripts/sim.tcl`). It was not kept.
 - **The first X hold held X low while the bias ran.** Its xoff inverter had a pull-up from VDD and a minimum-length pull-down, both gated by ncas. At ff, 1.32 V, -40 C ncas sits at 0.46 V with the bias running, under the short device's threshold, so xoff stood at 1.22 V and pinned X to VSS (`powerdown` bench on a copy of the schematics, `tclsh scripts/sim.tcl` at ff, bcs, 1.32 V, -40 C). The pull-up's source is now pcas, which sits within a threshold of ncas while the bias runs at every corner and near VDD without it, so xoff is at VSS while the bias runs and follows pcas once it is off.
 
