@@ -2,10 +2,10 @@
 * driven by one precharge, one sensor and one reference interval.
 
 * TIMING
-.param tedge=100p tpre=128n toff=4n twake=1u
+.param tedge=100p tpre=128n toff=4n tsettle=20n
 .param tlen_s={1.6*rsens*20p + 150n}
 .param tlen_r={1.6*rref*20p + 150n}
-.param t1={twake}
+.param t1={tsettle}
 .param t2={t1 + tpre}
 .param t3={t2 + toff}
 .param t4={t3 + tlen_s}

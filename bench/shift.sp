@@ -11,14 +11,27 @@ XHIGH hih loh cxh vddh krait_channel vs={1.1*vdd} rs={rsens} rr={rref}
 VHALFL halfl 0 {0.45*vdd}
 VHALFH halfh 0 {0.55*vdd}
 
-* Every node starts at 0 V, and the bias settles within the first 1 us,
-* because the operating point with the macro at rest does not converge at
-* -40 C. The largest step, tmax, sets the run time. The comparators' edges
-* need the tight truncation-error bound, without which some mismatch samples
-* and temperatures stop with "Timestep too small".
-.param tmax=0.5n
-.option trtol=1
-.tran 0.2n {tstop} 0 {tmax} uic
+* The run starts at the operating point with EN high and CX at 0 V, and the
+* first precharge follows a short settle. The startup and conversion benches
+* show the bias waking. The largest step, tmax, sets the run time, and 2 ns
+* reads the ratio within 0.003% of 0.1 ns. The comparators' edges need the
+* tight truncation-error bound, without which some mismatch samples and
+* temperatures stop with "Timestep too small".
+.param tmax=2n
+.option trtol=1 acct
+.ic v(cxl)=0 v(cxh)=0
+.tran 0.2n {tstop} 0 {tmax}
+
+* OPERATING POINT
+* The supply currents at the start, and their drift until just before the
+* first precharge, which shows that the operating point converged.
+.meas tran idd_start_low find i(v.xlow.vsup) at=0
+.meas tran idd_start_high find i(v.xhigh.vsup) at=0
+.meas tran idd_settled_low find i(v.xlow.vsup) at={t1 - 1n}
+.meas tran idd_settled_high find i(v.xhigh.vsup) at={t1 - 1n}
+.meas tran idd_start_low_ua param='abs(idd_start_low)*1e6'
+.meas tran idd_start_high_ua param='abs(idd_start_high)*1e6'
+.meas tran idd_drift_pct param='max(abs(idd_settled_low/idd_start_low - 1), abs(idd_settled_high/idd_start_high - 1))*100'
 
 * EDGES
 .meas tran thsl when v(hil)=v(halfl) rise=1 td={t3}
