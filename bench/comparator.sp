@@ -7,9 +7,10 @@ krait core comparator bench: HI and LO in krait_core on the real ladder and capa
 .include pins.sp
 
 * TIMING
-* The sensor holds CX at VSS for the first 2.5 us, as in the wake-up of a
-* conversion, while the bias settles. Precharge follows for 0.5 us.
-.param tedge=100p tpre=2.5u trel=3u
+* The run starts at the operating point with EN high and the sensor holding
+* CX at VSS. PRE then precharges CX for 0.5 us, and SEL_S releases it one
+* cycle after PRE falls.
+.param tedge=100p tpre=20n trel={tpre + 0.5u}
 .param tstop={trel + 1.5*rsens*20p + 200n}
 
 * SUPPLY AND REFERENCES
@@ -57,6 +58,14 @@ VHALF half 0 {vdd/2}
 set num_threads=1
 save v(cx) v(vh) v(vl) v(hi) v(lo) v(half) v(pre) i(vsup)
 run
+
+* OPERATING POINT
+* The supply current at the start, and its drift until just before PRE
+* rises at 20 ns (tpre), which shows that the operating point converged.
+meas tran idd_start find i(vsup) at=0
+meas tran idd_settled find i(vsup) at=19n
+let idd_start_ua = abs(idd_start) * 1e6
+let idd_drift_pct = abs(idd_settled / idd_start - 1) * 100
 
 * CROSSINGS
 * Every time is preset to -1 so that a measure which misses its event
@@ -111,5 +120,6 @@ let vh_cross = abs(vh_cross)
 let vl_cross = abs(vl_cross)
 print delay_ns d_hi_ns d_lo_ns diff_ns diff_abs_ns
 print vh_rest vh_cross vl_rest vl_cross i_supply_ua
+print idd_start_ua idd_drift_pct
 .endc
 .end
