@@ -4,9 +4,10 @@ krait model characterisation: each comparator's delay against the CX slope
 .include pins.sp
 
 * TIMING
-* The sensor holds CX at VSS while the bias settles, PRE then precharges
-* CX, and SEL_S releases it one cycle after PRE falls.
-.param tedge=100p tpre=2.5u trel=3u
+* The run starts at the operating point with EN high and the sensor holding
+* CX at VSS. PRE then precharges CX for 0.5 us, and SEL_S releases it one
+* cycle after PRE falls.
+.param tedge=100p tpre=20n trel={tpre + 0.5u}
 .param tstop={trel + 1.5*rsens*20p + 200n}
 
 * SUPPLY AND CONTROL

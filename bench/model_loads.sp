@@ -10,13 +10,13 @@ VHALF half 0 {vdd/2}
 
 * CX CAPACITANCE, IDLE-END CAPACITANCE AND LEAKAGE
 * Every switch off. CX is held at mid-supply, through its route as in the
-* benches, while the bias settles, and its standing current is the leakage.
+* benches, and its standing current is the leakage.
 * It is then ramped from 0.75 to 0.25 VDD, the range timed, and RSNS is
 * ramped after it over the same range.
 XLOAD vdd 0 on off off off off off cx_a rsns_a rref_a hi_a lo_a krait_macro
 XPCX cx_a cx_a_far 0 krait_route cpin=0.1p
-VCXA cx_a_far 0 PWL(0 {0.5*vdd} 1.5u {0.5*vdd} 1.6u {0.75*vdd} 1.8u {0.75*vdd} 2.0u {0.25*vdd})
-VRSNSA rsns_a 0 PWL(0 {0.75*vdd} 2.2u {0.75*vdd} 2.4u {0.25*vdd})
+VCXA cx_a_far 0 PWL(0 {0.5*vdd} 0.3u {0.5*vdd} 0.4u {0.75*vdd} 0.6u {0.75*vdd} 0.8u {0.25*vdd})
+VRSNSA rsns_a 0 PWL(0 {0.75*vdd} 1.0u {0.75*vdd} 1.2u {0.25*vdd})
 VRREFA rref_a 0 {0.5*vdd}
 
 * PRECHARGE GATE
@@ -41,27 +41,27 @@ VCXD cx_d 0 {0.5*vdd}
 RREFD cx_d rref_d 10k
 VRSNSD rsns_d 0 {0.5*vdd}
 
-* Every node starts at 0 V, and the bias settles within the first 1 us.
-.tran 1n 2.5u 0 2n uic
+* The run starts at the operating point with EN high.
+.tran 1n 1.3u 0 2n
 
 .control
 set num_threads=1
 run
 
 * STANDING VALUES
-meas tran vdd_pin avg v(vdd) from=1.3u to=1.5u
-meas tran i_cx_rest avg i(vcxa) from=1.3u to=1.5u
-meas tran v_cx_b avg v(cx_b) from=1.3u to=1.5u
-meas tran v_rsns_c avg v(rsns_c) from=1.3u to=1.5u
-meas tran v_rref_d avg v(rref_d) from=1.3u to=1.5u
+meas tran vdd_pin avg v(vdd) from=0.1u to=0.3u
+meas tran i_cx_rest avg i(vcxa) from=0.1u to=0.3u
+meas tran v_cx_b avg v(cx_b) from=0.1u to=0.3u
+meas tran v_rsns_c avg v(rsns_c) from=0.1u to=0.3u
+meas tran v_rref_d avg v(rref_d) from=0.1u to=0.3u
 
 * CHARGING CURRENTS
 * Each ramp is 0.5 VDD in 200 ns. The middle 100 ns is averaged, less the
 * node's standing current just before its ramp.
-meas tran i_cx avg i(vcxa) from=1.85u to=1.95u
-meas tran i_cx_held avg i(vcxa) from=1.7u to=1.8u
-meas tran i_rsns avg i(vrsnsa) from=2.25u to=2.35u
-meas tran i_rsns_held avg i(vrsnsa) from=2.1u to=2.2u
+meas tran i_cx avg i(vcxa) from=0.65u to=0.75u
+meas tran i_cx_held avg i(vcxa) from=0.5u to=0.6u
+meas tran i_rsns avg i(vrsnsa) from=1.05u to=1.15u
+meas tran i_rsns_held avg i(vrsnsa) from=0.9u to=1.0u
 let slope = 0.5 * vdd_pin / 200e-9
 
 * FIGURES

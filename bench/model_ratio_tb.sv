@@ -4,7 +4,7 @@
 module model_ratio_tb;
 
   // TIMING
-  localparam real TWAKE = 1000.0;
+  localparam real TSETTLE = 20.0;
   localparam real TPRE  = 128.0;
   localparam real TOFF  = 4.0;
   localparam real ROUTE = 5.0;     // each pin route (ohm)
@@ -55,7 +55,7 @@ module model_ratio_tb;
     r_sensor    = rsens + 2.0 * ROUTE;
     r_reference = rref + 2.0 * ROUTE;
 
-    #(TWAKE);
+    #(TSETTLE);
     interval(1'b1, 1.6 * rsens * 20e-3 + 150.0, interval_s);
     interval(1'b0, 1.6 * rref * 20e-3 + 150.0, interval_r);
     error_signed_pct = (interval_s / interval_r / (rsens / rref) - 1.0) * 100.0;

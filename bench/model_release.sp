@@ -8,15 +8,15 @@ VON on 0 {vdd}
 VHALF half 0 {0.5*vdd}
 
 * SELECTS AND CODES
-* From 1.2 us each code in turn is set, then SEL_S and SEL_R are pulsed for
+* From tcodes each code in turn is set, then SEL_S and SEL_R are pulsed for
 * 20 ns each, 40 ns apart, as the control does with every switch off
 * between. Every edge is 100 ps through 100 Ohm, as from a logic output.
-.param tedge=100p tcode=100n
-VDLY0 d0_src 0 PWL(0 0 {1.2u+tcode} 0 {1.2u+tcode+tedge} {vdd} {1.2u+2*tcode} {vdd} {1.2u+2*tcode+tedge} 0
-+ {1.2u+3*tcode} 0 {1.2u+3*tcode+tedge} {vdd})
-VDLY1 d1_src 0 PWL(0 0 {1.2u+2*tcode} 0 {1.2u+2*tcode+tedge} {vdd})
-VSELS sels_src 0 PULSE(0 {vdd} {1.2u+20n} {tedge} {tedge} 20n {tcode})
-VSELR selr_src 0 PULSE(0 {vdd} {1.2u+60n} {tedge} {tedge} 20n {tcode})
+.param tedge=100p tcode=100n tcodes=20n
+VDLY0 d0_src 0 PWL(0 0 {tcodes+tcode} 0 {tcodes+tcode+tedge} {vdd} {tcodes+2*tcode} {vdd}
++ {tcodes+2*tcode+tedge} 0 {tcodes+3*tcode} 0 {tcodes+3*tcode+tedge} {vdd})
+VDLY1 d1_src 0 PWL(0 0 {tcodes+2*tcode} 0 {tcodes+2*tcode+tedge} {vdd})
+VSELS sels_src 0 PULSE(0 {vdd} {tcodes+20n} {tedge} {tedge} 20n {tcode})
+VSELR selr_src 0 PULSE(0 {vdd} {tcodes+60n} {tedge} {tedge} 20n {tcode})
 RD0 d0_src dly0 100
 RD1 d1_src dly1 100
 RSELS sels_src sel_s 100
@@ -31,8 +31,9 @@ RREF half rref 10k
 
 .save v(vdd) v(half) v(sel_s) v(sel_r) v(rsns) v(rref)
 
-* Every node starts at 0 V, and the bias settles within the first 1 us.
-.tran 10p 1.62u 0 50p uic
+* The run starts at the operating point with EN high. A largest step of
+* 0.2 ns reads each delay within 1 ps of a 50 ps step.
+.tran 10p {tcodes + 4*tcode} 0 0.2n
 
 .control
 set num_threads=1
@@ -41,14 +42,15 @@ run
 * DELAYS
 * From the select pin crossing half the supply to the switch's pin falling
 * to half its resting level. A missed event prints no figure, so the
-* characterisation fails.
-meas tran vmid find v(half) at=1.1u
-meas tran v_rest find v(rsns) at=1.15u
+* characterisation fails. The codes start at tcodes, 20 ns, written here
+* as a number.
+meas tran vmid find v(half) at=10n
+meas tran v_rest find v(rsns) at=15n
 let pin_half = 0.5 * v_rest
 let found = 1
 let index = 0
 while index lt 4
-  let t_from = 1.2u + index * 100n
+  let t_from = 20n + index * 100n
   let t_s_in = -1
   let t_s_on = -1
   let t_r_in = -1
