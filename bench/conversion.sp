@@ -83,14 +83,13 @@ BCOUNTR count_r 0 V = 1*v(cr0) + 2*v(cr1) + 4*v(cr2) + 8*v(cr3) + 16*v(cr4) + 32
 
 * Every node starts at 0 V, as at power-up. With the macro powered down,
 * the slow corner's operating point does not converge, and the event loop of
-* the co-simulation repeats it without end.
+* the co-simulation repeats it without end. The truncation-error bound is
+* the trtol of 1 that ngspice sets where XSPICE parts are present. At 7 the
+* slow corner stopped with "Timestep too small" at 75 kOhm.
 .tran 50p {tstop} 0 1n uic
 
 .control
 set num_threads=1
-* ngspice tightens trtol to 1 where XSPICE parts are present. The default
-* of 7 is restored, as in the benches without logic, to halve the run time.
-set xtrtol=7
 stop when v(done) > 0.5
 run
 if v(done)[length(time) - 1] gt 0.5
@@ -202,5 +201,6 @@ if done_end eq 1 and fault eq 0 and missing eq 0
 else
   echo "conversion did not complete: no ratio, count or current figures"
 end
+rusage all
 .endc
 .end
