@@ -114,14 +114,20 @@ jitter:
 
 # SIGN-OFF
 # The configurations run side by side, so the short one fills the cores that
-# the long conversion runs leave idle. Each log is printed whole once its run ends.
+# the long conversion runs leave idle. The drawn core's configuration takes a
+# quarter of the cores, because signoff starts the conversion runs only after
+# the ratio, mismatch and shift runs ahead of them in the specification's
+# order. Each log is printed whole once its run ends.
+CORE_JOBS := $(shell cores=$$(nproc); echo $$(( cores / 4 > 1 ? cores / 4 : 1 )))
+
 test: build check logic model $(LAYOUT_GDS)
 	@git describe --always --dirty > $(BUILD)/signoff.commit 2>/dev/null \
 		|| echo "not a git checkout" > $(BUILD)/signoff.commit
 	@status=0; runs=""; \
 	for config in $(CONFIGS); do \
 		log=$(BUILD)/$$(basename $$config .toml).signoff.log; \
-		signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$config"; \
+		jobs=""; [ $$config = signoff/krait_core.toml ] && jobs="-j $(CORE_JOBS)"; \
+		signoff run $$jobs $$config > $$log 2>&1 & runs="$$runs $$!:$$config"; \
 	done; \
 	for run in $$runs; do \
 		config=$${run#*:}; \
