@@ -65,6 +65,7 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **A power law of the slope could not take an early trip.** The first model took each comparator's delay as d10 (s10/s)^p through the two characterised points. At fast both comparators trip ahead of their resting taps with the 75 kOhm slope (HI -7.6 ns, LO -21.2 ns), so the law had no real exponent and the `model` bench stopped (`make test` on 1adc175). Where it did run it agreed within 0.068% at tt. Each comparator is now an input offset and a fixed delay, d = fixed + offset / s, which takes either sign and agrees within 0.02% at every corner.
 - **Every 75 kOhm characterisation ran at 10 kOhm.** The run's `.param rsens=75k` was written ahead of the deck, whose own `.param rsens=10k` came later and won (`model` bench, tt, first run). The run's parameters now follow the deck body, as the sign-off writes them.
 - **The ENOB bench failed after its model run.** The record reader returns every field as a real, and `format %d` refused "500.0" after ten minutes of simulation (`enob` bench, slow, `signoff sim`). The counts are written with `%.0f`.
+- **The CX leakage was read while it still settled.** The loads deck started from 0 V and took the standing CX current 1.3 to 1.5 us later, when a current of about 150 pA at tt was still decaying (438 pA at 0.5 us and 143 pA at 1.5 us, a copy of bench/model_loads.sp on the schematics at tt, run by hand). The `model` bench's i_leak at tt read 145 pA against 1.8 pA at the operating point. The deck now starts at its operating point.
 - **The old control testbench counted from the wrong LO edge.** After the falling-edge release, four late reference intervals of the 75 kOhm chatter case counted 111 against 110 clock edges. The stand-in's LO rose 0.55 ns after a clock edge and its injected chatter pulled it low again before the next one, so the synchroniser first took LO one edge later, and the logic counted to that edge correctly. The testbench around the model records the first clock edge that samples each input high.
 
 ## Noise
@@ -77,9 +78,11 @@ Each failure met while building krait, with its cause and the fix that went in. 
 
 - **A characterisation deck with four macros ran for over ten minutes.** The first release-delay deck held one krait_macro for each DLY code at a 20 ps largest step (bench/model_release.sp, tt, stopped by hand). One macro now takes the four codes in turn, with DLY changed while the selects are low, and the run takes two minutes.
 
-- **A digital clock broke the co-simulation.** To take the clock's analog breakpoints out of the `conversion` bench, the clock was made an XSPICE d_osc in the digital domain (a copy of the bench at tt, run by hand). The Icarus shim then stopped with "time reversal" errors, since ngspice backs up rejected analog steps past events that Icarus has already taken. The bench keeps its analog clock through 50 Ohm.
+- **A digital clock broke the co-simulation.** To take the clock's analog breakpoints out of the `conversion` bench, the clock was made an XSPICE d_osc in the digital domain (a copy of the bench at tt, run by hand). The Icarus shim then stopped with "time reversal" errors, since ngspice backs up rejected analog steps past events that Icarus has already taken. The bench keeps its analog clock through 50 Ohm. Tried again with trtol 1 on 63ba44e, both a d_osc clock and a clock made in the d_cosim wrapper gave the same errors at 1.505 us, the end of the first interval (`signoff sim signoff/krait.toml conversion --corner tt` on copies of the bench).
 - **A clock inside the logic simulation broke it too.** With the 250 MHz clock generated in the d_cosim wrapper itself, the analog solver lost the clock's breakpoints and 3 us of the `conversion` bench ran in 18 s against 122 s (copies of the bench at tt on the schematics, run by hand). A whole conversion gave the same counts in every interval, but the shim reported 33 "time reversal" errors, and a run with errors is void. The bench keeps its analog clock.
 
+- **The bias woke in every run.** Each ratio, shift and model run started from 0 V and woke the bias for 1 us at its largest step, and the comparator benches waited 2.5 us for it. That was about 2000 of the 6697 time points of the ratio bench at tt and 10 kOhm, 12500 of the comparator bench's 17742 and 24000 of the release deck's 33307 (`.ci/run` of 63ba44e). The startup and conversion benches show the wake-up, so the others now start at their operating point with EN high. Each ratio, shift and comparator run prints its supply current at the start and its drift until the first precharge: at tt, slow and fast the current at the start is 144.10, 94.18 and 234.98 uA, against 144.10, 94.18 and 234.28 uA after a microsecond's wake-up from 0 V (`signoff sim` on copies of the ratio bench, 10 kOhm), and it drifts by at most 0.01%.
+- **The clock's breakpoints set the conversion bench's run time.** Each corner of the PULSE clock is a breakpoint, after which ngspice cuts the step to a tenth and lets it double again, so every clock edge takes 12 time points and a 4 ns period 24, where the 1 ns largest step alone would take 4 (a copy of the bench at tt on the schematics, 300 ns, run by hand). A clock drawn as a PWL with its corners a quarter period apart and on its crossings of VDD/2 took 21% fewer time points, but one interval of a whole conversion counted 59 against 56.59 edge-timed clocks (count_error_clk 2.41 at tt, `signoff sim` on a copy of the bench), which was not understood. The bench keeps its PULSE clock.
 - **The planted PMOS-tail fault stopped the comparator bench.** With the bench's first step raised from 20 ps to 0.2 ns along with its largest step, the faulty comparator's run at tt ended in "Timestep too small" at the start of precharge, so the fault gave no figure and counted as not caught (`make test` on 1adde60). The first step went back to 20 ps, and the fault's runs completed at every corner.
 - **The 0.5 ns step failed at a crossing.** With a largest step of 0.5 ns, the `comparator` bench stopped with "Timestep too small" near the end of the 75 kOhm discharge at ss, wcs passives, 1.08 V and 125 C (`make crossings` in a fresh clone of b549c5f). The same case completed at 0.4, 0.3 and 0.2 ns with the same delay. The bench is back at its 0.2 ns step, which passed every crossing before, and CI gives back the minute or two it had saved.
 
