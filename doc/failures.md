@@ -54,7 +54,7 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **The specification's `make sim` line failed, or printed partial figures.** Make passed the command line's TEMP=-40 on to iverilog, which took it as its folder for temporary files, and with the logic built first the slow 75 kOhm conversion ran past its fixed run length and printed a count-ratio error from partial counts (design review W1). The Makefile now keeps CORNER, VDD, TEMP and RSENS from the tools, the `conversion` bench stops 100 ns after DONE under a bound from the control's own time-outs, and it prints ratio, count and current figures only for a complete conversion. `scripts/sim.tcl` prints no figures from a run that failed, and `make sim` prints none when DONE never came.
 
 - **"Timestep too small" in the ratio and shift benches.** With the release delay in the extracted core, three runs of `make test` on 919c829 stopped with "Timestep too small" on the supply node or on LO's summing node, at a comparator edge or in the first nanoseconds of a precharge (mismatch sample 19, the shift run at 10 kOhm and -40 C, and the narrow-switch fault's 30 kOhm run), and so did one crossing run. A teraohm from every node to ground (346634b) made it worse, three of the twenty mismatch samples stopping, and was reverted. A truncation-error bound of trtol=1 in both benches completes every one of those runs, the twenty mismatch samples and the six shift runs (`signoff sim` on 64d37ee), at about 15% more run time.
-- **The specification's make sim line stopped late in its conversion.** `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` stopped with "Timestep too small" at 24.24 us of 28 us, in a fresh clone of a5921ce after 24 minutes. The conversion bench restores the analog trtol of 7 that its XSPICE parts would cut, and trtol=1, the mend of the ratio and shift benches, was not tried there for lack of time. Not mended: it is open in signoff/pending.
+- **The specification's make sim line stopped late in its conversion.** `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` stopped with "Timestep too small" at 24.24 us of 28 us, in a fresh clone of a5921ce after 24 minutes. The conversion bench restored the analog trtol of 7 that its XSPICE parts would cut. It now keeps their trtol of 1, and the same line completes: DONE at 27.56 us with no FAULT, COUNT_S / COUNT_R 3719 / 993, count-ratio error 0.128%, edge-timed 0.195%, every interval's count within 0.919 clock of its edges and 104.1 uA (fresh clone of 8c7d420, 32 min 0 s with a `.ci/run` beside it). At tt and 10 kOhm the tighter bound takes 9% more time points and gives the same counts.
 - **The path bench's operating point failed at slow.** With the release cell in the core, `make rc-paths` stopped at slow with "Transient op failed" (c326bce's parent). The bench starts every node at 0 V, as the other benches do.
 
 ## Model and its benches
