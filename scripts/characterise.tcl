@@ -219,8 +219,9 @@ proc characterise::compile {setting top sources} {
 }
 
 # vvp -N turns $stop into a non-zero exit, and $fatal exits non-zero too.
+# It runs at the lower priority of the characterisation runs.
 proc characterise::simulate {image log args} {
-    if {[catch {exec vvp -N $image {*}$args > $log 2>@1}]} {
+    if {[catch {exec nice -n 10 vvp -N $image {*}$args > $log 2>@1}]} {
         fail "vvp failed (log in $log)"
     }
     return $log

@@ -1,14 +1,16 @@
 namespace eval ngspice {}
 
 # Batch runs side by side, each a list of FOLDER and DECK. Returns the
-# status and log of each, in the same order.
+# status and log of each, in the same order. The runs share the one core
+# that the sign-off gives a command bench, so they run at a lower priority
+# than its own runs and leave the cores to the long conversion runs.
 proc ngspice::run_all {runs kit} {
     variable finished
     set pipes [list]
     foreach run $runs {
         lassign $run folder deck
         write_init $folder $kit
-        set pipe [open |[list sh -c "cd '$folder' && SPICE_USERINIT_DIR='$folder' PDK=ihp-sg13g2 ngspice -b '$deck' > run.log 2>&1"] r]
+        set pipe [open |[list sh -c "cd '$folder' && SPICE_USERINIT_DIR='$folder' PDK=ihp-sg13g2 nice -n 10 ngspice -b '$deck' > run.log 2>&1"] r]
         fconfigure $pipe -blocking 0
         fileevent $pipe readable [list ngspice::collect $pipe]
         lappend pipes $pipe
