@@ -59,7 +59,7 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **The specification's `make sim` line failed, or printed partial figures.** Make passed the command line's TEMP=-40 on to iverilog, which took it as its folder for temporary files, and with the logic built first the slow 75 kOhm conversion ran past its fixed run length and printed a count-ratio error from partial counts (design review W1). The Makefile now keeps CORNER, VDD, TEMP and RSENS from the tools, the `conversion` bench stops 100 ns after DONE under a bound from the control's own time-outs, and it prints ratio, count and current figures only for a complete conversion. `scripts/sim.tcl` prints no figures from a run that failed, and `make sim` prints none when DONE never came.
 
 - **"Timestep too small" in the ratio and shift benches.** With the release delay in the extracted core, three runs of `make test` on 919c829 stopped with "Timestep too small" on the supply node or on LO's summing node, at a comparator edge or in the first nanoseconds of a precharge (mismatch sample 19, the shift run at 10 kOhm and -40 C, and the narrow-switch fault's 30 kOhm run), and so did one crossing run. A teraohm from every node to ground (346634b) made it worse, three of the twenty mismatch samples stopping, and was reverted. A truncation-error bound of trtol=1 in both benches completes every one of those runs, the twenty mismatch samples and the six shift runs (`signoff sim` on 64d37ee), at about 15% more run time.
-- **The specification's make sim line stopped late in its conversion.** `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` stopped with "Timestep too small" at 24.24 us of 28 us, in a fresh clone of a5921ce after 24 minutes. The conversion bench restores the analog trtol of 7 that its XSPICE parts would cut, and trtol=1, the mend of the ratio and shift benches, was not tried there for lack of time. Not mended: it is open in signoff/pending.
+- **The specification's make sim line stopped late in its conversion.** `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` stopped with "Timestep too small" at 24.24 us of 28 us, in a fresh clone of a5921ce after 24 minutes. The conversion bench restored the analog trtol of 7 that its XSPICE parts would cut. It now keeps their trtol of 1, and the same line completes: DONE at 27.56 us with no FAULT, COUNT_S / COUNT_R 3719 / 993, count-ratio error 0.128%, edge-timed 0.195%, every interval's count within 0.919 clock of its edges and 104.1 uA (fresh clone of 8c7d420, 32 min 0 s with a `.ci/run` beside it). At tt and 10 kOhm the tighter bound takes 9% more time points and gives the same counts.
 - **The path bench's operating point failed at slow.** With the release cell in the core, `make rc-paths` stopped at slow with "Transient op failed" (c326bce's parent). The bench starts every node at 0 V, as the other benches do.
 - **The power-down bench stopped at slow.** With a 1 us largest step for the 200 us with EN low, the first cut stopped with "Timestep too small" on EN about 0.3 us after EN fell, at ss, 1.08 V, -40 C (`tclsh scripts/sim.tcl bench/powerdown.sp` on a copy of the schematics). trtol=1, as in the ratio and shift benches, completes it, and so does a 100 ns largest step, the two within 0.2% of each other in supply current.
 - **The reset test missed dly.** tests/logic/krait_control_reset_tb.sv left dly unconnected, so a copy of the control with dly's reset deleted still read unknown_outputs = 0. The test now connects dly, and the same copy reads 1 (run once on 671cf45).
@@ -72,6 +72,7 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **A power law of the slope could not take an early trip.** The first model took each comparator's delay as d10 (s10/s)^p through the two characterised points. At fast both comparators trip ahead of their resting taps with the 75 kOhm slope (HI -7.6 ns, LO -21.2 ns), so the law had no real exponent and the `model` bench stopped (`make test` on 1adc175). Where it did run it agreed within 0.068% at tt. Each comparator is now an input offset and a fixed delay, d = fixed + offset / s, which takes either sign and agrees within 0.02% at every corner.
 - **Every 75 kOhm characterisation ran at 10 kOhm.** The run's `.param rsens=75k` was written ahead of the deck, whose own `.param rsens=10k` came later and won (`model` bench, tt, first run). The run's parameters now follow the deck body, as the sign-off writes them.
 - **The ENOB bench failed after its model run.** The record reader returns every field as a real, and `format %d` refused "500.0" after ten minutes of simulation (`enob` bench, slow, `signoff sim`). The counts are written with `%.0f`.
+- **The CX leakage was read while it still settled.** The loads deck started from 0 V and took the standing CX current 1.3 to 1.5 us later, when a current of about 150 pA at tt was still decaying (438 pA at 0.5 us and 143 pA at 1.5 us, a copy of bench/model_loads.sp on the schematics at tt, run by hand). The `model` bench's i_leak at tt read 145 pA against 1.8 pA at the operating point. The deck now starts at its operating point.
 - **The old control testbench counted from the wrong LO edge.** After the falling-edge release, four late reference intervals of the 75 kOhm chatter case counted 111 against 110 clock edges. The stand-in's LO rose 0.55 ns after a clock edge and its injected chatter pulled it low again before the next one, so the synchroniser first took LO one edge later, and the logic counted to that edge correctly. The testbench around the model records the first clock edge that samples each input high.
 
 ## Noise
@@ -85,9 +86,11 @@ Each failure met while building krait, with its cause and the fix that went in. 
 
 - **A characterisation deck with four macros ran for over ten minutes.** The first release-delay deck held one krait_macro for each DLY code at a 20 ps largest step (bench/model_release.sp, tt, stopped by hand). One macro now takes the four codes in turn, with DLY changed while the selects are low, and the run takes two minutes.
 
-- **A digital clock broke the co-simulation.** To take the clock's analog breakpoints out of the `conversion` bench, the clock was made an XSPICE d_osc in the digital domain (a copy of the bench at tt, run by hand). The Icarus shim then stopped with "time reversal" errors, since ngspice backs up rejected analog steps past events that Icarus has already taken. The bench keeps its analog clock through 50 Ohm.
+- **A digital clock broke the co-simulation.** To take the clock's analog breakpoints out of the `conversion` bench, the clock was made an XSPICE d_osc in the digital domain (a copy of the bench at tt, run by hand). The Icarus shim then stopped with "time reversal" errors, since ngspice backs up rejected analog steps past events that Icarus has already taken. The bench keeps its analog clock through 50 Ohm. Tried again with trtol 1 on 63ba44e, both a d_osc clock and a clock made in the d_cosim wrapper gave the same errors at 1.505 us, the end of the first interval (`signoff sim signoff/krait.toml conversion --corner tt` on copies of the bench).
 - **A clock inside the logic simulation broke it too.** With the 250 MHz clock generated in the d_cosim wrapper itself, the analog solver lost the clock's breakpoints and 3 us of the `conversion` bench ran in 18 s against 122 s (copies of the bench at tt on the schematics, run by hand). A whole conversion gave the same counts in every interval, but the shim reported 33 "time reversal" errors, and a run with errors is void. The bench keeps its analog clock.
 
+- **The bias woke in every run.** Each ratio, shift and model run started from 0 V and woke the bias for 1 us at its largest step, and the comparator benches waited 2.5 us for it. That was about 2000 of the 6697 time points of the ratio bench at tt and 10 kOhm, 12500 of the comparator bench's 17742 and 24000 of the release deck's 33307 (`.ci/run` of 63ba44e). The startup and conversion benches show the wake-up, so the others now start at their operating point with EN high. Each ratio, shift and comparator run prints its supply current at the start and its drift until the first precharge: at tt, slow and fast the current at the start is 144.10, 94.18 and 234.98 uA, against 144.10, 94.18 and 234.28 uA after a microsecond's wake-up from 0 V (`signoff sim` on copies of the ratio bench, 10 kOhm), and it drifts by at most 0.01%.
+- **The clock's breakpoints set the conversion bench's run time.** Each corner of the PULSE clock is a breakpoint, after which ngspice cuts the step to a tenth and lets it double again, so every clock edge takes 12 time points and a 4 ns period 24, where the 1 ns largest step alone would take 4 (a copy of the bench at tt on the schematics, 300 ns, run by hand). A clock drawn as a PWL with its corners a quarter period apart and on its crossings of VDD/2 took 21% fewer time points, but one interval of a whole conversion counted 59 against 56.59 edge-timed clocks (count_error_clk 2.41 at tt, `signoff sim` on a copy of the bench), which was not understood. The bench keeps its PULSE clock.
 - **The planted PMOS-tail fault stopped the comparator bench.** With the bench's first step raised from 20 ps to 0.2 ns along with its largest step, the faulty comparator's run at tt ended in "Timestep too small" at the start of precharge, so the fault gave no figure and counted as not caught (`make test` on 1adde60). The first step went back to 20 ps, and the fault's runs completed at every corner.
 - **The 0.5 ns step failed at a crossing.** With a largest step of 0.5 ns, the `comparator` bench stopped with "Timestep too small" near the end of the 75 kOhm discharge at ss, wcs passives, 1.08 V and 125 C (`make crossings` in a fresh clone of b549c5f). The same case completed at 0.4, 0.3 and 0.2 ns with the same delay. The bench is back at its 0.2 ns step, which passed every crossing before, and CI gives back the minute or two it had saved.
 
