@@ -244,6 +244,19 @@ if {abs([dict get $conversion tt idd_ua] - $judged) > 1e-3} {
     fail "conversion at tt: idd_ua [dict get $conversion tt idd_ua] does not match $judged in $values_file"
 }
 
+# Power-down, the last 100 us of 200 us with EN low
+set powerdown [dict create]
+foreach corner $corners {
+    set run [file join $krait spec powerdown $corner]
+    set figures [attempt {records::read_log [input [file join $run run.log]] {current_ua outputs_high hi_off_mv lo_off_mv}}]
+    set judged [attempt {records::value $values $values_file powerdown_current $corner}]
+    if {abs([dict get $figures current_ua] - $judged) > 1e-4 * max($judged, 1e-3)} {
+        fail "$run/run.log: current_ua [dict get $figures current_ua] does not match $judged in $values_file"
+    }
+    dict set powerdown $corner $figures
+    lappend netlists [netlist $run]
+}
+
 set netlists [lsort -unique $netlists]
 if {$netlists ne {{extracted core}}} {
     fail "the transistor runs hold a [join $netlists { and a }], expected the extracted core alone"
@@ -532,6 +545,29 @@ foreach corner $corners {
 }
 line
 line "Transistors with the extracted core, `comparator` bench of $krait_run, and of $core_run for the last column."
+line
+line "## Power-down"
+line
+line "With EN low the bias and ladder are off, the ladder's bottom is held at VSS so both taps sit at 0 V, and each comparator holds its summing node at VSS, so HI and LO are low. The current is averaged over the last 100 us of 200 us after EN falls, and a row of the project's own holds it to [format_number [own_limit powerdown_current] 1] uA at every corner."
+line
+line "| Corner | Supply current | HI | LO |"
+line "|---|---|---|---|"
+foreach corner $corners {
+    set figures [dict get $powerdown $corner]
+    line "| $corner | [format_number [dict get $figures current_ua] 3] uA | [format_number [dict get $figures hi_off_mv] 2] mV | [format_number [dict get $figures lo_off_mv] 2] mV |"
+}
+line
+line "Transistors with the extracted core, `powerdown` bench of $krait_run."
+set over [list]
+foreach corner $corners {
+    if {[dict get $powerdown $corner current_ua] > [own_limit powerdown_current]} {
+        lappend over $corner
+    }
+}
+if {[llength $over]} {
+    line
+    line "The current is over the row's limit at [series $over], where the off leakage of the switch network sets it, and signoff/pending lists the row as open."
+}
 line
 line "## Conversion time"
 line
