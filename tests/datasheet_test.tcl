@@ -103,7 +103,7 @@ equal "megohms" [records::ohms 1.5meg] 1500000.0
 refuses "not a resistance" {records::ohms 10x} "*10x*"
 
 # BOUND OF A PHASE SUM
-# Worked by hand: at slow e_3 = 3.668 - 1.850 - 1.5 = 0.318 ns is the spread,
+# Worked out: at slow e_3 = 3.668 - 1.850 - 1.5 = 0.318 ns is the spread,
 # and at fast e_3 = -0.338 ns. The uneven case has its spread inside the codes.
 equal "exact eighths" [records::phase_bound {1.0 1.5 2.0 2.5} 4.0] 1.0
 equal "long steps" [records::phase_bound {1.850 2.459 3.067 3.668} 4.0] 1.636

@@ -49,13 +49,13 @@ Each failure met while building krait, with its cause and the fix that went in. 
 ## Benches and co-simulation
 
 - **Measures evaluated twice.** The ratio bench first ran its transient from a `.control` block, and ngspice evaluated the `.meas ... param` lines a second time after the run, failing with "insertnumber fails" (`ratio` bench, tt, 10 kOhm). The ratio and shift benches now run their `.tran` without a `.control` block.
-- **Conversion bench too slow for CI.** The first whole-circuit run simulated 1.5 us in 9 minutes (a copy of the `conversion` deck at tt, cut to 1.5 us, run by hand). ngspice cuts trtol to 1 where XSPICE parts are present, and the clocked flip-flop loads and the clock buffer put every clock edge into the analog solution. The bench restores trtol 7 (`set xtrtol=7`), drives the logic's clock from the source through 50 Ohm, and holds the load flip-flops' clocks low.
+- **Conversion bench too slow for CI.** The first whole-circuit run simulated 1.5 us in 9 minutes (a copy of the `conversion` deck at tt, cut to 1.5 us, run once). ngspice cuts trtol to 1 where XSPICE parts are present, and the clocked flip-flop loads and the clock buffer put every clock edge into the analog solution. The bench restores trtol 7 (`set xtrtol=7`), drives the logic's clock from the source through 50 Ohm, and holds the load flip-flops' clocks low.
 - **Operating point at the slow corner.** With the macro powered down at the start of a conversion, the operating point at -40 C did not converge (`conversion` bench, slow), and the co-simulation's event loop repeated it without end. The shift bench failed its operating point once at -40 C in the same way (`shift` bench, 30 kOhm, -40 C, in a `make test` run). The conversion, ratio and shift benches now start from 0 V on every node (`uic`), as at power-up, and the bias settles within their first microsecond.
 - **The first interval was misread after power-up.** Starting from 0 V, PRE passes VDD/2 once at 22 ps, which the measure took as the first release (`conversion` bench, slow). Releases are now counted from 60 ns, after the reset.
 - **The slow conversion ended after the run.** The run's length was set from the tt interval lengths, and at the slow corner DONE came after it (`conversion` bench, slow). The run is now 6 us plus 0.5 us and 26 ps an ohm for each of the eight interval pairs.
 - **The ideal ratio was not a vector.** A `.meas ... param` result is printed but cannot be read in the `.control` block, so the first conversion run printed no ratio error (`conversion` bench, tt). The ideal ratio is now a source's voltage.
 - **Parameters are not expanded inside `.control`.** The start-up bench's ramp end and EN edge, written as parameters in its `.control` block, were not expanded (`startup` bench, tt). They are written there as numbers, with a comment beside them.
-- **A d_cosim output wider than 32 bits never completed.** The Icarus shim passes one 32-bit word a port, so the wrapper has an input vector and two output vectors (status and counts). A single 39-bit output never completed a conversion (`tests/cases/cosim_smoke.sp`, run by hand).
+- **A d_cosim output wider than 32 bits never completed.** The Icarus shim passes one 32-bit word a port, so the wrapper has an input vector and two output vectors (status and counts). A single 39-bit output never completed a conversion (`tests/cases/cosim_smoke.sp`, run once).
 - **The specification's `make sim` line failed, or printed partial figures.** Make passed the command line's TEMP=-40 on to iverilog, which took it as its folder for temporary files, and with the logic built first the slow 75 kOhm conversion ran past its fixed run length and printed a count-ratio error from partial counts (design review W1). The Makefile now keeps CORNER, VDD, TEMP and RSENS from the tools, the `conversion` bench stops 100 ns after DONE under a bound from the control's own time-outs, and it prints ratio, count and current figures only for a complete conversion. `scripts/sim.tcl` prints no figures from a run that failed, and `make sim` prints none when DONE never came.
 
 - **"Timestep too small" in the ratio and shift benches.** With the release delay in the extracted core, three runs of `make test` on 919c829 stopped with "Timestep too small" on the supply node or on LO's summing node, at a comparator edge or in the first nanoseconds of a precharge (mismatch sample 19, the shift run at 10 kOhm and -40 C, and the narrow-switch fault's 30 kOhm run), and so did one crossing run. A teraohm from every node to ground (346634b) made it worse, three of the twenty mismatch samples stopping, and was reverted. A truncation-error bound of trtol=1 in both benches completes every one of those runs, the twenty mismatch samples and the six shift runs (`signoff sim` on 64d37ee), at about 15% more run time.
@@ -66,13 +66,13 @@ Each failure met while building krait, with its cause and the fix that went in. 
 
 ## Model and its benches
 
-- **The model's parameter file was never read.** Icarus 13 stops a `case` on a string variable with "%cmp/u operand width mismatch", so the first model ignored +krait_parameters and, with its stepping loop dead, left CX at 0 V. The control then ended the first conversion in the CX-short fault (`bench/model_enob_tb.sv`, five sensor values, run by hand). The names are now matched by an if-else chain.
-- **Gauss-Seidel coupling slowed the discharge.** Each idle end was first settled towards the old CX, and CX then towards the new idle end, which lags the idle current by one step. At a 0.1 ns step the 10 kOhm interval came out 0.012% long with no idle capacitance at all (a plain RC case, run by hand). CX and the idle end are now solved as an exact linear pair over each step, and the same case reads within 10 fs.
+- **The model's parameter file was never read.** Icarus 13 stops a `case` on a string variable with "%cmp/u operand width mismatch", so the first model ignored +krait_parameters and, with its stepping loop dead, left CX at 0 V. The control then ended the first conversion in the CX-short fault (`bench/model_enob_tb.sv`, five sensor values, run once). The names are now matched by an if-else chain.
+- **Gauss-Seidel coupling slowed the discharge.** Each idle end was first settled towards the old CX, and CX then towards the new idle end, which lags the idle current by one step. At a 0.1 ns step the 10 kOhm interval came out 0.012% long with no idle capacitance at all (a plain RC case, run once). CX and the idle end are now solved as an exact linear pair over each step, and the same case reads within 10 fs.
 - **A shorted idle resistor held CX back in precharge.** With both selects off, the idle ends were settled first and held over the step, so a 1 Ohm sensor slowed the precharge to a time constant of about the step times r_precharge over the resistor. At a 0.5 ns step CX reached only 54% of VDD in 128 ns, and the control testbench's shorted-sensor case ended in the CX-short fault. The end on the smaller resistor is now solved as a pair with CX, and `make model` checks the precharge with a 1 Ohm sensor.
 - **A power law of the slope could not take an early trip.** The first model took each comparator's delay as d10 (s10/s)^p through the two characterised points. At fast both comparators trip ahead of their resting taps with the 75 kOhm slope (HI -7.6 ns, LO -21.2 ns), so the law had no real exponent and the `model` bench stopped (`make test` on 1adc175). Where it did run it agreed within 0.068% at tt. Each comparator is now an input offset and a fixed delay, d = fixed + offset / s, which takes either sign and agrees within 0.02% at every corner.
 - **Every 75 kOhm characterisation ran at 10 kOhm.** The run's `.param rsens=75k` was written ahead of the deck, whose own `.param rsens=10k` came later and won (`model` bench, tt, first run). The run's parameters now follow the deck body, as the sign-off writes them.
 - **The ENOB bench failed after its model run.** The record reader returns every field as a real, and `format %d` refused "500.0" after ten minutes of simulation (`enob` bench, slow, `signoff sim`). The counts are written with `%.0f`.
-- **The CX leakage was read while it still settled.** The loads deck started from 0 V and took the standing CX current 1.3 to 1.5 us later, when a current of about 150 pA at tt was still decaying (438 pA at 0.5 us and 143 pA at 1.5 us, a copy of bench/model_loads.sp on the schematics at tt, run by hand). The `model` bench's i_leak at tt read 145 pA against 1.8 pA at the operating point. The deck now starts at its operating point.
+- **The CX leakage was read while it still settled.** The loads deck started from 0 V and took the standing CX current 1.3 to 1.5 us later, when a current of about 150 pA at tt was still decaying (438 pA at 0.5 us and 143 pA at 1.5 us, a copy of bench/model_loads.sp on the schematics at tt, run once). The `model` bench's i_leak at tt read 145 pA against 1.8 pA at the operating point. The deck now starts at its operating point.
 - **The old control testbench counted from the wrong LO edge.** After the falling-edge release, four late reference intervals of the 75 kOhm chatter case counted 111 against 110 clock edges. The stand-in's LO rose 0.55 ns after a clock edge and its injected chatter pulled it low again before the next one, so the synchroniser first took LO one edge later, and the logic counted to that edge correctly. The testbench around the model records the first clock edge that samples each input high.
 
 ## Noise
@@ -84,13 +84,13 @@ Each failure met while building krait, with its cause and the fix that went in. 
 
 ## Speed
 
-- **A characterisation deck with four macros ran for over ten minutes.** The first release-delay deck held one krait_macro for each DLY code at a 20 ps largest step (bench/model_release.sp, tt, stopped by hand). One macro now takes the four codes in turn, with DLY changed while the selects are low, and the run takes two minutes.
+- **A characterisation deck with four macros ran for over ten minutes.** The first release-delay deck held one krait_macro for each DLY code at a 20 ps largest step (bench/model_release.sp, tt, stopped before it ended). One macro now takes the four codes in turn, with DLY changed while the selects are low, and the run takes two minutes.
 
-- **A digital clock broke the co-simulation.** To take the clock's analog breakpoints out of the `conversion` bench, the clock was made an XSPICE d_osc in the digital domain (a copy of the bench at tt, run by hand). The Icarus shim then stopped with "time reversal" errors, since ngspice backs up rejected analog steps past events that Icarus has already taken. The bench keeps its analog clock through 50 Ohm. Tried again with trtol 1 on 63ba44e, both a d_osc clock and a clock made in the d_cosim wrapper gave the same errors at 1.505 us, the end of the first interval (`signoff sim signoff/krait.toml conversion --corner tt` on copies of the bench).
-- **A clock inside the logic simulation broke it too.** With the 250 MHz clock generated in the d_cosim wrapper itself, the analog solver lost the clock's breakpoints and 3 us of the `conversion` bench ran in 18 s against 122 s (copies of the bench at tt on the schematics, run by hand). A whole conversion gave the same counts in every interval, but the shim reported 33 "time reversal" errors, and a run with errors is void. The bench keeps its analog clock.
+- **A digital clock broke the co-simulation.** To take the clock's analog breakpoints out of the `conversion` bench, the clock was made an XSPICE d_osc in the digital domain (a copy of the bench at tt, run once). The Icarus shim then stopped with "time reversal" errors, since ngspice backs up rejected analog steps past events that Icarus has already taken. The bench keeps its analog clock through 50 Ohm. Tried again with trtol 1 on 63ba44e, both a d_osc clock and a clock made in the d_cosim wrapper gave the same errors at 1.505 us, the end of the first interval (`signoff sim signoff/krait.toml conversion --corner tt` on copies of the bench).
+- **A clock inside the logic simulation broke it too.** With the 250 MHz clock generated in the d_cosim wrapper itself, the analog solver lost the clock's breakpoints and 3 us of the `conversion` bench ran in 18 s against 122 s (copies of the bench at tt on the schematics, run once). A whole conversion gave the same counts in every interval, but the shim reported 33 "time reversal" errors, and a run with errors is void. The bench keeps its analog clock.
 
 - **The bias woke in every run.** Each ratio, shift and model run started from 0 V and woke the bias for 1 us at its largest step, and the comparator benches waited 2.5 us for it. That was about 2000 of the 6697 time points of the ratio bench at tt and 10 kOhm, 12500 of the comparator bench's 17742 and 24000 of the release deck's 33307 (`.ci/run` of 63ba44e). The startup and conversion benches show the wake-up, so the others now start at their operating point with EN high. Each ratio, shift and comparator run prints its supply current at the start and its drift until the first precharge: at tt, slow and fast the current at the start is 144.10, 94.18 and 234.98 uA, against 144.10, 94.18 and 234.28 uA after a microsecond's wake-up from 0 V (`signoff sim` on copies of the ratio bench, 10 kOhm), and it drifts by at most 0.01%.
-- **The clock's breakpoints set the conversion bench's run time.** Each corner of the PULSE clock is a breakpoint, after which ngspice cuts the step to a tenth and lets it double again, so every clock edge takes 12 time points and a 4 ns period 24, where the 1 ns largest step alone would take 4 (a copy of the bench at tt on the schematics, 300 ns, run by hand). A clock drawn as a PWL with its corners a quarter period apart and on its crossings of VDD/2 took 21% fewer time points, but one interval of a whole conversion counted 59 against 56.59 edge-timed clocks (count_error_clk 2.41 at tt, `signoff sim` on a copy of the bench), which was not understood. The bench keeps its PULSE clock.
+- **The clock's breakpoints set the conversion bench's run time.** Each corner of the PULSE clock is a breakpoint, after which ngspice cuts the step to a tenth and lets it double again, so every clock edge takes 12 time points and a 4 ns period 24, where the 1 ns largest step alone would take 4 (a copy of the bench at tt on the schematics, 300 ns, run once). A clock drawn as a PWL with its corners a quarter period apart and on its crossings of VDD/2 took 21% fewer time points, but one interval of a whole conversion counted 59 against 56.59 edge-timed clocks (count_error_clk 2.41 at tt, `signoff sim` on a copy of the bench), which was not understood. The bench keeps its PULSE clock.
 - **The planted PMOS-tail fault stopped the comparator bench.** With the bench's first step raised from 20 ps to 0.2 ns along with its largest step, the faulty comparator's run at tt ended in "Timestep too small" at the start of precharge, so the fault gave no figure and counted as not caught (`make test` on 1adde60). The first step went back to 20 ps, and the fault's runs completed at every corner.
 - **The 0.5 ns step failed at a crossing.** With a largest step of 0.5 ns, the `comparator` bench stopped with "Timestep too small" near the end of the 75 kOhm discharge at ss, wcs passives, 1.08 V and 125 C (`make crossings` in a fresh clone of b549c5f). The same case completed at 0.4, 0.3 and 0.2 ns with the same delay. The bench is back at its 0.2 ns step, which passed every crossing before, and CI gives back the minute or two it had saved.
 

@@ -265,7 +265,7 @@ The `enob` bench at slow characterises the blocks as the `model` bench does, est
 | Worst count-ratio error over the 200 values | 0.400% |
 | Comparator noise, rms, HI and LO at the 10 kOhm slope | 0.395 and 0.209 mV |
 
-The ENOB is now set by the comparator noise. With the same parameters and the noise set to zero (bench/model_enob_tb.sv compiled by hand with the control of 919c829, outside the sign-off), the record gives 10.35 bit and 14.3 Ohm rms, and with the two release phases of the last landing (its control, given a dly output held at 0) 9.15 bit noiseless and 8.50 bit with the noise. The eight phases are worth 1.2 bit of quantisation, and the noise, about twice the last landing's estimate, takes most of it back: an edge within the jitter of a clock edge flips a whole count, and with eight phases some edge of every sum sits near one.
+The ENOB is now set by the comparator noise. With the same parameters and the noise set to zero (bench/model_enob_tb.sv compiled once with the control of 919c829, outside the sign-off), the record gives 10.35 bit and 14.3 Ohm rms, and with the two release phases of the last landing (its control, given a dly output held at 0) 9.15 bit noiseless and 8.50 bit with the noise. The eight phases are worth 1.2 bit of quantisation, and the noise, about twice the last landing's estimate, takes most of it back: an edge within the jitter of a clock edge flips a whole count, and with eight phases some edge of every sum sits near one.
 
 ### Resolution
 
@@ -302,7 +302,7 @@ A drift common to both resistors, as of the capacitor, cancels in S R R S to 1/1
 | flow_slack_fast: the same, fast corner | 0.064 ns (hold) | `flow` bench, `make test` |
 | flow_violations: routing and antenna violations | 0 | `flow` bench, `make test` |
 
-The control's testbench (tests/logic/krait_control_tb.sv) runs krait_control around the timed model, with the model's noise off: three conversions at 10, 30 and 75 kOhm (the last with comparator chatter injected on the model's outputs, and the 30 kOhm one with `start` held high), the order S R R S, the 256-cycle wake-up, the release of every interval at its phase of (5k mod 8) eighths (half a period late from the falling edge where the phase is four eighths or more, dly equal to the rest at each release, dly settled a cycle or more before it and never moving while a select is high, and the model's switch turning on at exactly that phase, with its release delays set to exact eighths), each interval's count against the model's edge-timed interval within one clock (one clock plus the 10 ns of chatter in the chatter case), each phase sum within one count of its edge-timed sum, DONE and BUSY, FAULT at its time-out for an open sensor, an open reference, a shorted sensor, a shorted CX and a missing LO, intervals of exactly 7 counts (FAULT) and 8 counts (a whole conversion of 64 counts a phase) from scripted comparator edges (design review C5), `start` while busy, and a reset in the middle of a conversion. With the release phase computed as k in place of 5k mod 8, or the shortest interval set to 7, the testbench reports failures (copies of the control run once by hand).
+The control's testbench (tests/logic/krait_control_tb.sv) runs krait_control around the timed model, with the model's noise off: three conversions at 10, 30 and 75 kOhm (the last with comparator chatter injected on the model's outputs, and the 30 kOhm one with `start` held high), the order S R R S, the 256-cycle wake-up, the release of every interval at its phase of (5k mod 8) eighths (half a period late from the falling edge where the phase is four eighths or more, dly equal to the rest at each release, dly settled a cycle or more before it and never moving while a select is high, and the model's switch turning on at exactly that phase, with its release delays set to exact eighths), each interval's count against the model's edge-timed interval within one clock (one clock plus the 10 ns of chatter in the chatter case), each phase sum within one count of its edge-timed sum, DONE and BUSY, FAULT at its time-out for an open sensor, an open reference, a shorted sensor, a shorted CX and a missing LO, intervals of exactly 7 counts (FAULT) and 8 counts (a whole conversion of 64 counts a phase) from scripted comparator edges (design review C5), `start` while busy, and a reset in the middle of a conversion. With the release phase computed as k in place of 5k mod 8, or the shortest interval set to 7, the testbench reports failures (copies of the control run once).
 
 The flow (`make flow`, flow/) runs the stock OpenROAD flow on sg13g2_stdcell with the slow and fast Liberty corners, then times the routed design one corner at a time with a 5% derate on cell and wire delays. Its nominal extraction is scaled by 1.12 at slow and 0.88 at fast, a little beyond the kit's minimum and maximum rule sets. The worst slack at both corners is a hold path.
 
@@ -316,7 +316,7 @@ The flow (`make flow`, flow/) runs the stock OpenROAD flow on sg13g2_stdcell wit
 | Ladder taps swapped at the comparators in the top cell's wiring (krait_core.toml) | tests/faults/swapped_taps.patch | LVS | |
 | RREF route drawn up beside the CX riser and over the CX strap (krait_core.toml) | tests/faults/long_reference_route.patch | core_pin_difference | 11.0 fF |
 
-In the `make test` on 919c829 the narrow-switch fault's 30 kOhm run stopped with "Timestep too small", so the fault was not counted as caught there. A patched copy of 346634b, which tried a teraohm shunt on every node before trtol=1 replaced it, completed all three runs (`signoff sim signoff/krait.toml ratio --corner tt --at rsens=10k,30k,75k`, run once by hand) and read 0.998%, 0.192% and 0.085%, so ratio_typ fails at 10 kOhm.
+In the `make test` on 919c829 the narrow-switch fault's 30 kOhm run stopped with "Timestep too small", so the fault was not counted as caught there. A patched copy of 346634b, which tried a teraohm shunt on every node before trtol=1 replaced it, completed all three runs (`signoff sim signoff/krait.toml ratio --corner tt --at rsens=10k,30k,75k`, run once) and read 0.998%, 0.192% and 0.085%, so ratio_typ fails at 10 kOhm.
 
 The narrow switch reaches the model through its characterisation. In a copy of e2a3e7f with the patch applied, the `model` bench at tt characterised the switch at 98.0 Ohm against 17.6 Ohm, and the model's ratio error at 10 kOhm moved from +0.204% to +0.602%, so that fault moves a figure of the model. The model now takes each channel's switch apart, and that run was not repeated. The patched layout passes LVS but has four Metal1 spacing errors next to the narrow device, which the models configuration does not check.
 
