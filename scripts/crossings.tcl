@@ -42,7 +42,7 @@ set benches {
     switch {{}} {ron_s ron_r ron_pre pre_err_mv pre_settle_ns leak_na c_rsns_ff c_rref_ff gap_min_ns events_found}
     ratio {10k 75k} {error_pct error_signed_pct precharge_hi_ns}
     release {{}} {step_min_ns step_max_ns delay_s0_ns delay_s3_ns delay_r0_ns delay_r3_ns turnoff_ns gap_ns}
-    powerdown {{}} {idd_off_na outputs_high outputs_low_us vh_off_mv vl_off_mv}
+    powerdown {{}} {current_ua outputs_high outputs_low_us hi_off_mv lo_off_mv vh_off_mv vl_off_mv}
 }
 
 # Only the benches named on the command line, if any

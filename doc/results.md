@@ -1,6 +1,6 @@
 # Results
 
-The sign-off runs simulate krait_core as extracted from its layout (capacitance only), with the bias, ladder and capacitor still schematic and carrying their estimated wire loads. Runs named `make test` are `signoff run signoff/krait.toml` and `signoff run signoff/krait_core.toml` on commit 919c829 in the work tree (2026-12-21), whose logs are under build/signoff/NAME/spec/BENCH/POINT/. That run had other runs beside it. Three of its transistor runs stopped with "Timestep too small" (a mismatch sample, a shift run and the narrow-switch fault's 30 kOhm run), which the ratio and shift benches' trtol=1 of commit 64d37ee mends (doc/failures.md). The mismatch and shift figures below come from `signoff sim` on 64d37ee, named with each. Runs named `make review-*` are recorded runs outside CI, one bench at one corner each through `scripts/sim.tcl`, on the schematics of the commit named with them.
+The sign-off runs simulate krait_core as extracted from its layout (capacitance only), with the bias, ladder and capacitor still schematic and carrying their estimated wire loads. Runs named `make test` are the `signoff run signoff/krait.toml` and `signoff run signoff/krait_core.toml` of `.ci/run` in a fresh clone of a43b774 with nothing else running (Run times), whose logs are under build/signoff/NAME/spec/BENCH/POINT/. Runs named `make review-*` are recorded runs outside CI, one bench at one corner each through `scripts/sim.tcl`, on the schematics of the commit named with them.
 
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs).
 
@@ -10,22 +10,22 @@ Signed ratio error of one sensor and one reference interval, timed from the HI a
 
 | Corner | 10 kOhm | 30 kOhm | 75 kOhm |
 |---|---|---|---|
-| tt | +0.194% | -0.075% | -0.191% |
-| slow | +0.217% | -0.088% | -0.226% |
-| fast | +0.231% | -0.076% | -0.169% |
+| tt | +0.192% | -0.073% | -0.189% |
+| slow | +0.214% | -0.084% | -0.223% |
+| fast | +0.229% | -0.075% | -0.167% |
 
 The error changes sign between 10 and 75 kOhm, as the budget expects, since every term vanishes at Rsens = Rref. At 10 kOhm most of it is series resistance: the select switch and the pins' 10 Ohm add to the sensor's 10 kOhm a larger share than to the reference's 20 kOhm.
 
-Mismatch, 20 fixed-seed samples at tt and 10 kOhm (`signoff sim signoff/krait.toml ratio --corner tt --at rsens=10k --samples 20` on 64d37ee): 0.166% to 0.226% (sample 17), limit 1.2%.
+Mismatch, 20 fixed-seed samples at tt and 10 kOhm (`make test`): 0.151% to 0.231% (sample 20), limit 1.2%.
 
-Supply shift, ratio at 1.32 V against 1.08 V, tt process (`signoff sim signoff/krait.toml shift` at both temperatures and three sensors, on 64d37ee):
+Supply shift, ratio at 1.32 V against 1.08 V, tt process (`make test`):
 
 | Temperature | 10 kOhm | 30 kOhm | 75 kOhm |
 |---|---|---|---|
-| -40 C | 0.042% | 0.016% | 0.036% |
-| 125 C | 0.022% | 0.009% | 0.017% |
+| -40 C | 0.042% | 0.016% | 0.037% |
+| 125 C | 0.023% | 0.009% | 0.016% |
 
-The ratio and shift benches take their largest time step from the parameter tmax, 0.5 ns. At tt and 75 kOhm on the schematics of 975dc22, `tclsh scripts/sim.tcl bench/ratio.sp ... rsens=75k tmax=0.1n` read -0.15376% against -0.15444% at 0.5 ns, so the step costs under 0.001%. Both benches run with trtol=1, since the comparators' edges stopped some runs at the default (doc/failures.md).
+The ratio and shift benches start at the operating point with EN high and CX at 0 V, and precharge 20 ns later, since the `startup` and `conversion` benches show the bias waking (design review E2). Each run prints the supply current at its start and its drift until the first precharge, which shows that the operating point converged: 144.10, 94.18 and 234.99 uA at tt, slow and fast at 10 kOhm, drifting by at most 0.010% (`make test`), against 144.10, 94.18 and 234.28 uA a microsecond after a wake-up from 0 V (copies of the ratio bench, run once). The largest time step, tmax, is 2 ns, where it was 0.5 ns. The signed errors above moved by 0.005% or less from those of the `.ci/run` of 63ba44e at 0.5 ns with the wake-up (+0.196%, -0.075% and -0.191% at tt, +0.219% at slow and 10 kOhm), with the comparators' power-down hold (under 0.002%) included. Both benches run with trtol=1, since the comparators' edges stopped some runs at the default (doc/failures.md).
 
 ## Whole circuit
 
@@ -33,11 +33,11 @@ krait_macro with krait_control in d_cosim, sixteen intervals at 10 kOhm (`conver
 
 | Corner | Ratio error (edges) | Count-ratio error | COUNT_S / COUNT_R | Worst count against edges | Supply current | Energy | DONE at |
 |---|---|---|---|---|---|---|---|
-| tt | 0.196% | 0.221% | 453 / 904 | 0.59 clock | 173.7 uA | 2.16 nJ | 10.43 us |
-| slow | 0.217% | 0.100% | 500 / 999 | 0.79 clock | 122.3 uA | 1.47 nJ | 11.21 us |
-| fast | 0.229% | 0.124% | 405 / 809 | 0.76 clock | 257.4 uA | 3.25 nJ | 9.64 us |
+| tt | 0.195% | 0.221% | 453 / 904 | 0.59 clock | 173.7 uA | 2.16 nJ | 10.43 us |
+| slow | 0.217% | 0.200% | 500 / 998 | 0.79 clock | 122.3 uA | 1.47 nJ | 11.21 us |
+| fast | 0.229% | 0.124% | 405 / 809 | 0.76 clock | 257.3 uA | 3.25 nJ | 9.64 us |
 
-The count-ratio row of the project's own (0.6%) holds with room at every corner, where the two release phases of the last landing read 0.000%, 0.402% and 0.990% (design review C1). At tt the average current is 173.7 uA against 165.8 uA in the last landing, over a conversion that the shorter wake-up makes 3.0 us shorter (DONE at 10.43 us against 13.48 us). The supply-current row is set at tt (240 uA). At the fast corner the constant-gm bias runs at 8.35 uA against 5.15 uA at tt, and the average is 257 uA (design review W5).
+The bench now runs its analog part at the trtol of 1 that ngspice sets where XSPICE parts are present, in place of 7 (design review D3). At slow the reference sum moved from 999 to 998 and the count-ratio error from 0.100% to 0.200%, against the `.ci/run` of 63ba44e at trtol 7, and the other figures moved by under 0.002% or 0.01 clock. The count-ratio row of the project's own (0.6%) holds with room at every corner, where the two release phases of an earlier landing read 0.000%, 0.402% and 0.990% (design review C1). At tt the average current is 173.7 uA against 165.8 uA in the last landing, over a conversion that the shorter wake-up makes 3.0 us shorter (DONE at 10.43 us against 13.48 us). The supply-current row is set at tt (240 uA). At the fast corner the constant-gm bias runs at 8.35 uA against 5.15 uA at tt, and the average is 257 uA (design review W5).
 
 ### Precharge
 
@@ -106,11 +106,13 @@ HI and LO inside krait_core, on the real bias and ladder with the 10 kOhm discha
 
 | Corner | d_HI | d_LO | d_LO - d_HI | VL at rest / at crossing | Supply current |
 |---|---|---|---|---|---|
-| tt | 5.48 ns | 5.01 ns | -0.46 ns | 302.1 / 301.7 mV | 141.4 uA |
-| slow | 7.67 ns | 9.23 ns | +1.56 ns | 271.9 / 271.6 mV | 94.0 uA |
-| fast | 2.13 ns | 0.42 ns | -1.71 ns | 333.3 / 332.8 mV | 221.1 uA |
+| tt | 5.51 ns | 5.04 ns | -0.47 ns | 302.1 / 301.7 mV | 141.4 uA |
+| slow | 7.72 ns | 9.27 ns | +1.55 ns | 271.9 / 271.6 mV | 94.0 uA |
+| fast | 2.15 ns | 0.44 ns | -1.71 ns | 333.3 / 332.8 mV | 221.1 uA |
 
-The same bench in signoff/krait_core.toml (row core_delay, `make test`) runs on the same extraction, with the flip-flop loads extracted too, and its delays agree within 0.01 ns (worst 9.24 ns, LO at slow, same run).
+The summing node's power-down hold (Power-down, below) adds its drain and wiring to X, and the delays grew by 20 to 46 ps, alike in HI and LO, against the `.ci/run` of 63ba44e. The bench starts at its operating point and precharges 20 ns later, where it waited 2.5 us for the bias before.
+
+The same bench in signoff/krait_core.toml (row core_delay, `make test`) runs on the same extraction, with the flip-flop loads extracted too, and its delays agree within 0.01 ns (worst 9.28 ns, LO at slow, same run).
 
 With the 75 kOhm slope (`signoff sim signoff/krait.toml comparator --corner tt,slow,fast --at rsens=75k` on commit b03c90d, with the bench's earlier 0.2 ns step, extracted core, outside CI), where the slope at VL is 0.2 mV/ns and 1 mV of offset moves an edge by 5 ns:
 
@@ -142,30 +144,27 @@ Design review R1, both comparators at tt process with 1.32 V and 125 C (`make re
 
 ## Comparator noise
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the comparator noise is an estimate from .noise. bench/model_noise.sp finds each comparator's DC trip point, takes the input-referred density there, and integrates it from 1 kHz to B = 1/(2 t_d), where t_d is the comparator's delay from CX crossing its own DC trip point to the output edge at the 10 or the 75 kOhm slope. That delay leaves out the offset over the slope, which is negative at fast, and it is longer at the slower slope, as the comparator's response is. The deck integrates the spectrum itself, since ngspice's integrated figure is not the integral of its own spectrum (doc/failures.md).
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the comparator noise is an estimate from .noise. bench/model_noise.sp finds each comparator's DC trip point, takes the input-referred density there, and integrates it from 18 kHz to B = 1/(2 t_d), where t_d is the comparator's delay from CX crossing its own DC trip point to the output edge at the 10 or the 75 kOhm slope. The lower end is 1/(2 x 27.7 us), the longest conversion (75 kOhm at slow). Noise slower than that is common to a whole conversion, and it cancels in the ratio like a threshold shift, so it is not counted as edge jitter (design review D5). The integral started at 1 kHz before, and the move lowered the four figures by 1 to 3% (`enob` bench at slow, below). The deck integrates the spectrum itself, since ngspice's integrated figure is not the integral of its own spectrum (doc/failures.md).
 
-On the schematics (`make jitter` on 978f1fb), input-referred rms and band:
+The transient check (bench/comparator_jitter.sp, `make jitter`, scripts/jitter.tcl) drives each comparator, on the real bias and ladder and loaded by a flip-flop, with 30 ramps of the CX slope at its threshold, with seeded trrandom noise of the .noise density in series with its input, and takes the rms spread of the output edges. The estimate is the noise over the slope. `make jitter` on 5a1df9d (schematics, 31 min 44 s alone, two runs at a time):
 
-| Corner | HI, 10 kOhm slope | HI, 75 kOhm | LO, 10 kOhm | LO, 75 kOhm |
-|---|---|---|---|---|
-| tt | 0.506 mV, 139 MHz | 0.446 mV, 108 MHz | 0.290 mV, 137 MHz | 0.264 mV, 112 MHz |
-| slow | 0.450 mV, 110 MHz | 0.369 mV, 72 MHz | 0.244 mV, 103 MHz | 0.203 mV, 71 MHz |
-| fast | 0.569 mV, 168 MHz | 0.518 mV, 139 MHz | 0.336 mV, 161 MHz | 0.307 mV, 132 MHz |
+| Corner | Slope | HI noise, band | LO noise, band | HI, estimate / measured | LO, estimate / measured |
+|---|---|---|---|---|---|
+| tt | 10 kOhm | 0.503 mV, 139 MHz | 0.287 mV, 137 MHz | 116 / 94 ps | 197 / 162 ps |
+| tt | 75 kOhm | 0.442 mV, 108 MHz | 0.260 mV, 113 MHz | 764 / 592 ps | 1338 / 1130 ps |
+| slow | 10 kOhm | 0.446 mV, 109 MHz | 0.241 mV, 103 MHz | 126 / 124 ps | 202 / 189 ps |
+| slow | 75 kOhm | 0.364 mV, 72 MHz | 0.199 mV, 71 MHz | 768 / 606 ps | 1247 / 1010 ps |
+| fast | 10 kOhm | 0.565 mV, 168 MHz | 0.333 mV, 161 MHz | 107 / 76 ps | 187 / 139 ps |
+| fast | 75 kOhm | 0.513 mV, 139 MHz | 0.302 mV, 132 MHz | 727 / 577 ps | 1272 / 1064 ps |
 
-These are about twice the earlier figure (output noise over the DC gain, 0.139 mV at slow), which stopped at the first stage's pole (design review C2). On the extracted core the delays are longer and the bands narrower, so the `enob` bench at slow reads 0.395 mV (HI) and 0.209 mV (LO) at the 10 kOhm slope, over bands of 80 and 75 MHz (`make test`).
+The measured jitter is 0.71 to 0.98 of the estimate, so B = 1/(2 t_d) sets the band a little wide, and the estimate that the `enob` bench uses is on the pessimistic side. With 30 edges each measured figure is good to about 13%. `make jitter` now fails when any ratio leaves 0.6 to 1.1, a band that every ratio of that run meets (the run itself held the wider 0.55 to 1.4 of its commit). With the noise source off the edges move by 0.2 to 0.8 ps, and with the noise doubled the jitter grows by 1.78 to 2.11 times (both at tt, in the same target, which fails when either check is missed).
 
-The transient check (bench/comparator_jitter.sp, `make jitter`, scripts/jitter.tcl) drives each comparator, on the real bias and ladder and loaded by a flip-flop, with 30 ramps of the CX slope at its threshold, with seeded trrandom noise of the .noise density in series with its input, and takes the rms spread of the output edges. The estimate is the noise over the slope. `make jitter` on 978f1fb (schematics, 31 min 9 s, two runs at a time):
+On the extracted core the delays are longer and the bands narrower. The `enob` bench at slow (`signoff sim signoff/krait.toml enob --corner slow`, once on 63ba44e and once with the 18 kHz start of 1077e00) read:
 
-| Corner | Slope | HI, estimate / measured | LO, estimate / measured |
-|---|---|---|---|
-| tt | 10 kOhm | 117 / 94 ps | 199 / 162 ps |
-| tt | 75 kOhm | 771 / 593 ps | 1357 / 1130 ps |
-| slow | 10 kOhm | 127 / 124 ps | 204 / 189 ps |
-| slow | 75 kOhm | 777 / 606 ps | 1270 / 1009 ps |
-| fast | 10 kOhm | 108 / 76 ps | 189 / 139 ps |
-| fast | 75 kOhm | 734 / 577 ps | 1291 / 1062 ps |
-
-The measured jitter is 0.70 to 0.97 of the estimate everywhere, so B = 1/(2 t_d) sets the band a little wide, and the estimate that the `enob` bench uses is on the pessimistic side. With 30 edges each measured figure is good to about 13%. With the noise source off the edges move by 0.2 to 0.7 ps, and with the noise doubled the jitter grows by 1.78 to 2.11 times (both at tt, in the same target, which fails when either check is missed).
+| Integral from | ENOB | HI, 10 kOhm | HI, 75 kOhm | LO, 10 kOhm | LO, 75 kOhm |
+|---|---|---|---|---|---|
+| 1 kHz | 8.62 bit | 0.3954 mV | 0.3157 mV | 0.2090 mV | 0.1686 mV |
+| 18 kHz | 8.644 bit | 0.3913 mV | 0.3106 mV | 0.2054 mV | 0.1642 mV |
 
 The model takes the four noise figures at each corner from the `enob` bench. At a crossing of slope s it interpolates the comparator's noise between its two figures as a power law of the slope, and its jitter is that noise over s.
 
@@ -173,13 +172,30 @@ The model takes the four noise figures at each corner from the `enob` bench. At 
 
 From a 10 us supply ramp with every node at 0 V, and from an EN step at steady supply, with krait_core as load (`startup` bench, `make test`).
 
-| Corner | Settling (ramp, EN step) | Reference current | Start-up device, settled | VH / VL |
-|---|---|---|---|---|
-| tt | 0, 0.19 us | 5.15 uA | 3.4e-17 A | 0.897 / 0.302 V |
-| slow | 0, 0.25 us | 3.39 uA | 7.7e-24 A | 0.807 / 0.272 V |
-| fast | 0, 0.17 us | 8.35 uA | 5.4e-13 A | 0.988 / 0.333 V |
+| Corner | Settling (ramp, EN step) | Taps within 0.1% after EN | Reference current | Start-up device, settled | VH / VL |
+|---|---|---|---|---|---|
+| tt | 0, 0.19 us | 60 ns | 5.15 uA | 3.4e-17 A | 0.897 / 0.302 V |
+| slow | 0, 0.25 us | 103 ns | 3.39 uA | 7.7e-24 A | 0.807 / 0.272 V |
+| fast | 0, 0.17 us | 75 ns | 8.35 uA | 5.4e-13 A | 0.988 / 0.333 V |
 
-The bias current tracks the 10 us ramp and is inside its 2% band when the ramp ends, so the ramp's settling reads 0. The worst settling, 0.25 us at slow, is under the 0.5 us of the project's own row bias_settling and a quarter of the 256-cycle wake-up (design review B1). The release delay draws nothing from IBN and IBP, so the bias's load is unchanged.
+The bias current tracks the 10 us ramp and is inside its 2% band when the ramp ends, so the ramp's settling reads 0. The worst settling, 0.25 us at slow, is under the 0.5 us of the project's own row bias_settling and a quarter of the 256-cycle wake-up (design review B1). The release delay draws nothing from IBN and IBP, so the bias's load is unchanged. With EN low the ladder's bottom is held at VSS, so both taps start from 0 V at wake-up, and they are within 0.1% of their final values 103 ns after EN at the worst corner, a tenth of the wake-up.
+
+## Power-down
+
+With EN low the ladder was opened at both ends, so its tap capacitors shared their charge through the string and both taps settled near VDD/2, the switching point of each comparator's pair-select inverter, and each comparator's summing node floated up until HI and LO read high (design review D2). An NMOS on ENB (0.3/0.13 um) now holds the ladder's bottom at VSS, and each comparator holds its summing node at VSS while the bias is off: an inverter supplied from the PMOS cascode bias and driven by the NMOS one turns on a small pull-down on X once ncas falls, and while the bias runs pcas sits less than a threshold above ncas, so the hold is off at every corner.
+
+The `powerdown` bench (bench/powerdown.sp) precharges CX, runs one sensor interval with EN high, and lets EN and SEL_S fall together, as at the end of a conversion. It averages the supply current over the last 100 us of the 200 us after EN falls and reads HI and LO there. The same bench ran once on the schematics of 63ba44e, before the repair (`tclsh scripts/sim.tcl bench/powerdown.sp` with the deck of 39a6e24), and in `make test` on the extracted core after it:
+
+| Corner | Before: current, HI and LO, taps | After: current | HI, LO | Taps |
+|---|---|---|---|---|
+| tt | 7.29 uA, both high, 0.607 V | 0.020 uA | both low | 0.01 mV |
+| slow | 1.12 uA, both high, 0.537 V | 0.027 uA | both low | 0.00 mV |
+| fast | 5.78 uA, both high, 1.271 V | 4.100 uA | both low | 3.9 mV |
+
+The row powerdown_current of the project's own holds the current to 2 uA at every corner, and the row powerdown_outputs holds HI and LO low. The fast corner misses 2 uA and stands open in signoff/pending. An operating point of the blocks with EN low at fast (a scratch deck of the schematics, run once) puts 3.19 uA in krait_switch and 0.41 uA in each comparator. Of the switch's share, 2.1 uA flows in the lower devices of the two T-switches, whose middle nodes are held at VDD while they are off, so each 80 um device has the supply across it at 125 C, and 1.1 uA in the release line's inverters. The same T-switch current flows in the idle channel during a conversion, where it is harmless. HI and LO fall 0.05, 0.47 and 0.03 us after EN at tt, slow and fast, where the timed model drops them at once.
+
+@@PDCROSS@@
+
 
 ## Core loads
 
@@ -193,7 +209,7 @@ Capacitance on CX, RSNS and RREF with every switch off, extracted core (`loads` 
 
 RSNS and RREF now leave the core as mirror images (design review C3), and the row core_pin_difference of the project's own holds their difference under 5 fF at every corner (C4). The last landing's core, whose RREF left through a Via2 and Via3 stack and Metal4 while RSNS left on Metal3, read 0.84 fF. The release cell sits 8 um from the reference channel, beyond the extraction's coupling halo, and CX carries 21 fF more than before, from the select tracks and the longer CX strap over the wider core.
 
-The planted fault long_reference_route draws the RREF route up beside the CX riser and over the CX strap for 14 um, and the row reads 11.0 fF at every corner under it (`make test`).
+The planted fault reference_exit_beside_cx takes RREF across on Metal3 and down on Metal4 beside the CX riser, 0.21 um from it, to a pin next to CX, and the row reads 5.13 fF at every corner under it (`make test`). That is only 3% over the row's 5 fF: shorter or wider-spaced versions of the same route read 3.4 to 4.8 fF (2 to 3.12 um wide, 0.21 to 0.3 um from the riser, copies of the patch on 5a1df9d) and pass, so a route of that kind beside CX is caught only when it runs the riser's whole height at minimum spacing (design review D6).
 
 ### Pin paths
 
@@ -226,9 +242,9 @@ The `model` bench characterises the blocks at its corner through the sign-off's 
 
 | Corner | 10 kOhm, transistors / model | 30 kOhm | 75 kOhm | 10 kOhm, RSNS route 0.2 pF | Worst difference |
 |---|---|---|---|---|---|
-| tt | +0.194% / +0.204% | -0.075% / -0.073% | -0.191% / -0.188% | -0.775% / -0.767% | 0.0096% |
-| slow | +0.217% / +0.241% | -0.088% / -0.084% | -0.226% / -0.207% | -0.663% / -0.645% | 0.0240% |
-| fast | +0.231% / +0.229% | -0.076% / -0.075% | -0.169% / -0.161% | -0.842% / -0.847% | 0.0081% |
+| tt | +0.192% / +0.203% | -0.073% / -0.072% | -0.189% / -0.185% | -0.778% / -0.769% | 0.0103% |
+| slow | +0.214% / +0.239% | -0.084% / -0.084% | -0.223% / -0.206% | -0.668% / -0.646% | 0.0247% |
+| fast | +0.229% / +0.227% | -0.075% / -0.075% | -0.167% / -0.160% | -0.846% / -0.849% | 0.0077% |
 
 The unequal route moves the ratio by about -1%, the -dC/C of 0.2 pF on 20 pF, and the model follows the transistors within 0.02% there.
 
@@ -237,18 +253,18 @@ The characterised parameters (parameters.txt in each run folder). The offset and
 | Parameter | tt | slow | fast |
 |---|---|---|---|
 | k_hi, k_lo | 0.7475, 0.2518 | 0.7471, 0.2518 | 0.7482, 0.2525 |
-| HI delay at the 10 / 75 kOhm slope | 5.64 / 12.51 ns | 7.83 / 21.81 ns | 2.30 / -7.57 ns |
-| LO delay at the 10 / 75 kOhm slope | 5.24 / 8.30 ns | 9.45 / 31.63 ns | 0.70 / -21.18 ns |
-| HI offset, fixed delay | +4.57 mV, 4.58 ns | +7.62 mV, 5.67 ns | -7.97 mV, 3.82 ns |
-| LO offset, fixed delay | +0.68 mV, 4.77 ns | +4.07 mV, 6.03 ns | -5.96 mV, 4.08 ns |
+| HI delay at the 10 / 75 kOhm slope | 5.67 / 12.55 ns | 7.88 / 21.88 ns | 2.33 / -7.54 ns |
+| LO delay at the 10 / 75 kOhm slope | 5.27 / 8.34 ns | 9.50 / 31.70 ns | 0.72 / -21.14 ns |
+| HI offset, fixed delay | +4.57 mV, 4.60 ns | +7.63 mV, 5.72 ns | -7.97 mV, 3.84 ns |
+| LO offset, fixed delay | +0.69 mV, 4.80 ns | +4.07 mV, 6.07 ns | -5.96 mV, 4.09 ns |
 | c_x (CX route included) | 20.52 pF | 22.52 pF | 18.51 pF |
 | c_idle | 51.4 fF | 52.1 fF | 50.8 fF |
-| i_leak (drawn from CX) | +0.145 nA | +0.001 nA | -6.031 nA |
+| i_leak (drawn from CX) | -0.002 nA | -0.000 nA | -6.031 nA |
 | r_precharge | 225 Ohm | 356 Ohm | 181 Ohm |
 | r_switch_s, r_switch_r | 17.57, 17.57 Ohm | 19.85, 19.85 Ohm | 19.88, 19.88 Ohm |
 | release_0 to release_3 | 1.14, 1.59, 2.04, 2.49 ns | 1.85, 2.46, 3.07, 3.67 ns | 0.79, 1.18, 1.56, 1.95 ns |
 
-The two switch resistances are equal to the digits shown because the capacitance-only extraction carries no wire resistance and the two T-switches are the same devices. Their paths differ by the wiring, which `make rc-paths` measures (Core loads, above). The release steps are 0.45 ns at tt, 0.61 ns at slow and 0.39 ns at fast on the extracted macro.
+The two switch resistances are equal to the digits shown because the capacitance-only extraction carries no wire resistance and the two T-switches are the same devices. Their paths differ by the wiring, which `make rc-paths` measures (Core loads, above). The release steps are 0.45 ns at tt, 0.61 ns at slow and 0.39 ns at fast on the extracted macro. The characterisation decks start at their operating point with EN high, and i_leak at tt, which read +0.145 nA while CX still settled after a start from 0 V, now reads -0.002 nA (doc/failures.md).
 
 The offsets include each comparator's own offset and the kickback on its tap. At fast they are negative, so both comparators trip ahead of their resting taps. The model's defaults are the tt column, and its noise defaults the `enob` bench's at tt (`make resolution`).
 
@@ -260,10 +276,10 @@ The `enob` bench at slow characterises the blocks as the `model` bench does, est
 
 | Figure | Value |
 |---|---|
-| ENOB | 8.62 bit (limit 7.0, stretch 8.0) |
-| RMS error after the best-fit line | 47.6 Ohm |
+| ENOB | 8.61 bit (limit 7.0, stretch 8.0) |
+| RMS error after the best-fit line | 48.0 Ohm |
 | Worst count-ratio error over the 200 values | 0.400% |
-| Comparator noise, rms, HI and LO at the 10 kOhm slope | 0.395 and 0.209 mV |
+| Comparator noise, rms, HI and LO at the 10 kOhm slope | 0.390 and 0.205 mV |
 
 The ENOB is now set by the comparator noise. With the same parameters and the noise set to zero (bench/model_enob_tb.sv compiled once with the control of 919c829, outside the sign-off), the record gives 10.35 bit and 14.3 Ohm rms, and with the two release phases of the last landing (its control, given a dly output held at 0) 9.15 bit noiseless and 8.50 bit with the noise. The eight phases are worth 1.2 bit of quantisation, and the noise, about twice the last landing's estimate, takes most of it back: an edge within the jitter of a clock edge flips a whole count, and with eight phases some edge of every sum sits near one.
 
@@ -279,7 +295,7 @@ The ENOB is now set by the comparator noise. With the same parameters and the no
 
 From `make resolution` on bc4b4f4 (24 min 5 s in the work tree, with the mismatch and shift runs beside it). Its record was written again with `--record-only` after the script stopped on the exit status of the conversion runs, which signoff sim gives as 1 because the supply-current row, set at tt, misses its 240 uA at fast. The script now reads every figure and ignores that status.
 
-The worst count-ratio error is under the 0.5% that we aimed at at every corner. ENOB misses the 9 bit aimed at, at every corner, and the energy a conversion step misses 2.8 pJ at tt, both because of the comparator noise above. The noise figure is an estimate that the transient check finds 0.70 to 0.97 times pessimistic, and lowering it means lowering the comparators' input noise, which this issue did not do.
+The worst count-ratio error is under the 0.5% that we aimed at at every corner. ENOB misses the 9 bit aimed at, at every corner, and the energy a conversion step misses 2.8 pJ at tt, both because of the comparator noise above. The noise figure is an estimate that the transient check finds 0.70 to 0.97 times pessimistic, and lowering it means lowering the comparators' input noise, which has not been done.
 
 ## Drift
 
@@ -302,7 +318,16 @@ A drift common to both resistors, as of the capacitor, cancels in S R R S to 1/1
 | flow_slack_fast: the same, fast corner | 0.064 ns (hold) | `flow` bench, `make test` |
 | flow_violations: routing and antenna violations | 0 | `flow` bench, `make test` |
 
-The control's testbench (tests/logic/krait_control_tb.sv) runs krait_control around the timed model, with the model's noise off: three conversions at 10, 30 and 75 kOhm (the last with comparator chatter injected on the model's outputs, and the 30 kOhm one with `start` held high), the order S R R S, the 256-cycle wake-up, the release of every interval at its phase of (5k mod 8) eighths (half a period late from the falling edge where the phase is four eighths or more, dly equal to the rest at each release, dly settled a cycle or more before it and never moving while a select is high, and the model's switch turning on at exactly that phase, with its release delays set to exact eighths), each interval's count against the model's edge-timed interval within one clock (one clock plus the 10 ns of chatter in the chatter case), each phase sum within one count of its edge-timed sum, DONE and BUSY, FAULT at its time-out for an open sensor, an open reference, a shorted sensor, a shorted CX and a missing LO, intervals of exactly 7 counts (FAULT) and 8 counts (a whole conversion of 64 counts a phase) from scripted comparator edges (design review C5), `start` while busy, and a reset in the middle of a conversion. With the release phase computed as k in place of 5k mod 8, or the shortest interval set to 7, the testbench reports failures (copies of the control run once).
+The control's testbench (tests/logic/krait_control_tb.sv) runs krait_control around the timed model, with the model's noise off: three conversions at 10, 30 and 75 kOhm (the last with comparator chatter injected on the model's outputs, and the 30 kOhm one with `start` held high), the order S R R S, the 256-cycle wake-up, the release of every interval at its phase of (5k mod 8) eighths (half a period late from the falling edge where the phase is four eighths or more, dly equal to the rest at each release, dly settled a cycle or more before it and never moving while a select is high, and the model's switch turning on at exactly that phase, with its release delays set to exact eighths), each interval's count against the model's edge-timed interval within one clock (one clock plus the 10 ns of chatter in the chatter case), each phase sum within one count of its edge-timed sum, DONE and BUSY, FAULT at its time-out for an open sensor, an open reference, a shorted sensor, a shorted CX and a missing LO, intervals of exactly 7 counts (FAULT) and 8 counts (a whole conversion of 64 counts a phase) from scripted comparator edges (design review C5), `start` while busy, and a reset in the middle of a conversion. With the shortest interval set to 7 the testbench reports failures (a copy of the control run once).
+
+With the release delays characterised on the extracted macro at slow (1.850, 2.459, 3.067 and 3.668 ns) and fast (0.787, 1.176, 1.563 and 1.949 ns), the testbench also runs the control around the model over 202 sensor values from 10 to 12 kOhm at each corner and holds every phase sum to the bound of that corner, 1 + 8E/T clock periods, where E is the spread of the delays about exact eighths (records::phase_bound, design review D1). On 2f651d2 (`tclsh scripts/logic.tcl`) no sum missed its bound:
+
+| Corner | Bound | Worst sensor sum | Sums one count or more off |
+|---|---|---|---|
+| slow | 1.636 counts | -1.271 at 10.69 kOhm | 11 of 202 |
+| fast | 1.676 counts | -1.427 at 10.76 kOhm | 15 of 202 |
+
+The reference sum stays within 0.065 count of its edge-timed sum, since the reference stays at 20 kOhm. A copy of the control with the release phase computed as k in place of 5k mod 8 fails the per-interval checks (6564 failures, time off before release and switch-on time), but not the bound, since the eight intervals of a sum are released at the same eight eighths in another order. With the interval index in place of k, and the testbench's expectations changed to match, the bound check and the exact-eighths check report 64 failures (copies run once). The reset test connects dly, and a copy of the control without dly's reset reads one unknown output (design review D5).
 
 The flow (`make flow`, flow/) runs the stock OpenROAD flow on sg13g2_stdcell with the slow and fast Liberty corners, then times the routed design one corner at a time with a 5% derate on cell and wire delays. Its nominal extraction is scaled by 1.12 at slow and 0.88 at fast, a little beyond the kit's minimum and maximum rule sets. The worst slack at both corners is a hold path.
 
@@ -314,7 +339,7 @@ The flow (`make flow`, flow/) runs the stock OpenROAD flow on sg13g2_stdcell wit
 | Comparator PMOS tail of one bias unit where nine are meant, schematic and layout alike | tests/faults/pmos_tail_one_unit.patch | comparator_delay | delay over 12 ns |
 | Lower device of the sensor T-switch at a tenth of its width, schematic and layout alike | tests/faults/narrow_sensor_switch.patch | ratio_typ | 0.998% at 10 kOhm |
 | Ladder taps swapped at the comparators in the top cell's wiring (krait_core.toml) | tests/faults/swapped_taps.patch | LVS | |
-| RREF route drawn up beside the CX riser and over the CX strap (krait_core.toml) | tests/faults/long_reference_route.patch | core_pin_difference | 11.0 fF |
+| RREF exit taken the short way down beside the CX riser, connected and LVS-clean (krait_core.toml) | tests/faults/reference_exit_beside_cx.patch | core_pin_difference | 5.13 fF |
 
 In the `make test` on 919c829 the narrow-switch fault's 30 kOhm run stopped with "Timestep too small", so the fault was not counted as caught there. A patched copy of 346634b, which tried a teraohm shunt on every node before trtol=1 replaced it, completed all three runs (`signoff sim signoff/krait.toml ratio --corner tt --at rsens=10k,30k,75k`, run once) and read 0.998%, 0.192% and 0.085%, so ratio_typ fails at 10 kOhm.
 
@@ -442,20 +467,52 @@ At the end of precharge CX was within 1 uV of VDD at every crossing, and every s
 
 ## Run times
 
+### make test
+
+Each bench's minutes are summed over its runs in `.ci/run`, from the time each run's command was written (run.log.cmd or command.log.cmd) to the last write of its log, a fault's build counting as one run. Both rows of figures come from `.ci/run` in a fresh clone with shared/ beside it, HOME unset and nothing else running on 8 cores: before the changes on 63ba44e (43 min 42 s), and after them on a43b774 (28 min 36 s). A run inside `make test` takes longer than alone, since the two configurations run side by side.
+
+| Bench | Holds | Runs before / after | Minutes before | Minutes after |
+|---|---|---|---|---|
+| ratio | Three sensors at three corners and 20 mismatch samples at tt | 29 / 29 | 68.9 | 33.0 |
+| conversion | Sixteen intervals with the control, three corners | 3 / 3 | 64.4 | 52.5 |
+| model | Characterisation and four ratio points on transistors, three corners | 3 / 3 | 33.9 | 19.3 |
+| shift | Two macros, two temperatures, three sensors | 6 / 6 | 29.7 | 16.6 |
+| comparator, krait_core.toml | One discharge on the extracted core, three corners | 3 / 3 | 16.9 | 4.6 |
+| enob | Characterisation, .noise and 200 model conversions at slow | 1 / 1 | 13.3 | 9.8 |
+| comparator | One discharge, three corners | 3 / 3 | 11.2 | 3.6 |
+| flow | The OpenROAD flow of krait_control | 1 / 1 | 6.6 | 4.1 |
+| startup | Supply ramp and EN step, three corners | 3 / 3 | 4.0 | 3.0 |
+| powerdown | One interval, then 200 us with EN low, three corners | 0 / 3 | 0 | 1.6 |
+| loads | Each pin ramped, three corners | 3 / 3 | 1.7 | 1.0 |
+| logic | The control's testbench and reset test | 1 / 1 | 0.6 | 1.2 |
+| Fault pmos_tail_one_unit | Build and the comparator bench at three corners | 4 / 4 | 10.1 | 3.0 |
+| Fault narrow_sensor_switch | Build and the ratio bench at tt, three sensors | 4 / 4 | 6.0 | 2.7 |
+| Layout fault (long_reference_route, then reference_exit_beside_cx) | Build and the loads bench at three corners | 4 / 4 | 1.3 | 1.7 |
+| Fault short_precharge | The logic bench | 1 / 1 | 0.3 | 1.1 |
+| Fault swapped_taps | Build and LVS | 1 / 1 | 0.2 | 0.3 |
+| Sum | | 74 / 77 | 269.1 | 159.2 |
+
+The sum fell to 59% of the first table's with every row, figure, corner, mismatch sample and fault kept, and three power-down runs added. The cuts (design review D4 and E2):
+
+- The ratio, shift and comparator benches and the model's characterisation decks start at their operating point with EN high, since the `startup` and `conversion` benches show the wake-up. The wake-up had taken about 2000 of the 6697 time points of a ratio run at tt and 10 kOhm, and 12500 of the comparator bench's 17742.
+- The ratio and shift benches step at up to 2 ns in place of 0.5 ns (Interval ratio, above, gives the figures before and after).
+- `make test` runs the drawn core's configuration on a quarter of the cores beside the models configuration, so the two no longer ask for twice the cores, and `.ci/run` builds the logic, layout and testbenches ahead of the sign-off four at a time. The model's and enob's characterisation runs take a lower priority, so the conversion runs keep their cores.
+- The conversion bench fell from 64.4 to 52.5 minutes, although it now runs at trtol 1 (design review D3), which takes 9% more time points at tt (doc/failures.md): its runs start 6 minutes into the sign-off, not 12, and no longer share their cores. The slow conversion (18.4 minutes, from 6.3 to 24.7 minutes into the sign-off) is still the long pole, and the faults run after it.
+
+Two attempts at a faster conversion bench failed and are in doc/failures.md: a clock made in the digital domain (d_osc or the d_cosim wrapper) broke the co-simulation with "time reversal" errors, and a PWL clock with fewer breakpoints counted one interval 2.4 clocks off.
+
+### Other runs
+
 Recorded in fresh clones on 8 cores unless said otherwise.
 
 | Run | Commit | Time | Ended |
 |---|---|---|---|
-| `.ci/run`, HOME unset, shared/ beside the clone | c916ca4 | 45 min 1 s | exit 0, both configurations SIGNOFF PASS, five faults caught. Nothing else ran for its first 34 minutes, then the runs below |
-| `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` | a5921ce | 24 min 48 s | FAILED: "Timestep too small" at 24.24 us of the conversion, no figures printed (signoff/pending) |
-| `make layout` (HOME set; without it Magic crashed, doc/failures.md) | a5921ce | 42 s | DRC 0 errors, LVS match, 7356.9 um2 |
-| `make pex CORNER=ff` | a5921ce | 2 min 55 s | 0.233%, 0.077% and 0.169% at 10, 30 and 75 kOhm, as in `.ci/run` |
-| `make model` | a5921ce | 35 s | no failure |
-| `make flow` | a5921ce | 5 min 25 s | slack 0.218 ns at slow and 0.064 ns at fast, no violation, with dly constrained like the other switch outputs |
+| `.ci/run`, HOME unset, shared/ beside the clone, nothing else running | a43b774 | 28 min 36 s | exit 0, krait_core.toml SIGNOFF PASS, krait.toml SIGNOFF OPEN on powerdown_current at fast (signoff/pending), five faults caught |
+| `.ci/run`, the same way | 63ba44e | 43 min 42 s | exit 0, both configurations SIGNOFF PASS, five faults caught |
+@@CMDROWS@@
+| `make jitter` | 5a1df9d | 31 min 44 s, work tree, alone | every measured over estimate within 0.71 to 0.98 |
 | `make rc-paths` | 974419e | 1 min 26 s, work tree | paths within 0.0004 Ohm |
 | `make resolution` | bc4b4f4 | 24 min 5 s, work tree, other runs beside it | doc/resolution.md |
 | `make crossings BENCHES="ratio release"` | bf5f5ce | 16 min 41 s, work tree, other runs beside it | 20 of 21 runs complete, one stopped (Crossings) |
 
-The fresh-clone runs of a5921ce ran side by side in one clone with shared/ beside it, during the last 11 minutes of the `.ci/run` above. a5921ce differs from c916ca4 in the flow's constraints on dly and in documents.
-
-Earlier runs, for comparison: `.ci/run` took 20 min 58 s on 4aff9b5, 28 min 57 s on 751f6b4 and 35 min 6 s on 111e89c (the last with `make crossings` beside it for its first 8 minutes), and the specification's `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` took 13 min 15 s on 4aff9b5, with the 1024-cycle wake-up of that time. `make jitter` took 31 min 9 s in the work tree on 978f1fb, two runs at a time. `make rc-paths` took 1 min 15 s in the work tree on 8bd67ca.
+Earlier runs, for comparison: `.ci/run` took 20 min 58 s on 4aff9b5, 28 min 57 s on 751f6b4, 35 min 6 s on 111e89c and 45 min 1 s on c916ca4, each with other runs beside it for part of its time. The specification's `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` took 13 min 15 s on 4aff9b5 with the 1024-cycle wake-up and trtol 7 of that time, and stopped with "Timestep too small" at 24.24 us on a5921ce after 24 min 48 s.
