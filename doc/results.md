@@ -335,11 +335,13 @@ The flow (`make flow`, flow/) runs the stock OpenROAD flow on sg13g2_stdcell wit
 
 | Fault | Patch | Caught by | Figure under the fault (`make test`) |
 |---|---|---|---|
-| Precharge one cycle short, in the control | tests/faults/short_precharge.patch | logic_bench | failures |
-| Comparator PMOS tail of one bias unit where nine are meant, schematic and layout alike | tests/faults/pmos_tail_one_unit.patch | comparator_delay | delay over 12 ns |
-| Lower device of the sensor T-switch at a tenth of its width, schematic and layout alike | tests/faults/narrow_sensor_switch.patch | ratio_typ | 0.998% at 10 kOhm |
+| Precharge one cycle short, in the control | tests/faults/short_precharge.patch | logic_bench | 6573 failures |
+| Comparator PMOS tail of one bias unit where nine are meant, schematic and layout alike | tests/faults/pmos_tail_one_unit.patch | comparator_delay | 21.3 ns at slow |
+| Lower device of the sensor T-switch at a tenth of its width, schematic and layout alike | tests/faults/narrow_sensor_switch.patch | ratio_typ | 0.995% at 10 kOhm |
 | Ladder taps swapped at the comparators in the top cell's wiring (krait_core.toml) | tests/faults/swapped_taps.patch | LVS | |
 | RREF exit taken the short way down beside the CX riser, connected and LVS-clean (krait_core.toml) | tests/faults/reference_exit_beside_cx.patch | core_pin_difference | 5.13 fF |
+
+Each fault reruns the shortest bench whose row sees its slip: the logic testbench, the one-discharge comparator bench, the ratio bench at tt and the loads bench, and LVS for the swapped taps.
 
 In the `make test` on 919c829 the narrow-switch fault's 30 kOhm run stopped with "Timestep too small", so the fault was not counted as caught there. A patched copy of 346634b, which tried a teraohm shunt on every node before trtol=1 replaced it, completed all three runs (`signoff sim signoff/krait.toml ratio --corner tt --at rsens=10k,30k,75k`, run once) and read 0.998%, 0.192% and 0.085%, so ratio_typ fails at 10 kOhm.
 
