@@ -45,8 +45,8 @@ The control's CX-short check reads HI through two flip-flops at the precharge's 
 
 | Corner | HI falls after PRE rises | Margin to the check |
 |---|---|---|
-| tt | 26.1 ns | 23.5 cycles |
-| slow | 56.9 ns | 15.8 cycles |
+| tt | 26.2 ns | 23.5 cycles |
+| slow | 57.0 ns | 15.7 cycles |
 | fast | 16.2 ns | 25.9 cycles |
 
 At the crossings the `ratio` bench's first precharge, also from 0 V, gives 44.5 ns at ss_bcs_1.08V_-40C and 39.6 ns at ss_wcs_1.08V_125C (`make crossings BENCHES="ratio release"` on bf5f5ce), so the slow corner itself is the worst case (design review B2). A precharge of 19 cycles would keep the two cycles of margin there. It stays 32 cycles: the 13 cycles that a shorter one would save are 5% of a 10 kOhm conversion, and at 32 cycles CX is within 1 mV of VDD at every crossing before the release.
@@ -60,7 +60,7 @@ The two-phase release of the last landing was read from the waveforms once, at t
 
 The release delay now adds 0.7 to 3.4 ns after SEL rises, and the `release` bench reads the gap from the precharge gate off to the select conducting at every code (Release delay, below). The waveforms of the eight-phase release were not read beyond those measures.
 
-The specification's own line, `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k`, was run in a fresh clone of a5921ce and stopped with "Timestep too small" at 24.24 us, late in the conversion, after 24 min 48 s, and `make sim` failed with its own message and printed no figure. It is open in signoff/pending. Before the release delay it was run once in a fresh clone of commit 4aff9b5, on the schematics. It took 13 min 15 s on one core of 8 with other runs beside it and ended with DONE at 30.61 us and no FAULT. COUNT_S / COUNT_R read 3720 / 992, every interval's count was within 0.23 clock of its edge-timed length, the edge-timed ratio error was 0.201%, and the macro drew 102.8 uA. The sensor interval (464.92 clocks) rounds up and the reference interval (124.23 clocks) rounds down at both clock phases, and the count ratio falls on 3.75 exactly, so its error reads 0.000%.
+The specification's own line, `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k`, ran in a fresh clone of 39a6e24 on the schematics in 22 min 20 s, with the other command runs of Run times beside it for its first 12 minutes. It ended with DONE at 27.56 us and no FAULT. COUNT_S / COUNT_R read 3719 / 993, a count-ratio error of 0.128%, the edge-timed ratio error was 0.195%, every interval's count was within 0.919 clock of its edge-timed length, HI fell 53.5 ns after the first PRE (16.6 cycles of margin), and the macro drew 104.1 uA. On a5921ce, with the conversion bench's trtol of 7, it had stopped with "Timestep too small" at 24.24 us (design review D3). The 15 minutes that we aim at for this line are not met.
 
 Bad inputs at tt (`make bad-inputs` on commit b03c90d, before the falling-edge release, and again within `make review` in a fresh clone of b549c5f, with the same times):
 
@@ -194,7 +194,19 @@ The `powerdown` bench (bench/powerdown.sp) precharges CX, runs one sensor interv
 
 The row powerdown_current of the project's own holds the current to 2 uA at every corner, and the row powerdown_outputs holds HI and LO low. The fast corner misses 2 uA and stands open in signoff/pending. An operating point of the blocks with EN low at fast (a scratch deck of the schematics, run once) puts 3.19 uA in krait_switch and 0.41 uA in each comparator. Of the switch's share, 2.1 uA flows in the lower devices of the two T-switches, whose middle nodes are held at VDD while they are off, so each 80 um device has the supply across it at 125 C, and 1.1 uA in the release line's inverters. The same T-switch current flows in the idle channel during a conversion, where it is harmless. HI and LO fall 0.05, 0.47 and 0.03 us after EN at tt, slow and fast, where the timed model drops them at once.
 
-@@PDCROSS@@
+At the crossings of the specification's ranges (`make crossings BENCHES=powerdown` in a fresh clone of 39a6e24 with the crossings script of 64bb542, schematics, 49 s, four runs at a time):
+
+| Crossing | Current | HI, LO | Taps VH / VL |
+|---|---|---|---|
+| ss_wcs_1.08V_125C | 0.206 uA | both low | 0.15 / 0.06 mV |
+| ff_bcs_1.08V_125C | 3.573 uA | both low | 3.3 / 1.3 mV |
+| ff_bcs_1.32V_-40C | 0.016 uA | both low | 0.01 / 0.00 mV |
+| ss_bcs_1.08V_-40C | 0.009 uA | both low | 0.00 / 0.00 mV |
+| ff_wcs_1.32V_125C | 4.105 uA | both low | 4.7 / 1.7 mV |
+| sf_typ_1.2V_27C | 0.017 uA | both low | 0.04 / 0.01 mV |
+| fs_typ_1.2V_27C | 0.040 uA | both low | 0.00 / 0.00 mV |
+
+HI and LO are low at every crossing. The current exceeds 2 uA only with fast transistors at 125 C, as at the fast corner, and at ff, 1.32 V, -40 C, where the review found 20.6 uA before the repair, it is 16 nA.
 
 
 ## Core loads
@@ -511,7 +523,13 @@ Recorded in fresh clones on 8 cores unless said otherwise.
 |---|---|---|---|
 | `.ci/run`, HOME unset, shared/ beside the clone, nothing else running | a43b774 | 28 min 36 s | exit 0, krait_core.toml SIGNOFF PASS, krait.toml SIGNOFF OPEN on powerdown_current at fast (signoff/pending), five faults caught |
 | `.ci/run`, the same way | 63ba44e | 43 min 42 s | exit 0, both configurations SIGNOFF PASS, five faults caught |
-@@CMDROWS@@
+| `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` | 39a6e24 | 22 min 20 s, the runs below beside it for its first 12 minutes | DONE at 27.56 us, no FAULT, 3719 / 993, count-ratio error 0.128% (Whole circuit) |
+| `make layout` | 39a6e24 | 22 s | DRC 0 errors, LVS match, 7356.9 um2, SIGNOFF PARTIAL as it runs DRC and LVS alone |
+| `make pex CORNER=ff` | 39a6e24 | 1 min 9 s | 0.229%, 0.075% and 0.167% at 10, 30 and 75 kOhm, as in `.ci/run` |
+| `make model` | 39a6e24 | 25 s | no failure |
+| `make flow` | 39a6e24 | 3 min 50 s | slack 0.218 ns at slow and 0.064 ns at fast, no violation |
+| `make datasheet` | 39a6e24 | 0 s | stops with "build/signoff.commit is missing (make test writes it)", as it must before a `make test` |
+| `make crossings BENCHES=powerdown` | 39a6e24, crossings script of 64bb542 | 49 s | 7 runs with figures (Power-down) |
 | `make jitter` | 5a1df9d | 31 min 44 s, work tree, alone | every measured over estimate within 0.71 to 0.98 |
 | `make rc-paths` | 974419e | 1 min 26 s, work tree | paths within 0.0004 Ohm |
 | `make resolution` | bc4b4f4 | 24 min 5 s, work tree, other runs beside it | doc/resolution.md |
