@@ -165,4 +165,4 @@ Outside the sign-off:
 - The flow's extraction corners are nominal rules scaled in capacitance only.
 - The core has no guard rings yet (design review C6), and the ladder, bias and capacitor are not drawn.
 - `make resolution` misses the 9 bit of ENOB and the 2.8 pJ a conversion step that we aim at, because of the comparator noise (doc/results.md).
-- The specification's `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` completes, in 22 min 20 s in a fresh clone with other runs beside it, over the 15 minutes that we aim at.
+- The specification's `make sim` line at ss, 75 kOhm completes in 22 min 20 s, over the 15 minutes that we aim at.
