@@ -25,7 +25,7 @@ Supply shift, ratio at 1.32 V against 1.08 V, tt process (`make test`):
 | -40 C | 0.042% | 0.016% | 0.037% |
 | 125 C | 0.023% | 0.009% | 0.016% |
 
-The ratio and shift benches start at the operating point with EN high and CX at 0 V, and precharge 20 ns later, since the `startup` and `conversion` benches show the bias waking (design review E2). Each run prints the supply current at its start and its drift until the first precharge, which shows that the operating point converged: 144.10, 94.18 and 234.99 uA at tt, slow and fast at 10 kOhm, drifting by at most 0.010% (`make test`), against 144.10, 94.18 and 234.28 uA a microsecond after a wake-up from 0 V (copies of the ratio bench, run once). The largest time step, tmax, is 2 ns, where it was 0.5 ns. The signed errors above moved by 0.005% or less from those of the `.ci/run` of 63ba44e at 0.5 ns with the wake-up (+0.196%, -0.075% and -0.191% at tt, +0.219% at slow and 10 kOhm), with the comparators' power-down hold (under 0.002%) included. Both benches run with trtol=1, since the comparators' edges stopped some runs at the default (doc/failures.md).
+The ratio and shift benches start at the operating point with EN high and CX at 0 V, and precharge 20 ns later, since the `startup` and `conversion` benches show the bias waking (design review E2). Each run prints the supply current at its start and its drift until the first precharge, which shows that the operating point converged: 144.10, 94.18 and 234.99 uA at tt, slow and fast at 10 kOhm, drifting by at most 0.010% (`make test`), against 144.10, 94.18 and 234.28 uA a microsecond after a wake-up from 0 V (copies of the ratio bench, run once). The largest time step, tmax, is 2 ns, where it was 0.5 ns. At tt and 10 kOhm, with the operating-point start, the error read +0.19302% at 2 ns, +0.19632% at 0.5 ns and +0.19539% at 0.1 ns, and at 75 kOhm -0.18965% at 2 ns against -0.19085% at 0.5 ns (`signoff sim` on copies of the bench, run once each), so the 2 ns step costs under 0.003%. The signed errors above moved by 0.005% or less from those of the `.ci/run` of 63ba44e at 0.5 ns with the wake-up (+0.196%, -0.075% and -0.191% at tt, +0.219% at slow and 10 kOhm), with the comparators' power-down hold (under 0.002%) included. Both benches run with trtol=1, since the comparators' edges stopped some runs at the default (doc/failures.md).
 
 ## Whole circuit
 
