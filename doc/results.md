@@ -522,6 +522,7 @@ Recorded in fresh clones on 8 cores unless said otherwise.
 | Run | Commit | Time | Ended |
 |---|---|---|---|
 | `.ci/run`, HOME unset, shared/ beside the clone, nothing else running | a43b774 | 28 min 36 s | exit 0, krait_core.toml SIGNOFF PASS, krait.toml SIGNOFF OPEN on powerdown_current at fast (signoff/pending), five faults caught |
+| `.ci/run`, HOME unset, shared/ beside the clone, with another `make test` beside it for about 27 minutes | 5d344ba | 34 min 26 s | exit 0, the same verdicts, five faults caught, and `make datasheet` with the power-down section |
 | `.ci/run`, the same way | 63ba44e | 43 min 42 s | exit 0, both configurations SIGNOFF PASS, five faults caught |
 | `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` | 39a6e24 | 22 min 20 s, the runs below beside it for its first 12 minutes | DONE at 27.56 us, no FAULT, 3719 / 993, count-ratio error 0.128% (Whole circuit) |
 | `make layout` | 39a6e24 | 22 s | DRC 0 errors, LVS match, 7356.9 um2, SIGNOFF PARTIAL as it runs DRC and LVS alone |
