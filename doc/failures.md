@@ -98,6 +98,8 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **make resolution stopped on the exit status of its conversion runs.** signoff sim holds every row at the corners it is asked for, so the supply-current row, set at tt, missed its 240 uA at fast and the run exited 1 after 24 minutes (`make resolution` on bc4b4f4). The script now reads and checks every figure that it records and does not use that status, and `--record-only` writes the record again from the last runs.
 - **The drift testbench did not compile.** It still named the model's single switch resistance after the model took one for each channel, and `make drift` is not part of `make test` (caught by running `make drift` in the work tree). It takes each channel's resistance.
 
+- **Characterisation runs crowded the conversion runs.** The `model` and `enob` benches run their characterisation decks side by side on the one core that the sign-off gives a command bench, so in a `.ci/run` of 8c7d420 sixteen such processes shared the machine with the three conversion runs, which took 24 to 27 minutes each (37 min 4 s in all, with a `make sim` beside it). The characterisation runs now go at nice 10, and the conversion runs kept their cores in the `.ci/run` of a43b774 (16.4 to 18.4 minutes each). Running the decks one at a time instead made each `model` bench take about 20 minutes and finish last (a `.ci/run` of a side branch, 32 min 55 s with another run beside it), and was not kept.
+
 ## Build
 
 - **Magic crashed without HOME.** In a fresh clone with HOME unset, `make layout` and `make pex CORNER=ff` stopped with a segmentation fault in Magic (on a5921ce). With HOME set to any folder both complete. `.ci/run` sets HOME to a new folder when it is unset, and the README says that the commands need it.
