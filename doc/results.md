@@ -135,6 +135,8 @@ The summing nodes were read once at tt and 10 kOhm on the extracted core of the 
 
 X rests below the trip point, passes it a few ns after CX crosses its tap, and OUT follows once the second stage reaches the inverter's threshold. In the same run, at the HI crossing of the sensor interval, the idle RREF pin stood 21.5 mV above CX, the lag of its node's capacitance charged through the 20 kOhm reference, and the selected RSNS stood 1.57 mV above VSS, the drop across the select switch. The select gate rose 4.39 ns after the precharge gate turned off.
 
+With the power-down hold on X, the nodes were read once more at tt and 10 kOhm on the schematics of a37bc3e (a copy of the `ratio` bench saving X, the taps, the idle pin and the switch gates, `tclsh scripts/sim.tcl`, not kept): X stood at 0.448 V (HI) and 0.443 V (LO) when each output crossed VDD/2, VL at 301.9 mV at the LO crossing, the idle RREF pin 19.7 mV above CX at the HI edge, and the select gate rose 4.74 ns after the precharge gate turned off. The hold leaves the crossing as it was.
+
 Design review R1, both comparators at tt process with 1.32 V and 125 C (`make review-comparator`, schematic):
 
 | Slope | d_HI | d_LO | Both trip |
