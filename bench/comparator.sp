@@ -29,7 +29,7 @@ XCWVL vl 0 cparasitic c=23f
 * Both comparators and the switch network. The sensor holds CX at VSS until
 * tpre, then PRE precharges CX, and SEL_S releases it one cycle after PRE
 * falls, as the control does.
-XCORE vdd 0 pre sel_s sel_r 0 0 cx rsns rref vh vl ibn ibp hi lo krait_core
+XCORE vdd 0 en pre sel_s sel_r 0 0 cx rsns rref vh vl ibn ibp hi lo krait_core
 VPRE pre_src 0 PWL(0 0 {tpre} 0 {tpre+tedge} {vdd} {trel} {vdd} {trel+tedge} 0)
 RPRE pre_src pre 100
 VSELS sels_src 0 PWL(0 {vdd} {tpre} {vdd} {tpre+tedge} 0 {trel+4n} 0 {trel+4n+tedge} {vdd})

@@ -14,7 +14,7 @@ XLADDER vdd 0 vdd vh vl krait_ladder
 * Every switch off. Each of CX, RSNS and RREF is held by a source and ramped
 * in turn over the range it sees in a conversion, while the other two stay
 * put, so each current is the charge of that node's own capacitance.
-XCORE vdd 0 0 0 0 0 0 cx rsns rref vh vl ibn ibp hi lo krait_core
+XCORE vdd 0 vdd 0 0 0 0 0 cx rsns rref vh vl ibn ibp hi lo krait_core
 VCX cx 0 PWL(0 {0.25*vdd} 1.1u {0.25*vdd} 1.3u {vdd})
 VRSNS rsns 0 PWL(0 {0.25*vdd} 1.5u {0.25*vdd} 1.7u {vdd})
 VRREF rref 0 PWL(0 {0.25*vdd} 1.9u {0.25*vdd} 2.1u {vdd})

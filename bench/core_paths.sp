@@ -27,7 +27,7 @@ RRSNS rsns 0 10Meg
 IRREF 0 rref PWL(0 0 700n 0 701n 50u 800n 50u 801n 100u 900n 100u 901n 0)
 RRREF rref 0 10Meg
 
-XCORE vdd 0 pre sel_s sel_r 0 0 cx rsns rref vh vl ibn ibp hi lo krait_core
+XCORE vdd 0 vdd pre sel_s sel_r 0 0 cx rsns rref vh vl ibn ibp hi lo krait_core
 
 * Every node starts at 0 V, because the operating point with the release
 * delay's inverter chain does not converge at the slow corner. Every switch

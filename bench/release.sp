@@ -30,7 +30,7 @@ RSELS SELS_SRC SELS 100
 RSELR SELR_SRC SELR 100
 RD0 D0_SRC dly0 100
 RD1 D1_SRC dly1 100
-XSW VDD 0 PRE SELS SELR dly0 dly1 CX RSNS RREF krait_switch
+XSW VDD 0 VDD PRE SELS SELR dly0 dly1 CX RSNS RREF krait_switch
 XPS RSNS rsns_far 0 krait_route
 XPR RREF rref_far 0 krait_route
 RSENS HALF rsns_far 10k

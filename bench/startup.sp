@@ -11,7 +11,7 @@ bias and ladder start-up from a supply ramp and from an EN step
 * as in precharge and every switch off.
 .subckt comparator_pair VDD VSS VH VL IBN IBP
 RCX VDD cx 10k
-XCORE VDD VSS VSS VSS VSS VSS VSS cx rsns rref VH VL IBN IBP hi lo krait_core
+XCORE VDD VSS VDD VSS VSS VSS VSS VSS cx rsns rref VH VL IBN IBP hi lo krait_core
 .ends comparator_pair
 
 * SUPPLY RAMP

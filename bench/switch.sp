@@ -15,7 +15,7 @@ VSELR selrin 0 PWL(0 0 870n 0 870.1n {vdd})
 RPRE prein pre 500
 RSELS selsin sels 500
 RSELR selrin selr 500
-XSW vddm 0 pre sels selr 0 0 cx rsns rref krait_switch
+XSW vddm 0 vddm pre sels selr 0 0 cx rsns rref krait_switch
 XCAP cx 0 krait_capacitor
 XRCX cx cxfar 0 krait_route
 XRRS rsns rsfar 0 krait_route
@@ -27,7 +27,7 @@ RREFB cxfar rrfar 20k
 * ON-RESISTANCE
 * Every switch on. 1 mA into each select stack, 10 uA out of CX near VDD.
 RONT vddon src 0.5
-XON vddon 0 vddon vddon vddon 0 0 cxon rsnson rrefon krait_switch
+XON vddon 0 vddon vddon vddon vddon 0 0 cxon rsnson rrefon krait_switch
 ISNS 0 rsnson 1m
 IREF 0 rrefon 1m
 IPRE cxon 0 10u
@@ -36,7 +36,7 @@ IPRE cxon 0 10u
 * Every switch off, CX held by a source at four levels, the idle
 * resistors in place so the select leakage reaches CX.
 .subckt leak_case VDD CXH
-XSW VDD 0 0 0 0 0 0 cx rs rr krait_switch
+XSW VDD 0 VDD 0 0 0 0 0 cx rs rr krait_switch
 XRCX cx far 0 krait_route
 XRRS rs rsfar 0 krait_route
 XRRR rr rrfar 0 krait_route
@@ -59,7 +59,7 @@ XL4 src cxh4 leak_case
 VCXC cxc 0 {0.5*vdd}
 VRSC rsc 0 PWL(0 {0.25*vdd} 100n {0.25*vdd} 300n {vdd})
 VRRC rrc 0 PWL(0 {0.25*vdd} 100n {0.25*vdd} 300n {vdd})
-XCSW src 0 0 0 0 0 0 cxc rsc rrc krait_switch
+XCSW src 0 src 0 0 0 0 0 cxc rsc rrc krait_switch
 
 .save v(vddm) v(cx) v(xsw.gpre) v(xsw.gsel_s) v(xsw.gsel_r) v(pre) v(sels) v(selr)
 .save v(vddon) v(cxon) v(rsnson) v(rrefon)

@@ -126,7 +126,7 @@ proc krait_core_draw {} {
 
     # SWITCH PADS
     # RSNS and RREF drop on Metal4 to the bottom edge as mirror images about
-    # CX. SEL_S faces the left edge, PRE, SEL_R, DLY0 and DLY1 the top.
+    # CX. SEL_S faces the left edge, EN, PRE, SEL_R, DLY0 and DLY1 the top.
     foreach pin {RSNS RREF} index {9 10} {
         lassign [draw_pin XSW $pin] x0 y0 x1 y1
         draw_via via2 m2 m3 [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
@@ -138,7 +138,7 @@ proc krait_core_draw {} {
     core_stack $x $y 0.3
     draw_paint m4 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] $height
     draw_port PRE m4 [expr {$x - 0.36}] [expr {$height - 0.5}] [expr {$x + 0.36}] $height 3
-    foreach pin {SEL_S SEL_R DLY0 DLY1} layer {m3 m4 m4 m4} index {4 5 6 7} {
+    foreach pin {SEL_S SEL_R DLY0 DLY1 EN} layer {m3 m4 m4 m4 m4} index {4 5 6 7 17} {
         draw_port $pin $layer {*}[draw_pin XSW $pin] $index
     }
 

@@ -87,8 +87,12 @@ proc switch_stripe {geometry index} {
 # DRIVER COLUMN
 # Sources on stripe x (and x + 1.02), the output on stripe x + 0.51 with a
 # Metal2 riser, the input on a via left of the column
-proc switch_inverter {nname pname x nw nnf pw pnf} {
+proc switch_inverter {nname pname x nw nnf pw pnf {supply_top ""}} {
     global switch_ntop switch_pbottom switch_vss_tap switch_vdd_tap switch_track
+
+    if {$supply_top eq ""} {
+        set supply_top $switch_vdd_tap
+    }
 
     set gates {}
     set riser_bottom {}
@@ -119,7 +123,7 @@ proc switch_inverter {nname pname x nw nnf pw pnf} {
     set top [dict get $p top]
     for {set k 0} {$k <= $pnf} {incr k 2} {
         set stripe [switch_stripe $p $k]
-        switch_paint m1 [expr {$stripe - 0.13}] [expr {$top - 0.2}] [expr {$stripe + 0.13}] $switch_vdd_tap
+        switch_paint m1 [expr {$stripe - 0.13}] [expr {$top - 0.2}] [expr {$stripe + 0.13}] $supply_top
     }
     set drain [switch_stripe $p 1]
     switch_stripe_via $drain [expr {$switch_pbottom + 0.15}] [expr {$top - 0.15}]
@@ -149,7 +153,7 @@ proc switch_link {from x} {
 # The upper device sits at the cell's edge with the resistor pad, the lower
 # one next to the CX strap.
 proc switch_select_half {names resistor_pin resistor_index} {
-    lassign $names n1 p1 n2 p2 upper lower pullup
+    lassign $names n1 p1 n2 p2 upper lower pullup supply
 
     # T-SWITCH
     # The resistor takes the upper device's four inner stripes, each a drain
@@ -179,14 +183,33 @@ proc switch_select_half {names resistor_pin resistor_index} {
     # DRIVER
     set out1 [switch_inverter $n1 $p1 2.3 1 1 2 1]
     set out2 [switch_inverter $n2 $p2 4.0 3 2 2 1]
-    set mid [switch_inverter "" $pullup 8.5 0 0 1 1]
+    set mid [switch_inverter "" $pullup 8.5 0 0 1 1 23.55]
     switch_link $out1 4.0
-    switch_link $out2 8.5
     switch_paint m2 0.5 19.5 2.1 20.7   ;# delayed select lands here
 
-    # Gate riser to the bus
+    # Gate risers to the bus, one from the driver and one to the pull-up
     switch_paint m2 [expr {$out2 - 0.15}] 13.05 [expr {$out2 + 0.15}] 18.0
     switch_via $out2 13.2
+    switch_paint m2 8.0 13.05 8.3 20.25
+    switch_via 8.15 13.2
+
+    # PULL-UP HEADER
+    # Above the driver row, its drain joined to the pull-up's source
+    set header [switch_device $supply sg13_lv_pmos 6.44 22.53 2 0.13 1 topc 0 botc 1]
+    set source [switch_stripe $header 0]
+    set drain [switch_stripe $header 1]
+    set top [dict get $header top]
+    switch_paint m1 [expr {$source - 0.13}] [expr {$top - 0.2}] [expr {$source + 0.13}] 25.3
+    switch_paint m1 [expr {$drain - 0.13}] 23.25 8.63 23.55
+
+    # Gate contact down to a via stack clear of the stripes
+    set gate_x [dict get $header gate_x]
+    set gate_y [expr {[dict get $header gate_y] - 0.5}]
+    switch_paint m1 [expr {$gate_x - 0.08}] [expr {$gate_y - 0.15}] [expr {$gate_x + 0.08}] [expr {$gate_y + 0.55}]
+    switch_via $gate_x $gate_y
+    switch_paint m2 [expr {$gate_x - 0.2}] [expr {$gate_y - 0.2}] [expr {$gate_x + 0.2}] [expr {$gate_y + 0.2}]
+    switch_paint via2 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.1}]
+    switch_paint m3 [expr {$gate_x - 0.2}] [expr {$gate_y - 0.2}] [expr {$gate_x + 0.2}] [expr {$gate_y + 0.2}]
 
     # Pull-up riser, clear of the resistor strap
     switch_paint m2 [expr {$mid - 0.15}] 8.6 [expr {$mid + 0.15}] 22.0
@@ -197,6 +220,7 @@ proc switch_select_half {names resistor_pin resistor_index} {
     switch_paint m1 0.3 13.85 12.5 15.15
     switch_paint nwell 0.2 21.2 10.0 27.1
     switch_tie nsd nsc 0.5 25.35 9.7 26.75
+    return [list $gate_x $gate_y]
 }
 
 # RELEASE DELAY
@@ -308,10 +332,25 @@ proc krait_switch_draw {} {
     switch_paint via1 0.6 25.6 [expr {$tied - 0.6}] 26.6
 
     # SENSOR AND REFERENCE CHANNELS
-    switch_select_half {XSS1N XSS1P XSS2N XSS2P XMSU XMSL XMSM} RSNS 9
+    lassign [switch_select_half {XSS1N XSS1P XSS2N XSS2P XMSU XMSL XMSM XMSE} RSNS 9] header_x header_y
     set switch_mirror 1
-    switch_select_half {XSR1N XSR1P XSR2N XSR2P XMRU XMRL XMRM} RREF 10
+    switch_select_half {XSR1N XSR1P XSR2N XSR2P XMRU XMRL XMRM XMRE} RREF 10
     set switch_mirror 0
+
+    # POWER-DOWN
+    # EN drops on Metal4 to its inverter in the sensor channel's driver row.
+    # ENB runs on Metal3 to both pull-up headers.
+    set enb [switch_inverter XENN XENP 6.0 0.3 1 0.5 1]
+    set en_x 5.65
+    switch_paint m2 [expr {$en_x - 0.15}] 20.0 [expr {$en_x + 0.15}] 21.15
+    draw_via via2 m2 m3 [expr {$en_x - 0.1}] 20.9 [expr {$en_x + 0.1}] 21.1
+    draw_paint m3 [expr {$en_x - 0.2}] 20.8 [expr {$en_x + 0.2}] 21.2
+    draw_via via3 m3 m4 [expr {$en_x - 0.1}] 20.9 [expr {$en_x + 0.1}] 21.1
+    draw_paint m4 [expr {$en_x - 0.16}] 20.84 [expr {$en_x + 0.16}] $height
+    draw_port EN metal4 [expr {$en_x - 0.16}] [expr {$height - 0.5}] [expr {$en_x + 0.16}] $height 11
+    switch_paint m2 [expr {$enb - 0.15}] 21.9 [expr {$enb + 0.15}] [expr {$header_y + 0.15}]
+    draw_via via2 m2 m3 [expr {$enb - 0.1}] [expr {$header_y - 0.1}] [expr {$enb + 0.1}] [expr {$header_y + 0.1}]
+    draw_paint m3 [expr {$enb - 0.16}] [expr {$header_y - 0.15}] [expr {$switch_width - $header_x + 0.2}] [expr {$header_y + 0.15}]
 
     # PRECHARGE DRIVER
     set out1 [switch_inverter XPD1N XPD1P 11.0 0.5 1 1 1]

@@ -11,7 +11,7 @@ XBIAS VDD VSS EN IBN IBP krait_bias
 XLADDER VDD VSS EN VH VL krait_ladder
 
 * CORE AND TIMING CAPACITOR
-XCORE VDD VSS PRE SEL_S SEL_R DLY0 DLY1 CX RSNS RREF VH VL IBN IBP HI LO krait_core
+XCORE VDD VSS EN PRE SEL_S SEL_R DLY0 DLY1 CX RSNS RREF VH VL IBN IBP HI LO krait_core
 XCAP CX VSS krait_capacitor
 
 * WIRING

@@ -1,11 +1,17 @@
 * krait_switch
 .include krait_release.sp
 
-.subckt krait_switch VDD VSS PRE SEL_S SEL_R DLY0 DLY1 CX RSNS RREF
+.subckt krait_switch VDD VSS EN PRE SEL_S SEL_R DLY0 DLY1 CX RSNS RREF
 
 * RELEASE DELAY
 * The selects turn on DLY steps late and turn off at once.
 XREL VDD VSS SEL_S SEL_R DLY0 DLY1 sel_s_d sel_r_d krait_release
+
+* POWER-DOWN
+* The middle-node pull-ups draw from a header that EN opens, so with EN low
+* no T-switch has the supply across its 80 um lower device.
+XENN enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XENP enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * PRECHARGE DRIVER
 * Three stages give gpre = not PRE for the PMOS, and npre2 = PRE drives the
@@ -40,7 +46,8 @@ XSS2P gsel_s nsel_s VDD VDD sg13_lv_pmos w=2u l=0.13u ; slower turn-on
 * upper device sits at negative Vgs.
 XMSU RSNS gsel_s mid_s VSS sg13_lv_nmos w=60u l=0.13u ng=8 ; 10 Ohm
 XMSL mid_s gsel_s VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; 7.5 Ohm
-XMSM mid_s gsel_s VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMSM mid_s gsel_s sup_s VDD sg13_lv_pmos w=1u l=0.13u
+XMSE sup_s enb VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * REFERENCE SELECT DRIVER
 XSR1N nsel_r sel_r_d VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -51,6 +58,7 @@ XSR2P gsel_r nsel_r VDD VDD sg13_lv_pmos w=2u l=0.13u ; slower turn-on
 * REFERENCE T-SWITCH
 XMRU RREF gsel_r mid_r VSS sg13_lv_nmos w=60u l=0.13u ng=8 ; 10 Ohm
 XMRL mid_r gsel_r VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ; 7.5 Ohm
-XMRM mid_r gsel_r VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMRM mid_r gsel_r sup_r VDD sg13_lv_pmos w=1u l=0.13u
+XMRE sup_r enb VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 .ends krait_switch
