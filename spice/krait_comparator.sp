@@ -93,6 +93,15 @@ XMXOFFP xoff ncas pcas VDD sg13_lv_pmos w=0.15u l=0.5u
 XMXOFFN xoff ncas VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMXOFF x xoff VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
+* BIAS-OFF HOLD OF PCAS
+* With the bias off, the diode XMPCB alone holds pcas against the leakage of
+* XMPCK, and pcas sits about 0.18 V below VDD at 125 C. The PMOS cascodes then
+* leak tens of nA each, so xon, the inverse of xoff, pulls pcas up to VDD
+* while the bias is off.
+XMXONP xon xoff VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XMXONN xon xoff VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMPCOFF pcas xon VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+
 * OUTPUT INVERTER
 XMIP OUT y VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMIN OUT y VSS VSS sg13_lv_nmos w=0.5u l=0.13u
