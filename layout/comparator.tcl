@@ -52,13 +52,16 @@ proc comparator::land {net x y} {
     lappend landing($net) $x
 }
 
+# A track with a single landing is drawn 0.5 um long to meet the Metal1
+# area rule.
 proc comparator::draw_tracks {} {
     variable landing
     foreach net [array names landing] {
         set xs [lsort -real $landing($net)]
         set y [track_y $net]
-        draw_paint metal1 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.11}] \
-            [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.11}]
+        set overhang [expr {[llength $xs] > 1 ? 0.2 : 0.25}]
+        draw_paint metal1 [expr {[lindex $xs 0] - $overhang}] [expr {$y - 0.11}] \
+            [expr {[lindex $xs end] + $overhang}] [expr {$y + 0.11}]
     }
 }
 
@@ -238,7 +241,7 @@ proc krait_comparator_draw {} {
     array unset comparator::landing
     array unset comparator::geometry
 
-    set comparator::width 66.7
+    set comparator::width 68.1
     set comparator::height 17.7
     set width $comparator::width
     set height $comparator::height
@@ -251,7 +254,7 @@ proc krait_comparator_draw {} {
     # one, so the via pads clear.
     array set comparator::track {
         hselb 0 x 0 ref 1 pfold 1 xpc 1 tn 2 psrc 2 IBN 2 tailn 3 nfd 3
-        glo 3 xoff 3 nfc 4 INP 4 INM 5 pfc 5 hsel 6 psd 6 ncas 7 nfold 8 OUT 8
+        glo 3 xoff 3 xon 2 nfc 4 INP 4 INM 5 pfc 5 hsel 6 psd 6 ncas 7 nfold 8 OUT 8
         pcas 9 IBP 9 tailp 10 pfd 10 y 10 tp 11 nsnk 11 VDD 11
     }
 
@@ -285,6 +288,7 @@ proc krait_comparator_draw {} {
     comparator::device XMXN nmos 2 0.5 2 59.11 $nmos_row
     comparator::device XMXOFF nmos 0.15 0.13 1 64.15 $nmos_row
     comparator::device XMXOFFN nmos 0.5 0.13 1 65.36 $nmos_row
+    comparator::device XMXONN nmos 0.15 0.13 1 66.66 $nmos_row
 
     # PMOS ROW
     # XMOFF is long and thin and lies under the pads. The select and output
@@ -319,9 +323,11 @@ proc krait_comparator_draw {} {
     comparator::device XDPSC pmos 4 0.3 2 59.71 $pmos_row
     comparator::device XMXPC pmos 4 0.3 2 61.61 $pmos_row
     comparator::device XMPCB pmos 1 1 1 63.97 $pmos_row
+    comparator::device XMXONP pmos 0.15 0.13 1 66.35 $pmos_row
 
-    # XMXOFFP sits over XMPCB and shares its pcas column.
+    # XMXOFFP and XMPCOFF sit over XMPCB and share its pcas column.
     comparator::device XMXOFFP pmos 0.15 0.5 1 63.97 [expr {$pmos_row + 2.0}]
+    comparator::device XMPCOFF pmos 0.3 1 1 63.97 [expr {$pmos_row + 3.24}]
 
     # PAIR SELECT
     foreach {nmos pmos} {XMS1N XMS1P XMS2N XMS2P} net {hselb hsel} gate {INM hselb} {
@@ -433,7 +439,7 @@ proc krait_comparator_draw {} {
 
     # BLEEDS, BIAS AND SECOND STAGE
     foreach {name drain gate} {
-        XMBN nfold IBP XMRS glo IBP XMNCK ncas IBP XMLD y IBP XMIP OUT y
+        XMBN nfold IBP XMRS glo IBP XMNCK ncas IBP XMLD y IBP XMIP OUT y XMXONP xon xoff
     } {
         comparator::terminal $name 0 $drain
         comparator::terminal $name 1 VDD
@@ -441,6 +447,7 @@ proc krait_comparator_draw {} {
     }
     foreach {name drain gate} {
         XMBP pfold IBN XMPCK pcas IBN XMG2 y x XMIN OUT y XMXOFF x xoff XMXOFFN xoff ncas
+        XMXONN xon xoff
     } {
         comparator::terminal $name 0 $drain
         comparator::terminal $name 1 VSS
@@ -472,6 +479,11 @@ proc krait_comparator_draw {} {
     comparator::terminal XMXOFFP 0 pcas
     comparator::terminal XMXOFFP 1 xoff
     comparator::gate XMXOFFP [expr {([comparator::column XMXOFFP 0] + [comparator::column XMXOFFP 1]) / 2.0}] ncas
+
+    # The pull-up's gate reaches across to the xon column.
+    comparator::terminal XMPCOFF 0 pcas
+    comparator::terminal XMPCOFF 1 VDD
+    comparator::gate XMPCOFF [comparator::column XMXONP 0] xon
 
     # CLAMP DRAIN SUPPLY
     comparator::land VDD [comparator::column XMOFF 1] \

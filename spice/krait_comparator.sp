@@ -100,7 +100,7 @@ XMXOFF x xoff VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * while the bias is off.
 XMXONP xon xoff VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XMXONN xon xoff VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMPCOFF pcas xon VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+XMPCOFF pcas xon VDD VDD sg13_lv_pmos w=0.3u l=1u
 
 * OUTPUT INVERTER
 XMIP OUT y VDD VDD sg13_lv_pmos w=1u l=0.13u
