@@ -97,7 +97,8 @@ XMXOFF x xoff VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * With the bias off, the diode XMPCB alone holds pcas against the leakage of
 * XMPCK, and pcas sits about 0.18 V below VDD at 125 C. The PMOS cascodes then
 * leak tens of nA each, so xon, the inverse of xoff, pulls pcas up to VDD
-* while the bias is off.
+* while the bias is off. At wake-up the pull-up holds pcas until ncas pulls
+* xoff low, which roughly doubles the time the taps take to settle after EN.
 XMXONP xon xoff VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XMXONN xon xoff VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMPCOFF pcas xon VDD VDD sg13_lv_pmos w=0.3u l=1u

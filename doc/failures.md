@@ -14,6 +14,7 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **Crowbar current and high outputs with EN low.** The ladder was opened at both ends, so its two tap capacitors shared their charge through the string and both taps settled near mid-supply (0.617 V at tt), at the switching point of each comparator's pair-select inverter. Each summing node X floated up with the bias off until the second stage won over XMOFF. 150 to 200 us after EN fell, the macro drew 6.78 uA at tt, 0.97 uA at slow, 5.77 uA at fast and 22.2 uA at ff, 1.32 V, -40 C, with HI and LO high (LO alone at slow), where the timed model holds both low (`powerdown` bench on the extracted core, `signoff sim signoff/krait.toml powerdown --corner tt,slow,fast` and `--corner fast --at temp=-40` on a copy of 63ba44e with the bench added, design review D2). A small NMOS on ENB now holds the ladder's bottom at VSS, and a pull-down at X turns on once the bias is off. The same runs on 7dc1de6 read 20.3 nA, 18.4 nA, 4.10 uA and 15.2 nA, with both outputs low.
 - **A summing-node hold from VDD drew current with EN low.** A weak PMOS (0.15/10 um) from VDD into the nsnk diode, gated by IBN, makes the XMXN copy sink X while the bias is off. It draws its full current into the diode whenever IBN is low, so the macro drew 1.17 uA with EN low at tt against 20.5 nA without it. While the bias ran, 55 to 336 nA flowed into each diode over the three corners, which lengthened the delays by 0.20 to 0.55 ns (`powerdown` and `comparator` benches on copies of the schematics of 4b07331, `tclsh scripts/sim.tcl`). It was not kept.
 - **The first X hold held X low while the bias ran.** Its xoff inverter had a pull-up from VDD and a minimum-length pull-down, both gated by ncas. At ff, 1.32 V, -40 C ncas sits at 0.46 V with the bias running, under the short device's threshold, so xoff stood at 1.22 V and pinned X to VSS (`powerdown` bench on a copy of the schematics, `tclsh scripts/sim.tcl` at ff, bcs, 1.32 V, -40 C). The pull-up's source is now pcas, which sits within a threshold of ncas while the bias runs at every corner and near VDD without it, so xoff is at VSS while the bias runs and follows pcas once it is off.
+- **The pcas pull-up slowed the taps after EN.** With pcas at VDD while the bias is off, the PMOS cascodes start fully off at wake-up, and XMPCOFF holds pcas up until ncas rises far enough to pull xoff low. Meanwhile the fold nodes are pulled close to VSS, and they swing back by about 0.8 V when pcas falls, which disturbs the taps through the input pairs. The taps came within 0.1% 130, 210 and 90 ns after EN at tt, slow and fast, against 56, 116 and 77 ns without the pull-up (`signoff sim signoff/krait.toml startup --corner tt,slow,fast --schematic` on 966a942 and on 1bf64bb). A pull-up ten times weaker (0.15/5 um), a 5 um XMXOFFP and an xon inverter pulled up from IBP each left the settling over 100 ns at tt (copies of the startup deck, tt). The pull-up stays, since the taps still settle within a fifth of the 1.02 us wake-up.
 
 ## Bias
 
@@ -43,6 +44,7 @@ Each failure met while building krait, with its cause and the fix that went in. 
 - **Via areas that gave no cut.** The release cell's port column first had 0.19 um via areas, for which Magic writes no cut, so LVS saw six extra nets with the release ports open (`make layout`). Every via area is now 0.2 um or more.
 - **Stacked Via2 cuts (V2.b).** The core lays a Via2 strip along the switch's VSS label, and it landed on the release cell's own Via2 at its MIM stack (`make layout`). The switch's VSS label now stops at the reference channel, while its Metal2 rail runs the full width.
 - **Metal3 pads under minimum area (M3.d).** Lone 0.31 um Metal3 pads of stacked vias failed DRC; they are 0.4 um squares.
+- **The pcas pull-up's first drawing failed DRC.** As a 0.15/0.5 um device its contact strip sat 0.145 um from the gate strap passing under it (M1.b), one tier higher its implant met XMXPC's in a 0.06 um sliver (pSD.a), and the lone xon track was under the Metal1 area (M1.d) (`make layout` on drafts of layout/comparator.tcl). XMPCOFF is now 0.3/1 um, the same W/L, in the tier above XMXOFFP, XMXONP stands in the row beside XMPCB, and a track with one landing is drawn 0.5 um long.
 - **The release cell coupled into RREF.** With the cell 3 um from the reference channel, RREF picked up about 0.17 fF from the delay line's nodes and c_pin_difference_ff read 0.136 fF (`loads` bench, tt). An 8 um gap, beyond the extraction's coupling halo, brings it to 0.02 fF.
 - **The final release cell did not fit under the select tracks.** The tracks were set at fixed heights for an earlier, lower cell, and the final one (18.2 um tall) stopped layout/core.tcl. The tracks now follow the cell's own height.
 - **Blank layout picture.** Magic's `plot pnm` under `-dnull` drew only the cell's outline and scattered contacts, without the display styles that give its layers their colours (`plot pnm` on the comparator cell). The picture in the README comes from KLayout with the kit's layer properties instead (`make layout-plot`).
