@@ -36,7 +36,7 @@ VDD ─┬──────────────┬────────�
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| EN | input | Powers up the bias and the ladder |
+| EN | input | Powers up the bias, the ladder and the T-switch pull-ups |
 | PRE | input | Precharges CX to VDD |
 | SEL_S, SEL_R | input | Connects the sensor or the reference to VSS, the release delay after rising, and disconnects it at once on falling |
 | DLY0, DLY1 | input | Release delay, 0 to 3 steps of about an eighth of a clock period. Settled before a select rises and held while it is high |

@@ -24,7 +24,7 @@ Each failure met while building krait, with its cause and the fix that went in. 
 
 - **Precharge too slow at the slow corner.** With a 40 um thick-oxide PMOS, CX was 1.75 mV short of VDD after 128 ns (`switch` bench, slow), because the device is current-limited for the first 80 ns and its time constant alone understated the settling. The device is now 64 um wide (7 uV short, settled by 88 ns), which raised the fast-corner leakage from 4.5 to 6.7 nA (`switch` bench, fast).
 - **Driver skew reversed.** In the first sizing, turn-off at half VDD was slower than turn-on (`switch` bench, tt), so break-before-make inside the block failed. The last driver stages were reskewed (turn-off about 0.15 ns, turn-on about 0.5 ns).
-- **Power-down current at fast over 2 uA.** With the ladder and summing-node holds in place the macro still draws 4.10 uA with EN low at fast, against 0.020 uA at tt (`powerdown` bench, `.ci/run` of a43b774). An operating point of the blocks with EN low at ff, 1.32 V, 125 C (a scratch deck of the schematics, run once) puts 3.19 uA in krait_switch, of which the two T-switches' lower devices take 2.1 uA, because each middle node is pulled to VDD while the switch is off, and the release line's inverters 1.1 uA, then 0.41 uA in each comparator. With the middle-node pull-ups disabled in a copy of the switch, krait_switch drew 1.08 uA. Not mended: releasing the pull-ups needs EN in the switch network, and it would still leave about 2.0 uA in the release line and the comparators. The row powerdown_current is open in signoff/pending.
+- **Power-down current at fast over 2 uA.** With the ladder and summing-node holds in place the macro still drew 4.10 uA with EN low at fast, against 0.020 uA at tt (`powerdown` bench, `.ci/run` of a43b774). An operating point of the blocks with EN low at ff, 1.32 V, 125 C (a scratch deck of the schematics, run once) put 3.19 uA in krait_switch, of which the two T-switches' lower devices took 2.1 uA, because each middle node was pulled to VDD while the switch was off, and the release line's inverters 0.81 uA, then 0.41 uA in each comparator, where pcas sat 0.18 V below VDD and left the PMOS cascodes near conduction. EN now enters the switch network, and a PMOS header that ENB opens feeds each middle-node pull-up, so with EN low no lower device has the supply across it. Each comparator pulls pcas to VDD while its bias is off. The `powerdown` bench read 2.05 uA at fast with the header alone and 1.72 uA with both (`signoff sim signoff/krait.toml powerdown --corner fast,tt,slow` on 511b482 and 4773034). The release line's 0.81 uA is left, since gating it would move the release steps.
 
 ## Release delay
 
