@@ -311,13 +311,14 @@ of the README, each with the run that made it.
        the summing nodes floated up until HI and LO read high.
      - serious
      - An NMOS on ENB holds the ladder's bottom at VSS, and each
-       comparator holds its summing node at VSS while the bias is off
+       comparator holds its summing node at VSS and its PMOS cascode bias
+       at VDD while the bias is off. EN enters the switch network, where a
+       header that ENB opens feeds each T-switch's middle-node pull-up
        (redrawn, DRC and LVS clean).
      - ``powerdown`` bench at every corner with the rows powerdown_current
        (2 uA) and powerdown_outputs of the project's own, run once before
        the repair and at the crossings. The ``startup`` bench prints the
-       taps' settling after EN rises. powerdown_current is missed at fast
-       (signoff/pending).
+       taps' settling after EN rises.
    * - D3
      - The specification's ``make sim`` line at ss, 75 kOhm stopped with
        "Timestep too small", since the conversion bench ran its analog part

@@ -548,7 +548,7 @@ line "Transistors with the extracted core, `comparator` bench of $krait_run, and
 line
 line "## Power-down"
 line
-line "With EN low the bias and ladder are off, the ladder's bottom is held at VSS so both taps sit at 0 V, and each comparator holds its summing node at VSS, so HI and LO are low. The current is averaged over the last 100 us of 200 us after EN falls, and a row of the project's own holds it to [format_number [own_limit powerdown_current] 1] uA at every corner."
+line "With EN low the bias and ladder are off, the ladder's bottom is held at VSS so both taps sit at 0 V, the T-switches' middle-node pull-ups lose their supply, and each comparator holds its summing node at VSS and its PMOS cascode bias at VDD, so HI and LO are low. The current is averaged over the last 100 us of 200 us after EN falls, and a row of the project's own holds it to [format_number [own_limit powerdown_current] 1] uA at every corner."
 line
 line "| Corner | Supply current | HI | LO |"
 line "|---|---|---|---|"

@@ -69,7 +69,7 @@ Every output is defined in reset. The chip's logic must drive `start` and releas
 - The capacitance on RSNS and RREF enters the ratio as (C_RREF - C_RSNS)/C. Keep the two routes within 20 fF of each other (0.2 pF moves the ratio by about 1%), and each under 0.2 pF at each end.
 - A 10 mV supply ramp across a 10 kOhm conversion moves the ratio by about +0.02%, because the thresholds follow VDD. A drift common to both resistors, such as the capacitor's, cancels in the order S R R S.
 - The clock must have a 50% duty, because half of the release phases come from the falling edge.
-- With EN low the macro draws leakage only and HI and LO are low (Results). After EN rises the taps are within 0.1% of their values in 103 ns at the worst corner, well inside the wake-up.
+- With EN low the macro draws leakage only and HI and LO are low (Results). After EN rises the taps are within 0.1% of their values in 246 ns at the worst corner (slow), inside the 1.02 us wake-up.
 
 ## Layout
 
@@ -79,31 +79,31 @@ krait_core is drawn in Magic with the kit's device generators (layout/core.tcl, 
 
 ## Results
 
-Worst figure over each row's corners and conditions, from `.ci/run` of a43b774 in a fresh clone. krait_core is extracted from its layout, the bias, ladder and capacitor are schematic, and the model is characterised in the same run at each corner.
+Worst figure over each row's corners and conditions, from `.ci/run` of ec4133a in a fresh clone. krait_core is extracted from its layout, the bias, ladder and capacitor are schematic, and the model is characterised in the same run at each corner.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | Interval-ratio error at 10, 30 and 75 kOhm, typical | 0.5 % | 0.192 % | tt, 10k |
 | The same, every corner, extracted core | 1 % (stretch 0.6 %) | 0.229 % | fast, 10k |
-| The same, worst of 20 mismatch samples at 10 kOhm | 1.2 % | 0.231 % | tt, sample 20 |
+| The same, worst of 20 mismatch samples at 10 kOhm | 1.2 % | 0.229 % | tt, sample 9 |
 | Ratio shift from 1.08 to 1.32 V at -40 and 125 C | 0.4 % | 0.042 % | 10k, -40 C |
 | Comparator delay, 10 kOhm slope, every corner | 12 ns | 9.27 ns | slow |
 | Supply current over a 10 kOhm conversion, typical | 240 uA | 174 uA | tt |
-| Resistance ENOB from the model at slow-corner parameters | at least 7 bit (stretch 8) | 8.61 bit | slow |
-| Whole-circuit edge-timed ratio error at 10 kOhm, typical / every corner | 0.5 / 1 % | 0.195 / 0.229 % | tt / fast |
-| Each interval's count against its edges, every corner | 1 clock | 0.79 clock | slow |
-| Bias settling after a supply ramp or an EN step | 2 us | 0.25 us | slow |
-| Model against transistors, interval ratio | 0.3 % | 0.025 % | slow |
+| Resistance ENOB from the model at slow-corner parameters | at least 7 bit (stretch 8) | 8.555 bit | slow |
+| Whole-circuit edge-timed ratio error at 10 kOhm, typical / every corner | 0.5 / 1 % | 0.195 / 0.228 % | tt / fast |
+| Each interval's count against its edges, every corner | 1 clock | 0.80 clock | slow |
+| Bias settling after a supply ramp or an EN step | 2 us | 0.23 us | slow |
+| Model against transistors, interval ratio | 0.3 % | 0.024 % | slow |
 | Control testbench failures, outputs unknown after reset | 0, 0 | 0, 0 | |
 | Routed control slack at slow and fast, 5% derate; violations | at least 0 ns; 0 | 0.218 and 0.064 ns; 0 | hold |
 | core_delay, on krait_core alone | 12 ns | 9.28 ns | slow |
-| Own: bias settling, half the wake-up | 0.5 us | 0.25 us | slow |
+| Own: bias settling, half the wake-up | 0.5 us | 0.23 us | slow |
 | Own: COUNT_S / COUNT_R against Rsens / Rref at 10 kOhm | 0.6 % | 0.221 % | tt |
-| Own: RSNS-RREF capacitance of the extracted core | 5 fF | 0.021 fF | every corner |
-| Own: power-down current, last 100 of 200 us with EN low | 2 uA | 4.10 uA (0.020 at tt, 0.027 at slow) | fast, open |
+| Own: RSNS-RREF capacitance of the extracted core | 5 fF | 0.024 fF | every corner |
+| Own: power-down current, last 100 of 200 us with EN low | 2 uA | 1.72 uA (0.009 at tt, 0.027 at slow) | fast |
 | Own: HI and LO high with EN low | 0 | 0 | every corner |
 
-Rows marked Own are the project's own, not the specification's. Every row is met except powerdown_current at fast.
+Rows marked Own are the project's own, not the specification's. Every row is met.
 
 ## Benches
 
@@ -151,11 +151,11 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayou
 | signoff/krait.toml | models | Every row of the specification with krait_core extracted from its layout, the rows of the project's own on bias settling, count ratio and power-down, and three planted faults |
 | signoff/krait_core.toml | analog | DRC, LVS and extraction of krait_core, its row core_delay, the row core_pin_difference of the project's own, and two layout faults |
 
-Rows of the project's own are never locked. CI (`.ci/run`) installs its Debian packages, builds the logic with `TEMP=-40` on make's command line, runs `make test` and then `make datasheet`. It fails on SIGNOFF FAIL, SIGNOFF ERROR and any test that can't run. `.ci/run` took 28 min 36 s on 8 cores in a fresh clone of a43b774 with shared/ beside it, HOME unset and nothing else running, and the sum of its runs' times fell to 59% of that of 63ba44e (doc/results.md, Run times).
+Rows of the project's own are never locked. CI (`.ci/run`) installs its Debian packages, builds the logic with `TEMP=-40` on make's command line, runs `make test` and then `make datasheet`. It fails on SIGNOFF FAIL, SIGNOFF ERROR and any test that can't run. `.ci/run` took 27 min 7 s on 8 cores in a fresh clone of ec4133a with shared/ beside it, HOME unset and nothing else running, and the sum of its runs' times is about 60% of that of 63ba44e (doc/results.md, Run times).
 
 ## Open items
 
-signoff/pending lists one item, krait:spec:powerdown_current. With EN low the macro draws 4.10 uA at fast (ff, 1.32 V, 125 C) against the 2 uA of the row, while tt and slow draw 0.020 and 0.027 uA. Each T-switch holds its middle node at VDD while off, so its 80 um lower device has the supply across it and leaks about 1 uA at 125 C, and the release line's inverters leak 1.1 uA. Meeting 2 uA needs the T-switch pull-ups released while EN is low, which brings EN into the switch network.
+signoff/pending lists no item.
 
 Outside the sign-off:
 

@@ -172,58 +172,59 @@ The model takes the four noise figures at each corner from the `enob` bench. At 
 
 ## Bias and ladder
 
-From a 10 us supply ramp with every node at 0 V, and from an EN step at steady supply, with krait_core as load (`startup` bench, `make test`).
+From a 10 us supply ramp with every node at 0 V, and from an EN step at steady supply, with krait_core as load (`startup` bench, `.ci/run` of ec4133a).
 
 | Corner | Settling (ramp, EN step) | Taps within 0.1% after EN | Reference current | Start-up device, settled | VH / VL |
 |---|---|---|---|---|---|
-| tt | 0, 0.19 us | 60 ns | 5.15 uA | 3.4e-17 A | 0.897 / 0.302 V |
-| slow | 0, 0.25 us | 103 ns | 3.39 uA | 7.7e-24 A | 0.807 / 0.272 V |
-| fast | 0, 0.17 us | 75 ns | 8.35 uA | 5.4e-13 A | 0.988 / 0.333 V |
+| tt | 0, 0.19 us | 151 ns | 5.15 uA | 3.4e-17 A | 0.897 / 0.302 V |
+| slow | 0, 0.23 us | 246 ns | 3.39 uA | 7.7e-24 A | 0.807 / 0.272 V |
+| fast | 0, 0.17 us | 95 ns | 8.35 uA | 5.4e-13 A | 0.988 / 0.333 V |
 
-The bias current tracks the 10 us ramp and is inside its 2% band when the ramp ends, so the ramp's settling reads 0. The worst settling, 0.25 us at slow, is under the 0.5 us of the project's own row bias_settling and a quarter of the 256-cycle wake-up (design review B1). The release delay draws nothing from IBN and IBP, so the bias's load is unchanged. With EN low the ladder's bottom is held at VSS, so both taps start from 0 V at wake-up, and they are within 0.1% of their final values 103 ns after EN at the worst corner, a tenth of the wake-up.
+The bias current tracks the 10 us ramp and is inside its 2% band when the ramp ends, so the ramp's settling reads 0. The worst settling, 0.23 us at slow, is under the 0.5 us of the project's own row bias_settling and a quarter of the 256-cycle wake-up (design review B1). The release delay draws nothing from IBN and IBP, so the bias's load is unchanged. With EN low the ladder's bottom is held at VSS, so both taps start from 0 V at wake-up, and they are within 0.1% of their final values 246 ns after EN at the worst corner, a quarter of the wake-up. They took 60, 103 and 75 ns at tt, slow and fast before each comparator held its PMOS cascode bias at VDD with the bias off (`.ci/run` of a43b774). The hold releases only once ncas has risen, and the fold nodes swing back by about 0.8 V when it does, which disturbs the taps through the input pairs (doc/failures.md).
 
 ## Power-down
 
 With EN low the ladder was opened at both ends, so its tap capacitors shared their charge through the string and both taps settled near VDD/2, the switching point of each comparator's pair-select inverter, and each comparator's summing node floated up until HI and LO read high (design review D2). An NMOS on ENB (0.3/0.13 um) now holds the ladder's bottom at VSS, and each comparator holds its summing node at VSS while the bias is off: an inverter supplied from the PMOS cascode bias and driven by the NMOS one turns on a small pull-down on X once ncas falls, and while the bias runs pcas sits less than a threshold above ncas, so the hold is off at every corner.
 
-The `powerdown` bench (bench/powerdown.sp) precharges CX, runs one sensor interval with EN high, and lets EN and SEL_S fall together, as at the end of a conversion. It averages the supply current over the last 100 us of the 200 us after EN falls and reads HI and LO there. The same bench ran once on the schematics of 63ba44e, before the repair (`tclsh scripts/sim.tcl bench/powerdown.sp` with the deck of 39a6e24), and in `make test` on the extracted core after it:
+That left 4.10 uA at fast (`.ci/run` of a43b774). An operating point of the blocks with EN low at ff, 1.32 V, 125 C (a scratch deck of the schematics, run once) put 2.1 uA in the lower devices of the two T-switches, whose middle nodes were pulled to VDD while off, so each 80 um device had the supply across it, 0.81 uA in the release line's inverters, and 0.41 uA in each comparator, where pcas sat 0.18 V below VDD with the bias off and left the PMOS cascodes near conduction. EN now enters the switch network: a PMOS header (2/0.13 um) that ENB opens feeds each middle-node pull-up, so with EN low the middle nodes float down to VSS. Each comparator inverts xoff and pulls pcas to VDD (0.3/1 um) while the bias is off, which brings it to 0.25 uA in the same deck. The release line's inverters are left as they are, since gating them would move the release steps.
 
-| Corner | Before: current, HI and LO, taps | After: current | HI, LO | Taps |
+The `powerdown` bench (bench/powerdown.sp) precharges CX, runs one sensor interval with EN high, and lets EN and SEL_S fall together, as at the end of a conversion. It averages the supply current over the last 100 us of the 200 us after EN falls and reads HI and LO there. It ran once on the schematics of 63ba44e, before the repair (`tclsh scripts/sim.tcl bench/powerdown.sp` with the deck of 39a6e24), in the `.ci/run` of a43b774 with the ladder and summing-node holds, and in the `.ci/run` of ec4133a with the switch header and the pcas hold as well, each time on the extracted core:
+
+| Corner | Before: current, HI and LO, taps | Ladder and X holds (a43b774) | All holds (ec4133a) | HI, LO | Taps |
+|---|---|---|---|---|---|
+| tt | 7.29 uA, both high, 0.607 V | 0.020 uA | 0.009 uA | both low | 0.01 mV |
+| slow | 1.12 uA, both high, 0.537 V | 0.027 uA | 0.027 uA | both low | 0.00 mV |
+| fast | 5.78 uA, both high, 1.271 V | 4.100 uA | 1.719 uA | both low | 3.9 mV |
+
+The row powerdown_current of the project's own holds the current to 2 uA at every corner, the ceiling that we hold a power-down to, since twice the worst corner (3.4 uA) is higher. The row powerdown_outputs holds HI and LO low. The release line's 0.81 uA is now most of what is left at fast. HI and LO fall 0.05, 0.63 and 0.03 us after EN at tt, slow and fast (ec4133a, 0.47 us at slow on a43b774), where the timed model drops them at once.
+
+At the crossings of the specification's ranges (`make crossings BENCHES=powerdown`, schematics, four runs at a time), in a fresh clone of 39a6e24 with the crossings script of 64bb542 (ladder and X holds, 49 s) and in the fresh clone of ec4133a (all holds, 36 s):
+
+| Crossing | Current, 39a6e24 | Current, ec4133a | HI, LO | Taps VH / VL, ec4133a |
 |---|---|---|---|---|
-| tt | 7.29 uA, both high, 0.607 V | 0.020 uA | both low | 0.01 mV |
-| slow | 1.12 uA, both high, 0.537 V | 0.027 uA | both low | 0.00 mV |
-| fast | 5.78 uA, both high, 1.271 V | 4.100 uA | both low | 3.9 mV |
+| ss_wcs_1.08V_125C | 0.206 uA | 0.107 uA | both low | 0.15 / 0.06 mV |
+| ff_bcs_1.08V_125C | 3.573 uA | 1.474 uA | both low | 3.3 / 1.3 mV |
+| ff_bcs_1.32V_-40C | 0.016 uA | 0.013 uA | both low | 0.01 / 0.00 mV |
+| ss_bcs_1.08V_-40C | 0.009 uA | 0.009 uA | both low | 0.00 / 0.00 mV |
+| ff_wcs_1.32V_125C | 4.105 uA | 1.723 uA | both low | 4.7 / 1.7 mV |
+| sf_typ_1.2V_27C | 0.017 uA | 0.014 uA | both low | 0.04 / 0.01 mV |
+| fs_typ_1.2V_27C | 0.040 uA | 0.012 uA | both low | 0.00 / 0.00 mV |
 
-The row powerdown_current of the project's own holds the current to 2 uA at every corner, and the row powerdown_outputs holds HI and LO low. The fast corner misses 2 uA and stands open in signoff/pending. An operating point of the blocks with EN low at fast (a scratch deck of the schematics, run once) puts 3.19 uA in krait_switch and 0.41 uA in each comparator. Of the switch's share, 2.1 uA flows in the lower devices of the two T-switches, whose middle nodes are held at VDD while they are off, so each 80 um device has the supply across it at 125 C, and 1.1 uA in the release line's inverters. The same T-switch current flows in the idle channel during a conversion, where it is harmless. HI and LO fall 0.05, 0.47 and 0.03 us after EN at tt, slow and fast, where the timed model drops them at once.
-
-At the crossings of the specification's ranges (`make crossings BENCHES=powerdown` in a fresh clone of 39a6e24 with the crossings script of 64bb542, schematics, 49 s, four runs at a time):
-
-| Crossing | Current | HI, LO | Taps VH / VL |
-|---|---|---|---|
-| ss_wcs_1.08V_125C | 0.206 uA | both low | 0.15 / 0.06 mV |
-| ff_bcs_1.08V_125C | 3.573 uA | both low | 3.3 / 1.3 mV |
-| ff_bcs_1.32V_-40C | 0.016 uA | both low | 0.01 / 0.00 mV |
-| ss_bcs_1.08V_-40C | 0.009 uA | both low | 0.00 / 0.00 mV |
-| ff_wcs_1.32V_125C | 4.105 uA | both low | 4.7 / 1.7 mV |
-| sf_typ_1.2V_27C | 0.017 uA | both low | 0.04 / 0.01 mV |
-| fs_typ_1.2V_27C | 0.040 uA | both low | 0.00 / 0.00 mV |
-
-HI and LO are low at every crossing. The current exceeds 2 uA only with fast transistors at 125 C, as at the fast corner, and at ff, 1.32 V, -40 C, where the review found 20.6 uA before the repair, it is 16 nA.
-
+HI and LO are low at every crossing. The current is highest with fast transistors at 125 C, as at the fast corner, and stays under 2 uA at every crossing. At ff, 1.32 V, -40 C, where the review found 20.6 uA before the repair, it is 13 nA.
 
 ## Core loads
 
-Capacitance on CX, RSNS and RREF with every switch off, extracted core (`loads` bench, bench/core_loads.sp, in `signoff run signoff/krait_core.toml` of `make test`). Each node is ramped over the range it sees in a conversion while the others are held. A plain 100 fF capacitor on the same ramp read 100.0 fF at every corner.
+Capacitance on CX, RSNS and RREF with every switch off, extracted core (`loads` bench, bench/core_loads.sp, in `signoff run signoff/krait_core.toml` of the `.ci/run` of ec4133a). Each node is ramped over the range it sees in a conversion while the others are held. A plain 100 fF capacitor on the same ramp read 100.0 fF at every corner.
 
 | Corner | CX | RSNS | RREF | RREF - RSNS |
 |---|---|---|---|---|
-| tt | 159.2 fF | 50.57 fF | 50.59 fF | 0.021 fF |
-| slow | 160.5 fF | 51.33 fF | 51.35 fF | 0.021 fF |
-| fast | 156.2 fF | 49.97 fF | 49.99 fF | 0.021 fF |
+| tt | 160.6 fF | 50.57 fF | 50.60 fF | 0.024 fF |
+| slow | 162.1 fF | 51.33 fF | 51.35 fF | 0.024 fF |
+| fast | 157.9 fF | 49.97 fF | 50.00 fF | 0.024 fF |
 
 RSNS and RREF now leave the core as mirror images (design review C3), and the row core_pin_difference of the project's own holds their difference under 5 fF at every corner (C4). The last landing's core, whose RREF left through a Via2 and Via3 stack and Metal4 while RSNS left on Metal3, read 0.84 fF. The release cell sits 8 um from the reference channel, beyond the extraction's coupling halo, and CX carries 21 fF more than before, from the select tracks and the longer CX strap over the wider core.
 
-The planted fault reference_exit_beside_cx takes RREF across on Metal3 and down on Metal4 beside the CX riser, 0.21 um from it, to a pin next to CX, and the row reads 5.13 fF at every corner under it (`make test`). That is only 3% over the row's 5 fF: shorter or wider-spaced versions of the same route read 3.4 to 4.8 fF (2 to 3.12 um wide, 0.21 to 0.3 um from the riser, copies of the patch on 5a1df9d) and pass, so a route of that kind beside CX is caught only when it runs the riser's whole height at minimum spacing (design review D6).
+The planted fault reference_exit_beside_cx takes RREF across on Metal3 and down on Metal4 beside the CX riser, 0.21 um from it, to a pin next to CX, and the row reads 5.13 to 5.14 fF at every corner under it (`.ci/run` of ec4133a). That is only 3% over the row's 5 fF: shorter or wider-spaced versions of the same route read 3.4 to 4.8 fF (2 to 3.12 um wide, 0.21 to 0.3 um from the riser, copies of the patch on 5a1df9d) and pass, so a route of that kind beside CX is caught only when it runs the riser's whole height at minimum spacing (design review D6).
 
 ### Pin paths
 
@@ -485,30 +486,30 @@ At the end of precharge CX was within 1 uV of VDD at every crossing, and every s
 
 ### make test
 
-Each bench's minutes are summed over its runs in `.ci/run`, from the time each run's command was written (run.log.cmd or command.log.cmd) to the last write of its log, a fault's build counting as one run. Both rows of figures come from `.ci/run` in a fresh clone with shared/ beside it, HOME unset and nothing else running on 8 cores: before the changes on 63ba44e (43 min 42 s), and after them on a43b774 (28 min 36 s). A run inside `make test` takes longer than alone, since the two configurations run side by side.
+Each bench's minutes are summed over its runs in `.ci/run`, from the time each run's command was written (run.log.cmd or command.log.cmd) to the last write of its log, a fault's build counting as one run. Both rows of figures come from `.ci/run` in a fresh clone with shared/ beside it, HOME unset and nothing else running on 8 cores: before the changes on 63ba44e (43 min 42 s), after them on a43b774 (28 min 36 s), and on ec4133a (27 min 7 s) with the switch network's power-down header and the comparators' pcas hold. A run inside `make test` takes longer than alone, since the two configurations run side by side.
 
-| Bench | Holds | Runs before / after | Minutes before | Minutes after |
-|---|---|---|---|---|
-| ratio | Three sensors at three corners and 20 mismatch samples at tt | 29 / 29 | 68.9 | 33.0 |
-| conversion | Sixteen intervals with the control, three corners | 3 / 3 | 64.4 | 52.5 |
-| model | Characterisation and four ratio points on transistors, three corners | 3 / 3 | 33.9 | 19.3 |
-| shift | Two macros, two temperatures, three sensors | 6 / 6 | 29.7 | 16.6 |
-| comparator, krait_core.toml | One discharge on the extracted core, three corners | 3 / 3 | 16.9 | 4.6 |
-| enob | Characterisation, .noise and 200 model conversions at slow | 1 / 1 | 13.3 | 9.8 |
-| comparator | One discharge, three corners | 3 / 3 | 11.2 | 3.6 |
-| flow | The OpenROAD flow of krait_control | 1 / 1 | 6.6 | 4.1 |
-| startup | Supply ramp and EN step, three corners | 3 / 3 | 4.0 | 3.0 |
-| powerdown | One interval, then 200 us with EN low, three corners | 0 / 3 | 0 | 1.6 |
-| loads | Each pin ramped, three corners | 3 / 3 | 1.7 | 1.0 |
-| logic | The control's testbench and reset test | 1 / 1 | 0.6 | 1.2 |
-| Fault pmos_tail_one_unit | Build and the comparator bench at three corners | 4 / 4 | 10.1 | 3.0 |
-| Fault narrow_sensor_switch | Build and the ratio bench at tt, three sensors | 4 / 4 | 6.0 | 2.7 |
-| Layout fault (long_reference_route, then reference_exit_beside_cx) | Build and the loads bench at three corners | 4 / 4 | 1.3 | 1.7 |
-| Fault short_precharge | The logic bench | 1 / 1 | 0.3 | 1.1 |
-| Fault swapped_taps | Build and LVS | 1 / 1 | 0.2 | 0.3 |
-| Sum | | 74 / 77 | 269.1 | 159.2 |
+| Bench | Holds | Runs before / after | Minutes before | Minutes after | Minutes, ec4133a |
+|---|---|---|---|---|---|
+| ratio | Three sensors at three corners and 20 mismatch samples at tt | 29 / 29 | 68.9 | 33.0 | 27.2 |
+| conversion | Sixteen intervals with the control, three corners | 3 / 3 | 64.4 | 52.5 | 56.1 |
+| model | Characterisation and four ratio points on transistors, three corners | 3 / 3 | 33.9 | 19.3 | 19.4 |
+| shift | Two macros, two temperatures, three sensors | 6 / 6 | 29.7 | 16.6 | 12.0 |
+| comparator, krait_core.toml | One discharge on the extracted core, three corners | 3 / 3 | 16.9 | 4.6 | 4.1 |
+| enob | Characterisation, .noise and 200 model conversions at slow | 1 / 1 | 13.3 | 9.8 | 10.3 |
+| comparator | One discharge, three corners | 3 / 3 | 11.2 | 3.6 | 2.6 |
+| flow | The OpenROAD flow of krait_control | 1 / 1 | 6.6 | 4.1 | 4.1 |
+| startup | Supply ramp and EN step, three corners | 3 / 3 | 4.0 | 3.0 | 3.1 |
+| powerdown | One interval, then 200 us with EN low, three corners | 0 / 3 | 0 | 1.6 | 2.2 |
+| loads | Each pin ramped, three corners | 3 / 3 | 1.7 | 1.0 | 0.7 |
+| logic | The control's testbench and reset test | 1 / 1 | 0.6 | 1.2 | 1.1 |
+| Fault pmos_tail_one_unit | Build and the comparator bench at three corners | 4 / 4 | 10.1 | 3.0 | 2.3 |
+| Fault narrow_sensor_switch | Build and the ratio bench at tt, three sensors | 4 / 4 | 6.0 | 2.7 | 2.0 |
+| Layout fault (long_reference_route, then reference_exit_beside_cx) | Build and the loads bench at three corners | 4 / 4 | 1.3 | 1.7 | 1.2 |
+| Fault short_precharge | The logic bench | 1 / 1 | 0.3 | 1.1 | 1.0 |
+| Fault swapped_taps | Build and LVS | 1 / 1 | 0.2 | 0.3 | 0.1 |
+| Sum | | 74 / 77 | 269.1 | 159.2 | 149.5 |
 
-The sum fell to 59% of the first table's with every row, figure, corner, mismatch sample and fault kept, and three power-down runs added. The cuts (design review D4 and E2):
+The sum fell to 59% of the first table's on a43b774, and to 56% on ec4133a, with every row, figure, corner, mismatch sample and fault kept, and three power-down runs added. The cuts (design review D4 and E2):
 
 - The ratio, shift and comparator benches and the model's characterisation decks start at their operating point with EN high, since the `startup` and `conversion` benches show the wake-up. The wake-up had taken about 2000 of the 6697 time points of a ratio run at tt and 10 kOhm, and 12500 of the comparator bench's 17742.
 - The ratio and shift benches step at up to 2 ns in place of 0.5 ns (Interval ratio, above, gives the figures before and after).
@@ -523,6 +524,7 @@ Recorded in fresh clones on 8 cores unless said otherwise.
 
 | Run | Commit | Time | Ended |
 |---|---|---|---|
+| `.ci/run`, HOME unset, shared/ beside the clone, nothing else running | ec4133a | 27 min 7 s | exit 0, both configurations SIGNOFF PASS, signoff/pending empty, five faults caught |
 | `.ci/run`, HOME unset, shared/ beside the clone, nothing else running | a43b774 | 28 min 36 s | exit 0, krait_core.toml SIGNOFF PASS, krait.toml SIGNOFF OPEN on powerdown_current at fast (signoff/pending), five faults caught |
 | `.ci/run`, HOME unset, shared/ beside the clone, with another `make test` beside it for about 27 minutes | 5d344ba | 34 min 26 s | exit 0, the same verdicts, five faults caught, and `make datasheet` with the power-down section |
 | `.ci/run`, the same way | 63ba44e | 43 min 42 s | exit 0, both configurations SIGNOFF PASS, five faults caught |
@@ -533,6 +535,7 @@ Recorded in fresh clones on 8 cores unless said otherwise.
 | `make flow` | 39a6e24 | 3 min 50 s | slack 0.218 ns at slow and 0.064 ns at fast, no violation |
 | `make datasheet` | 39a6e24 | 0 s | stops with "build/signoff.commit is missing (make test writes it)", as it must before a `make test` |
 | `make crossings BENCHES=powerdown` | 39a6e24, crossings script of 64bb542 | 49 s | 7 runs with figures (Power-down) |
+| `make crossings BENCHES=powerdown` | ec4133a, fresh clone | 36 s | 7 runs with figures (Power-down) |
 | `make jitter` | 5a1df9d | 31 min 44 s, work tree, alone | every measured over estimate within 0.71 to 0.98 |
 | `make rc-paths` | 974419e | 1 min 26 s, work tree | paths within 0.0004 Ohm |
 | `make resolution` | bc4b4f4 | 24 min 5 s, work tree, other runs beside it | doc/resolution.md |
