@@ -135,7 +135,7 @@ The summing nodes were read once at tt and 10 kOhm on the extracted core of the 
 
 X rests below the trip point, passes it a few ns after CX crosses its tap, and OUT follows once the second stage reaches the inverter's threshold. In the same run, at the HI crossing of the sensor interval, the idle RREF pin stood 21.5 mV above CX, the lag of its node's capacitance charged through the 20 kOhm reference, and the selected RSNS stood 1.57 mV above VSS, the drop across the select switch. The select gate rose 4.39 ns after the precharge gate turned off.
 
-With the power-down hold on X, the nodes were read once more at tt and 10 kOhm on the schematics of a37bc3e (a copy of the `ratio` bench saving X, the taps, the idle pin and the switch gates, `tclsh scripts/sim.tcl`, not kept): X stood at 0.448 V (HI) and 0.443 V (LO) when each output crossed VDD/2, VL at 301.9 mV at the LO crossing, the idle RREF pin 19.7 mV above CX at the HI edge, and the select gate rose 4.74 ns after the precharge gate turned off. The hold leaves the crossing as it was.
+With the power-down hold on X, the nodes were read once more at tt and 10 kOhm on the schematics of a37bc3e (a copy of the `ratio` bench saving X, the taps, the idle pin and the switch gates, `tclsh scripts/sim.tcl`, not kept): X stood at 0.448 V (HI) and 0.443 V (LO) when each output crossed VDD/2, VL at 301.9 mV at the LO crossing, the idle RREF pin 19.7 mV above CX at the HI edge, and the select gate rose 4.74 ns after the precharge gate turned off. The hold leaves the crossing as it was. With the switch network's power-down header and the comparators' pcas hold, the nodes of the switch were read at tt and 10 kOhm on the schematics of 7214b7a (a copy of the `ratio` bench saving them, `tclsh scripts/sim.tcl`, not kept): the idle reference channel's middle node stood at 1.1999 V through the sensor interval, the sensor's middle node crossed VDD/2 0.68 ns after its gate fell and reached 90% of VDD in 1.17 ns, with its header's drain dipping to 1.05 V meanwhile, ENB sat at 0 V, and each comparator's xon stood at VDD with pcas at 0.604 V, where it sits without the hold.
 
 Design review R1, both comparators at tt process with 1.32 V and 125 C (`make review-comparator`, schematic):
 
