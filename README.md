@@ -151,7 +151,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayou
 | signoff/krait.toml | models | Every row of the specification with krait_core extracted from its layout, the rows of the project's own on bias settling, count ratio and power-down, and three planted faults |
 | signoff/krait_core.toml | analog | DRC, LVS and extraction of krait_core, its row core_delay, the row core_pin_difference of the project's own, and two layout faults |
 
-Rows of the project's own are never locked. CI (`.ci/run`) installs its Debian packages, builds the logic with `TEMP=-40` on make's command line, runs `make test` and then `make datasheet`. It fails on SIGNOFF FAIL, SIGNOFF ERROR and any test that can't run. `.ci/run` took 27 min 7 s on 8 cores in a fresh clone of ec4133a with shared/ beside it, HOME unset and nothing else running, and the sum of its runs' times is about 60% of that of 63ba44e (doc/results.md, Run times).
+Rows of the project's own are never locked. CI (`.ci/run`) installs its Debian packages, builds the logic with `TEMP=-40` on make's command line, runs `make test` and then `make datasheet`. It fails on SIGNOFF FAIL, SIGNOFF ERROR and any test that can't run. `.ci/run` took 24 min 32 s on 8 cores in a fresh clone of 8c38f92 with shared/ beside it, HOME unset and nothing else running (27 min 7 s on ec4133a, whose runs' times sum to 56% of those of 63ba44e, doc/results.md, Run times).
 
 ## Open items
 
@@ -165,4 +165,4 @@ Outside the sign-off:
 - The flow's extraction corners are nominal rules scaled in capacitance only.
 - The core has no guard rings yet (design review C6), and the ladder, bias and capacitor are not drawn.
 - `make resolution` misses the 9 bit of ENOB and the 2.8 pJ a conversion step that we aim at, because of the comparator noise (doc/results.md).
-- The specification's `make sim` line at ss, 75 kOhm completes in 22 min 20 s, over the 15 minutes that we aim at.
+- The specification's `make sim` line at ss, 75 kOhm completes in 19 min 38 s with other runs beside it (fresh clone of 8c38f92), over the 15 minutes that we aim at.

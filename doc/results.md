@@ -60,7 +60,7 @@ The two-phase release of the last landing was read from the waveforms once, at t
 
 The release delay now adds 0.7 to 3.4 ns after SEL rises, and the `release` bench reads the gap from the precharge gate off to the select conducting at every code (Release delay, below). The waveforms of the eight-phase release were not read beyond those measures.
 
-The specification's own line, `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k`, ran in a fresh clone of 39a6e24 on the schematics in 22 min 20 s, with the other command runs of Run times beside it for its first 12 minutes. It ended with DONE at 27.56 us and no FAULT. COUNT_S / COUNT_R read 3719 / 993, a count-ratio error of 0.128%, the edge-timed ratio error was 0.195%, every interval's count was within 0.919 clock of its edge-timed length, HI fell 53.5 ns after the first PRE (16.6 cycles of margin), and the macro drew 104.1 uA. On a5921ce, with the conversion bench's trtol of 7, it had stopped with "Timestep too small" at 24.24 us (design review D3). The 15 minutes that we aim at for this line are not met.
+The specification's own line, `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k`, ran in a fresh clone of 39a6e24 on the schematics in 22 min 20 s, with the other command runs of Run times beside it for its first 12 minutes. It ended with DONE at 27.56 us and no FAULT. COUNT_S / COUNT_R read 3719 / 993, a count-ratio error of 0.128%, the edge-timed ratio error was 0.195%, every interval's count was within 0.919 clock of its edge-timed length, HI fell 53.5 ns after the first PRE (16.6 cycles of margin), and the macro drew 104.1 uA. On a5921ce, with the conversion bench's trtol of 7, it had stopped with "Timestep too small" at 24.24 us (design review D3). The same line on 8c38f92, with the switch network's power-down header and the comparators' pcas hold, took 19 min 38 s with other command runs beside it and read the same counts and figures (Run times, Other runs). The 15 minutes that we aim at for this line are not met.
 
 Bad inputs at tt (`make bad-inputs` on commit b03c90d, before the falling-edge release, and again within `make review` in a fresh clone of b549c5f, with the same times):
 
@@ -524,6 +524,11 @@ Recorded in fresh clones on 8 cores unless said otherwise.
 
 | Run | Commit | Time | Ended |
 |---|---|---|---|
+| `.ci/run`, HOME unset, shared/ beside the clone, nothing else running | 8c38f92 | 24 min 32 s | exit 0, both configurations SIGNOFF PASS, signoff/pending empty, five faults caught, the datasheet as committed but for its commit |
+| `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` | 8c38f92 | 19 min 38 s, the runs below beside it | DONE at 27.56 us, no FAULT, 3719 / 993, count-ratio error 0.128%, edge-timed 0.195%, every count within 0.919 clock, 104.1 uA |
+| `make sim CORNER=tt VDD=1.2 TEMP=27 RSENS=10k` | 8c38f92 | 9 min 9 s | DONE at 10.37 us, no FAULT, 450 / 898, count-ratio error 0.223%, edge-timed 0.184%, every count within 0.716 clock, 173.6 uA |
+| `make layout`, `make pex CORNER=ff`, `make model`, `make rc-paths`, `make logic`, `make flow` | 8c38f92 | 24 s, 56 s, 24 s, 67 s, 65 s, 3 min 20 s | SIGNOFF PARTIAL with DRC and LVS clean at 7433.6 um2; 0.229%, 0.075% and 0.168%; no failure; paths within 0.001 Ohm; no failure; slack 0.218 and 0.064 ns, no violation |
+| `make datasheet` before `make test`, `make layout-plot` | 8c38f92 | 0 s, 4 s | stops with "build/signoff.commit is missing (make test writes it)"; doc/krait_core.png unchanged |
 | `.ci/run`, HOME unset, shared/ beside the clone, nothing else running | ec4133a | 27 min 7 s | exit 0, both configurations SIGNOFF PASS, signoff/pending empty, five faults caught |
 | `.ci/run`, HOME unset, shared/ beside the clone, nothing else running | a43b774 | 28 min 36 s | exit 0, krait_core.toml SIGNOFF PASS, krait.toml SIGNOFF OPEN on powerdown_current at fast (signoff/pending), five faults caught |
 | `.ci/run`, HOME unset, shared/ beside the clone, with another `make test` beside it for about 27 minutes | 5d344ba | 34 min 26 s | exit 0, the same verdicts, five faults caught, and `make datasheet` with the power-down section |
