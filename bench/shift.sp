@@ -13,8 +13,8 @@ VHALFH halfh 0 {0.55*vdd}
 
 * The run starts at the operating point with EN high and CX at 0 V, and the
 * first precharge follows a short settle. The startup and conversion benches
-* show the bias waking. The largest step, tmax, sets the run time, and 2 ns
-* reads the ratio within 0.003% of 0.1 ns. The comparators' edges need the
+* show the bias waking. The largest step, tmax, sets the run time. At 2 ns
+* the ratio bench reads within 0.003% of 0.1 ns. The comparators' edges need the
 * tight truncation-error bound, without which some mismatch samples and
 * temperatures stop with "Timestep too small".
 .param tmax=2n
