@@ -76,8 +76,8 @@ XCWLO cx_lo 0 cparasitic c=30f
 VNLO inp_lo cx_lo DC 0 TRRANDOM(2 {tnoise} {tstart-50n} {sigma_lo} 0)
 
 * COMPARATORS
-XHI vdd 0 inp_hi vh ibn ibp hi krait_comparator
-XLO vdd 0 inp_lo vl ibn ibp lo krait_comparator
+XHI vdd 0 inp_hi vh ibn ibp en hi krait_comparator
+XLO vdd 0 inp_lo vl ibn ibp en lo krait_comparator
 
 * LOGIC LOAD
 XFHI qhi qhin 0 hi vdd vdd 0 sg13g2_dfrbp_1

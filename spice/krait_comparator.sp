@@ -1,5 +1,5 @@
 * krait_comparator
-.subckt krait_comparator VDD VSS INP INM IBN IBP OUT
+.subckt krait_comparator VDD VSS INP INM IBN IBP EN OUT
 
 * PAIR SELECT
 * INM sits at 0.75 VDD in HI and at 0.25 VDD in LO. hsel is high in HI, which
@@ -84,24 +84,17 @@ XMLD y IBP VDD VDD sg13_lv_pmos w=2u l=1u ; one unit
 * passes tens of nA while the bias runs.
 XMOFF y IBN VDD VDD sg13_lv_pmos w=0.15u l=10u
 
-* BIAS-OFF HOLD OF X
-* Left floating over a long idle, X drifts up to about 0.5 V and the second
-* stage pulls y down against XMOFF. With the bias off, ncas falls and pcas
-* rises, so xoff follows pcas and XMXOFF holds X at VSS. While the bias runs,
-* pcas sits less than a threshold above ncas, so the pull-up is off.
-XMXOFFP xoff ncas pcas VDD sg13_lv_pmos w=0.15u l=0.5u
-XMXOFFN xoff ncas VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* BIAS-OFF HOLDS
+* EN low holds X at VSS and pcas at VDD. Left floating over a long idle, X
+* drifts up to about 0.5 V and the second stage pulls y down against XMOFF.
+* With the bias off, XMPCB alone holds pcas, about 0.18 V below VDD at 125 C,
+* and the PMOS cascodes leak tens of nA each. Both holds follow EN and not
+* the bias nodes, because a hold sensed from pcas and ncas can latch on with
+* pcas at VDD while the bias runs cold.
+XMXOFFP xoff EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XMXOFFN xoff EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMXOFF x xoff VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-
-* BIAS-OFF HOLD OF PCAS
-* With the bias off, the diode XMPCB alone holds pcas against the leakage of
-* XMPCK, and pcas sits about 0.18 V below VDD at 125 C. The PMOS cascodes then
-* leak tens of nA each, so xon, the inverse of xoff, pulls pcas up to VDD
-* while the bias is off. At wake-up the pull-up holds pcas until ncas pulls
-* xoff low, which roughly doubles the time the taps take to settle after EN.
-XMXONP xon xoff VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-XMXONN xon xoff VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMPCOFF pcas xon VDD VDD sg13_lv_pmos w=0.3u l=1u
+XMPCOFF pcas EN VDD VDD sg13_lv_pmos w=0.3u l=1u
 
 * OUTPUT INVERTER
 XMIP OUT y VDD VDD sg13_lv_pmos w=1u l=0.13u
