@@ -103,9 +103,14 @@ bad-inputs: build
 	done
 
 # Each block's shortest bench at the crossings of the specification's ranges,
-# four runs at a time.
+# JOBS runs at a time. GRID=extremes takes the seven extreme crossings,
+# GRID=full all 45 of five transistor corners, three supplies and three
+# temperatures.
+GRID ?= extremes
+JOBS ?= 4
+
 crossings:
-	tclsh scripts/crossings.tcl $(BUILD)/crossings $(BENCHES)
+	tclsh scripts/crossings.tcl -jobs $(JOBS) -grid $(GRID) $(BUILD)/crossings-$(GRID) $(BENCHES)
 
 # Comparator edge jitter on seeded transient noise against the .noise
 # estimate, at tt, slow and fast, two runs at a time.

@@ -8,10 +8,10 @@ bias and ladder start-up from a supply ramp and from an EN step
 
 * COMPARATOR LOAD
 * Both comparators in krait_core on the ladder taps, with CX held near VDD
-* as in precharge and every switch off.
-.subckt comparator_pair VDD VSS VH VL IBN IBP
+* as in precharge and every switch off. EN is the bias's own.
+.subckt comparator_pair VDD VSS EN VH VL IBN IBP
 RCX VDD cx 10k
-XCORE VDD VSS VDD VSS VSS VSS VSS VSS cx rsns rref VH VL IBN IBP hi lo krait_core
+XCORE VDD VSS EN VSS VSS VSS VSS VSS cx rsns rref VH VL IBN IBP hi lo krait_core
 .ends comparator_pair
 
 * SUPPLY RAMP
@@ -21,7 +21,7 @@ XSUPR vddr 0 srcr krait_supply
 REN_R vddr enr 1k
 XBIASR vddr 0 enr ibnr ibpr krait_bias
 XLADR vddr 0 enr vhr vlr krait_ladder
-XLOADR vddr 0 vhr vlr ibnr ibpr comparator_pair
+XLOADR vddr 0 enr vhr vlr ibnr ibpr comparator_pair
 VMONR vddr dmonr 0
 XMONR dmonr ibnr 0 0 sg13_lv_nmos w=1u l=1u
 
@@ -33,7 +33,7 @@ REN_E enin ene 1k
 VBIASE vdde vddbe 0
 XBIASE vddbe 0 ene ibne ibpe krait_bias
 XLADE vdde 0 ene vhe vle krait_ladder
-XLOADE vdde 0 vhe vle ibne ibpe comparator_pair
+XLOADE vdde 0 ene vhe vle ibne ibpe comparator_pair
 VMONE vdde dmone 0
 XMONE dmone ibne 0 0 sg13_lv_nmos w=1u l=1u
 

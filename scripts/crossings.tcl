@@ -1,19 +1,24 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/crossings.tcl ?-jobs N? OUTDIR ?BENCH ...?
+# Usage: tclsh scripts/crossings.tcl ?-jobs N? ?-grid extremes|full? OUTDIR ?BENCH ...?
 
 proc fail {message} {
     puts stderr "crossings: $message"
     exit 1
 }
 
-set usage "usage: crossings.tcl ?-jobs N? OUTDIR ?BENCH ...?"
+set usage "usage: crossings.tcl ?-jobs N? ?-grid extremes|full? OUTDIR ?BENCH ...?"
 set jobs 4
-if {[lindex $argv 0] eq "-jobs"} {
-    set jobs [lindex $argv 1]
-    set argv [lrange $argv 2 end]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        fail $usage
+set grid extremes
+while {[string match -* [lindex $argv 0]]} {
+    set argv [lassign $argv option value]
+    switch -- $option {
+        -jobs {set jobs $value}
+        -grid {set grid $value}
+        default {fail $usage}
     }
+}
+if {![string is integer -strict $jobs] || $jobs < 1 || $grid ni {extremes full}} {
+    fail $usage
 }
 if {[llength $argv] < 1} {
     fail $usage
@@ -24,14 +29,29 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set sim [file join $root scripts sim.tcl]
 
 # CROSSINGS
-set crossings {
-    ss_wcs_1.08V_125C ss wcs 1.08 125
-    ff_bcs_1.08V_125C ff bcs 1.08 125
-    ff_bcs_1.32V_-40C ff bcs 1.32 -40
-    ss_bcs_1.08V_-40C ss bcs 1.08 -40
-    ff_wcs_1.32V_125C ff wcs 1.32 125
-    sf_typ_1.2V_27C sf typ 1.2 27
-    fs_typ_1.2V_27C fs typ 1.2 27
+# The extremes pair each transistor corner with the opposite passives. The
+# full grid crosses every transistor corner with each end and the middle of
+# the supply and temperature ranges, its passives following the transistors
+# as in the sign-off corners.
+if {$grid eq "extremes"} {
+    set crossings {
+        ss_wcs_1.08V_125C ss wcs 1.08 125
+        ff_bcs_1.08V_125C ff bcs 1.08 125
+        ff_bcs_1.32V_-40C ff bcs 1.32 -40
+        ss_bcs_1.08V_-40C ss bcs 1.08 -40
+        ff_wcs_1.32V_125C ff wcs 1.32 125
+        sf_typ_1.2V_27C sf typ 1.2 27
+        fs_typ_1.2V_27C fs typ 1.2 27
+    }
+} else {
+    set crossings [list]
+    foreach {mos passive} {tt typ ss wcs ff bcs sf typ fs typ} {
+        foreach vdd {1.08 1.2 1.32} {
+            foreach temp {-40 27 125} {
+                lappend crossings ${mos}_${passive}_${vdd}V_${temp}C $mos $passive $vdd $temp
+            }
+        }
+    }
 }
 
 # BENCHES
@@ -43,6 +63,7 @@ set benches {
     ratio {10k 75k} {error_pct error_signed_pct precharge_hi_ns}
     release {{}} {step_min_ns step_max_ns delay_s0_ns delay_s3_ns delay_r0_ns delay_r3_ns turnoff_ns gap_ns}
     powerdown {{}} {current_ua outputs_high outputs_low_us hi_off_mv lo_off_mv vh_off_mv vl_off_mv}
+    wake {{}} {wake_ns outputs_low cx_below_vl_mv}
 }
 
 # Only the benches named on the command line, if any
