@@ -254,7 +254,7 @@ proc krait_comparator_draw {} {
     # one, so the via pads clear.
     array set comparator::track {
         hselb 0 x 0 ref 1 pfold 1 xpc 1 tn 2 psrc 2 IBN 2 tailn 3 nfd 3
-        glo 3 xoff 3 xon 2 nfc 4 INP 4 INM 5 pfc 5 hsel 6 psd 6 ncas 7 nfold 8 OUT 8
+        glo 3 xoff 3 EN 2 nfc 4 INP 4 INM 5 pfc 5 hsel 6 psd 6 ncas 7 nfold 8 OUT 8
         pcas 9 IBP 9 tailp 10 pfd 10 y 10 tp 11 nsnk 11 VDD 11
     }
 
@@ -287,8 +287,7 @@ proc krait_comparator_draw {} {
     comparator::device XDNS nmos 2 0.5 2 56.81 $nmos_row
     comparator::device XMXN nmos 2 0.5 2 59.11 $nmos_row
     comparator::device XMXOFF nmos 0.15 0.13 1 64.15 $nmos_row
-    comparator::device XMXOFFN nmos 0.5 0.13 1 65.36 $nmos_row
-    comparator::device XMXONN nmos 0.15 0.13 1 66.66 $nmos_row
+    comparator::device XMXOFFN nmos 0.15 0.13 1 66.18 $nmos_row
 
     # PMOS ROW
     # XMOFF is long and thin and lies under the pads. The select and output
@@ -323,11 +322,11 @@ proc krait_comparator_draw {} {
     comparator::device XDPSC pmos 4 0.3 2 59.71 $pmos_row
     comparator::device XMXPC pmos 4 0.3 2 61.61 $pmos_row
     comparator::device XMPCB pmos 1 1 1 63.97 $pmos_row
-    comparator::device XMXONP pmos 0.15 0.13 1 66.35 $pmos_row
 
-    # XMXOFFP and XMPCOFF sit over XMPCB and share its pcas column.
-    comparator::device XMXOFFP pmos 0.15 0.5 1 63.97 [expr {$pmos_row + 2.0}]
-    comparator::device XMPCOFF pmos 0.3 1 1 63.97 [expr {$pmos_row + 3.24}]
+    # XMPCOFF and XMXOFFP sit over XMPCB and share its VDD column, which
+    # leaves the corner to their right for the EN pad and its drop.
+    comparator::device XMPCOFF pmos 0.3 1 1 63.97 [expr {$pmos_row + 2.0}]
+    comparator::device XMXOFFP pmos 0.15 0.13 1 64.78 [expr {$pmos_row + 3.3}]
 
     # PAIR SELECT
     foreach {nmos pmos} {XMS1N XMS1P XMS2N XMS2P} net {hselb hsel} gate {INM hselb} {
@@ -439,15 +438,14 @@ proc krait_comparator_draw {} {
 
     # BLEEDS, BIAS AND SECOND STAGE
     foreach {name drain gate} {
-        XMBN nfold IBP XMRS glo IBP XMNCK ncas IBP XMLD y IBP XMIP OUT y XMXONP xon xoff
+        XMBN nfold IBP XMRS glo IBP XMNCK ncas IBP XMLD y IBP XMIP OUT y
     } {
         comparator::terminal $name 0 $drain
         comparator::terminal $name 1 VDD
         comparator::gate $name [comparator::column $name 1] $gate
     }
     foreach {name drain gate} {
-        XMBP pfold IBN XMPCK pcas IBN XMG2 y x XMIN OUT y XMXOFF x xoff XMXOFFN xoff ncas
-        XMXONN xon xoff
+        XMBP pfold IBN XMPCK pcas IBN XMG2 y x XMIN OUT y XMXOFF x xoff XMXOFFN xoff EN
     } {
         comparator::terminal $name 0 $drain
         comparator::terminal $name 1 VSS
@@ -474,16 +472,16 @@ proc krait_comparator_draw {} {
     comparator::terminal XMOFF 1 VDD
     comparator::gate XMOFF 9.0 IBN
 
-    # BIAS-OFF HOLD
-    # The pull-up's gate contact sits between its columns, clear of both stubs.
-    comparator::terminal XMXOFFP 0 pcas
-    comparator::terminal XMXOFFP 1 xoff
-    comparator::gate XMXOFFP [expr {([comparator::column XMXOFFP 0] + [comparator::column XMXOFFP 1]) / 2.0}] ncas
-
-    # The pull-up's gate reaches across to the xon column.
+    # BIAS-OFF HOLDS
+    # Both PMOS gates reach right to the EN drop, which runs straight from
+    # the pad down to XMXOFFN's gate.
+    set en_x [comparator::column XMXOFFN 1]
     comparator::terminal XMPCOFF 0 pcas
     comparator::terminal XMPCOFF 1 VDD
-    comparator::gate XMPCOFF [comparator::column XMXONP 0] xon
+    comparator::gate XMPCOFF $en_x EN
+    comparator::terminal XMXOFFP 0 xoff
+    comparator::terminal XMXOFFP 1 VDD
+    comparator::gate XMXOFFP $en_x EN
 
     # CLAMP DRAIN SUPPLY
     comparator::land VDD [comparator::column XMOFF 1] \
@@ -492,7 +490,8 @@ proc krait_comparator_draw {} {
     # PORT PADS
     set pad_top [expr {$height - 1.9}]
     set pad_bottom [expr {$pad_top - 1.3}]
-    set pads {INP 1.3 INM 3.5 IBN 5.7 IBP 7.9 OUT 10.1}
+    # The pads go in the schematic's port order, which sets the port indices.
+    set pads [list INP 1.3 INM 3.5 IBN 5.7 IBP 7.9 EN $en_x OUT 10.1]
     foreach {net x} $pads {
         draw_paint metal2 [expr {$x - 0.65}] $pad_bottom [expr {$x + 0.65}] $pad_top
         comparator::land $net $x $pad_bottom

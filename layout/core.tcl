@@ -142,6 +142,24 @@ proc krait_core_draw {} {
         draw_port $pin $layer {*}[draw_pin XSW $pin] $index
     }
 
+    # EN
+    # A Metal5 line over the VDD strap takes the switch's EN strip to a
+    # Metal4 riser from each comparator's pad. The release cell's Metal5 lies
+    # near the bottom edge, well clear of it.
+    set en_bottom [expr {$height - 1.2}]
+    set en_top [expr {$height - 0.6}]
+    lassign [draw_pin XSW EN] x0 y0 x1 y1
+    set en_x [expr {($x0 + $x1) / 2.0}]
+    draw_via via4 m4 m5 [expr {$en_x - 0.1}] [expr {$en_bottom + 0.1}] [expr {$en_x + 0.1}] [expr {$en_top - 0.1}]
+    foreach instance {XHI XLO} {
+        lassign [draw_centre [draw_pin $instance EN]] x y
+        core_stack $x $y 0.3
+        draw_paint m4 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] $en_top
+        draw_via via4 m4 m5 [expr {$x - 0.3}] [expr {$en_bottom + 0.1}] [expr {$x + 0.3}] [expr {$en_top - 0.1}]
+    }
+    set lo_en [lindex [draw_centre [draw_pin XLO EN]] 0]
+    draw_paint m5 $x0 $en_bottom [expr {$lo_en + 0.36}] $en_top
+
     select top cell
 }
 
