@@ -257,6 +257,33 @@ foreach corner $corners {
     lappend netlists [netlist $run]
 }
 
+# Wake-up from power-down, every condition of the wake rows
+set wake [dict create]
+foreach corner $corners {
+    set run [file join $krait spec wake $corner]
+    set figures [attempt {records::read_log [input [file join $run run.log]] {wake_ns outputs_low}}]
+    set judged [attempt {records::value $values $values_file wake $corner}]
+    if {abs([dict get $figures wake_ns] - $judged) > 1e-4 * max($judged, 1e-3)} {
+        fail "$run/run.log: wake_ns [dict get $figures wake_ns] does not match $judged in $values_file"
+    }
+    dict set wake $corner $figures
+    lappend netlists [netlist $run]
+}
+set wake_points [list]
+foreach row {wake wake_cold wake_supply wake_mismatch} {
+    set places [records::places $values $row]
+    if {![llength $places]} {
+        fail "$values_file: no $row"
+    }
+    foreach where $places {
+        lappend wake_points [list [attempt {records::value $values $values_file $row $where}] $where]
+    }
+}
+set wake_points [lsort -real -decreasing -index 0 $wake_points]
+set wake_late [lmap point $wake_points {
+    expr {[lindex $point 0] > [own_limit wake] ? [lindex $point 1] : [continue]}
+}]
+
 set netlists [lsort -unique $netlists]
 if {$netlists ne {{extracted core}}} {
     fail "the transistor runs hold a [join $netlists { and a }], expected the extracted core alone"
@@ -431,7 +458,7 @@ line
 line "| Pin | Direction | Function |"
 line "|---|---|---|"
 line "| VDD, VSS | supply | 1.08 to 1.32 V |"
-line "| EN | input | Powers up the bias and the ladder |"
+line "| EN | input | Powers up the bias, the ladder, the comparators and the switch network. Low holds HI and LO low |"
 line "| PRE | input | Precharges CX to VDD |"
 line "| SEL_S, SEL_R | input | Connects the sensor or the reference to VSS at its bottom end, after the release delay set by DLY |"
 line "| DLY0, DLY1 | input | Release delay of the select switches, 0 to 3 steps of about an eighth of a clock period |"
@@ -567,6 +594,23 @@ foreach corner $corners {
 if {[llength $over]} {
     line
     line "The current is over the row's limit at [series $over], where the off leakage of the switch network sets it, and signoff/pending lists the row as open."
+}
+line
+line "## Wake-up"
+line
+line "After EN rises the bias starts, the taps charge from 0 V and the comparators release their holds. With CX at 0 V, below both taps, HI and LO must both be high within the 256-cycle (1.02 us) wake-up that the control allows before its first precharge. The time given is the last instant after EN with HI or LO below VDD/2, from a supply ramped from 0 V and EN raised 250 ns later. A row of the project's own holds it to [format_number [own_limit wake] 0] ns at every corner, with typical and fast transistors at -40 C and 1.2 and 1.32 V, at 1.08 and 1.32 V with -40 and 125 C, and over 10 mismatch samples at tt, 1.2 V, -40 C."
+line
+line "| Corner | HI and LO high after EN |"
+line "|---|---|"
+foreach corner $corners {
+    line "| $corner | [format_number [dict get $wake $corner wake_ns] 1] ns |"
+}
+line
+lassign [lindex $wake_points 0] wake_worst wake_where
+line "Over all [llength $wake_points] conditions the longest is [format_number $wake_worst 1] ns, at `$wake_where`. Transistors with the extracted core, `wake` bench of $krait_run."
+if {[llength $wake_late]} {
+    line
+    line "HI or LO does not rise within the wake-up at [series [lmap where $wake_late {format "`%s`" $where}]]. A conversion started there ends in FAULT on the HI time-out with no interval measured, and signoff/pending lists the rows as open."
 }
 line
 line "## Conversion time"
