@@ -312,7 +312,7 @@ of the README, each with the run that made it.
      - serious
      - An NMOS on ENB holds the ladder's bottom at VSS, and each
        comparator holds its summing node at VSS and its PMOS cascode bias
-       at VDD while the bias is off. EN enters the switch network, where a
+       at VDD while EN is low. EN enters the switch network, where a
        header that ENB opens feeds each T-switch's middle-node pull-up
        (redrawn, DRC and LVS clean).
      - ``powerdown`` bench at every corner with the rows powerdown_current
@@ -378,3 +378,9 @@ of the README, each with the run that made it.
      - minor
      - Corrected in the plan.
      - Not built yet.
+   * - W1
+     - The comparators' bias-off holds latched with the bias running cold, so
+       HI and LO stayed low after EN.
+     - serious
+     - EN drives both holds.
+     - Rows ``wake``, ``wake_cold``, ``wake_supply`` and ``wake_mismatch``.

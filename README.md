@@ -36,7 +36,7 @@ VDD ─┬──────────────┬────────�
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| EN | input | Powers up the bias, the ladder and the T-switch pull-ups |
+| EN | input | Powers up the bias, the ladder, the comparators and the T-switch pull-ups |
 | PRE | input | Precharges CX to VDD |
 | SEL_S, SEL_R | input | Connects the sensor or the reference to VSS, the release delay after rising, and disconnects it at once on falling |
 | DLY0, DLY1 | input | Release delay, 0 to 3 steps of about an eighth of a clock period. Settled before a select rises and held while it is high |
@@ -69,7 +69,7 @@ Every output is defined in reset. The chip's logic must drive `start` and releas
 - The capacitance on RSNS and RREF enters the ratio as (C_RREF - C_RSNS)/C. Keep the two routes within 20 fF of each other (0.2 pF moves the ratio by about 1%), and each under 0.2 pF at each end.
 - A 10 mV supply ramp across a 10 kOhm conversion moves the ratio by about +0.02%, because the thresholds follow VDD. A drift common to both resistors, such as the capacitor's, cancels in the order S R R S.
 - The clock must have a 50% duty, because half of the release phases come from the falling edge.
-- With EN low the macro draws leakage only and HI and LO are low (Results). After EN rises the taps are within 0.1% of their values in 246 ns at the worst corner (slow), inside the 1.02 us wake-up.
+- With EN low the macro draws leakage only and HI and LO are low (Results). After EN rises the taps settle within 0.1% in 157 ns and HI and LO rise with CX at 0 V in 136 ns at slow, the worst corner, inside the 1.02 us wake-up.
 
 ## Layout
 
@@ -79,29 +79,30 @@ krait_core is drawn in Magic with the kit's device generators (layout/core.tcl, 
 
 ## Results
 
-Worst figure over each row's corners and conditions, from `.ci/run` of ec4133a in a fresh clone. krait_core is extracted from its layout, the bias, ladder and capacitor are schematic, and the model is characterised in the same run at each corner.
+Worst figure over each row's corners and conditions, from `.ci/run` of 7287e4d in a fresh clone. krait_core is extracted from its layout, the bias, ladder and capacitor are schematic, and the model is characterised in the same run at each corner.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | Interval-ratio error at 10, 30 and 75 kOhm, typical | 0.5 % | 0.192 % | tt, 10k |
 | The same, every corner, extracted core | 1 % (stretch 0.6 %) | 0.229 % | fast, 10k |
-| The same, worst of 20 mismatch samples at 10 kOhm | 1.2 % | 0.229 % | tt, sample 9 |
+| The same, worst of 20 mismatch samples at 10 kOhm | 1.2 % | 0.230 % | tt, sample 4 |
 | Ratio shift from 1.08 to 1.32 V at -40 and 125 C | 0.4 % | 0.042 % | 10k, -40 C |
-| Comparator delay, 10 kOhm slope, every corner | 12 ns | 9.27 ns | slow |
+| Comparator delay, 10 kOhm slope, every corner | 12 ns | 9.28 ns | slow |
 | Supply current over a 10 kOhm conversion, typical | 240 uA | 174 uA | tt |
-| Resistance ENOB from the model at slow-corner parameters | at least 7 bit (stretch 8) | 8.555 bit | slow |
+| Resistance ENOB from the model at slow-corner parameters | at least 7 bit (stretch 8) | 8.674 bit | slow |
 | Whole-circuit edge-timed ratio error at 10 kOhm, typical / every corner | 0.5 / 1 % | 0.195 / 0.228 % | tt / fast |
-| Each interval's count against its edges, every corner | 1 clock | 0.80 clock | slow |
-| Bias settling after a supply ramp or an EN step | 2 us | 0.23 us | slow |
-| Model against transistors, interval ratio | 0.3 % | 0.024 % | slow |
+| Each interval's count against its edges, every corner | 1 clock | 0.98 clock | tt |
+| Bias settling after a supply ramp or an EN step | 2 us | 0.25 us | slow |
+| Model against transistors, interval ratio | 0.3 % | 0.025 % | slow |
 | Control testbench failures, outputs unknown after reset | 0, 0 | 0, 0 | |
 | Routed control slack at slow and fast, 5% derate; violations | at least 0 ns; 0 | 0.218 and 0.064 ns; 0 | hold |
-| core_delay, on krait_core alone | 12 ns | 9.28 ns | slow |
-| Own: bias settling, half the wake-up | 0.5 us | 0.23 us | slow |
-| Own: COUNT_S / COUNT_R against Rsens / Rref at 10 kOhm | 0.6 % | 0.221 % | tt |
+| core_delay, on krait_core alone | 12 ns | 9.29 ns | slow |
+| Own: bias settling, half the wake-up | 0.5 us | 0.25 us | slow |
+| Own: COUNT_S / COUNT_R against Rsens / Rref at 10 kOhm | 0.6 % | 0.332 % | tt |
 | Own: RSNS-RREF capacitance of the extracted core | 5 fF | 0.024 fF | every corner |
-| Own: power-down current, last 100 of 200 us with EN low | 2 uA | 1.72 uA (0.009 at tt, 0.027 at slow) | fast |
+| Own: power-down current, last 100 of 200 us with EN low | 2 uA | 1.71 uA (0.009 at tt, 0.029 at slow) | fast |
 | Own: HI and LO high with EN low | 0 | 0 | every corner |
+| Own: HI and LO high after EN from power-down, CX at 0 V, 21 conditions | 1020 ns | 135.5 ns | slow |
 
 Rows marked Own are the project's own, not the specification's. Every row is met.
 
@@ -114,6 +115,7 @@ Rows marked Own are the project's own, not the specification's. Every row is met
 | comparator | bench/comparator.sp | krait_core on the real bias, ladder and capacitor, one discharge | delay_ns, taps, current | comparator_delay, core_delay |
 | startup | bench/startup.sp | Bias and ladder loaded by krait_core, a supply ramp and an EN step | settle_us, tap settling | bias_startup, bias_settling |
 | powerdown | bench/powerdown.sp | krait_macro, one interval, then 200 us with EN low | current_ua, HI and LO levels | powerdown_current, powerdown_outputs |
+| wake | bench/wake.sp | krait_macro from a supply ramp, EN raised 250 ns later with CX at 0 V | wake_ns, outputs_low | wake, wake_cold, wake_supply, wake_mismatch |
 | conversion | bench/conversion.sp | krait_macro with krait_control in d_cosim, sixteen intervals | counts, ratio errors, count_error_clk, idd_ua, energy_nj | conversion_typ, conversion_corners, count_agreement, supply_current, count_ratio; `make sim` |
 | loads | bench/core_loads.sp | krait_core, each pin ramped in turn | pin capacitances and their difference | core_pin_difference |
 | release, switch, paths, jitter | bench/release.sp, switch.sp, core_paths.sp, comparator_jitter.sp | krait_switch alone, an RC extraction of krait_core, each comparator with seeded noise | release delays, Ron, leakage, path resistances, jitter | `make crossings`, `make rc-paths`, `make jitter` |
@@ -139,7 +141,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayou
 | `make resolution` | The model over 200 sensor values and the whole circuit at 10 kOhm at tt, slow and fast, into doc/resolution.md |
 | `make jitter` | Comparator edge jitter with seeded noise at tt, slow and fast, which must lie within 0.6 to 1.1 of the .noise estimate |
 | `make rc-paths` | The RSNS and RREF path resistances on an RC extraction, which must agree within 1 Ohm |
-| `make review`, `make crossings`, `make drift` | Design-review runs, each block's shortest bench at the crossings of the ranges (`BENCHES=...` picks some), the model's drift run |
+| `make review`, `make crossings`, `make drift` | Design-review runs, each block's shortest bench at the crossings of the ranges (`BENCHES=...` picks some, `GRID=full` takes all 45 of five transistor corners, three supplies and three temperatures, `JOBS=N` runs N at a time), the model's drift run |
 | `make layout-plot` | Redraws doc/krait_core.png from the built GDS |
 
 ## Sign-off
@@ -148,10 +150,10 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayou
 
 | Configuration | Kind | Holds |
 |---|---|---|
-| signoff/krait.toml | models | Every row of the specification with krait_core extracted from its layout, the rows of the project's own on bias settling, count ratio and power-down, and three planted faults |
+| signoff/krait.toml | models | Every row of the specification with krait_core extracted from its layout, the rows of the project's own on bias settling, count ratio, power-down and wake-up, and three planted faults |
 | signoff/krait_core.toml | analog | DRC, LVS and extraction of krait_core, its row core_delay, the row core_pin_difference of the project's own, and two layout faults |
 
-Rows of the project's own are never locked. CI (`.ci/run`) installs its Debian packages, builds the logic with `TEMP=-40` on make's command line, runs `make test` and then `make datasheet`. It fails on SIGNOFF FAIL, SIGNOFF ERROR and any test that can't run. `.ci/run` took 24 min 32 s on 8 cores in a fresh clone of 8c38f92 with shared/ beside it, HOME unset and nothing else running (27 min 7 s on ec4133a, whose runs' times sum to 56% of those of 63ba44e, doc/results.md, Run times).
+Rows of the project's own are never locked. CI (`.ci/run`) installs its Debian packages, builds the logic with `TEMP=-40` on make's command line, runs `make test` and then `make datasheet`. It fails on SIGNOFF FAIL, SIGNOFF ERROR and any test that can't run. `.ci/run` took 13 min 50 s on 8 cores in a fresh clone of 7287e4d with shared/ beside it, HOME unset and nothing else running, on a day when the machine ran the unchanged conversion bench in half its earlier time (doc/results.md, Run times).
 
 ## Open items
 

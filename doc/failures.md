@@ -13,8 +13,9 @@ Each failure met while building krait, with its cause and the fix that went in. 
 
 - **Crowbar current and high outputs with EN low.** The ladder was opened at both ends, so its two tap capacitors shared their charge through the string and both taps settled near mid-supply (0.617 V at tt), at the switching point of each comparator's pair-select inverter. Each summing node X floated up with the bias off until the second stage won over XMOFF. 150 to 200 us after EN fell, the macro drew 6.78 uA at tt, 0.97 uA at slow, 5.77 uA at fast and 22.2 uA at ff, 1.32 V, -40 C, with HI and LO high (LO alone at slow), where the timed model holds both low (`powerdown` bench on the extracted core, `signoff sim signoff/krait.toml powerdown --corner tt,slow,fast` and `--corner fast --at temp=-40` on a copy of 63ba44e with the bench added, design review D2). A small NMOS on ENB now holds the ladder's bottom at VSS, and a pull-down at X turns on once the bias is off. The same runs on 7dc1de6 read 20.3 nA, 18.4 nA, 4.10 uA and 15.2 nA, with both outputs low.
 - **A summing-node hold from VDD drew current with EN low.** A weak PMOS (0.15/10 um) from VDD into the nsnk diode, gated by IBN, makes the XMXN copy sink X while the bias is off. It draws its full current into the diode whenever IBN is low, so the macro drew 1.17 uA with EN low at tt against 20.5 nA without it. While the bias ran, 55 to 336 nA flowed into each diode over the three corners, which lengthened the delays by 0.20 to 0.55 ns (`powerdown` and `comparator` benches on copies of the schematics of 4b07331, `tclsh scripts/sim.tcl`). It was not kept.
-- **The first X hold held X low while the bias ran.** Its xoff inverter had a pull-up from VDD and a minimum-length pull-down, both gated by ncas. At ff, 1.32 V, -40 C ncas sits at 0.46 V with the bias running, under the short device's threshold, so xoff stood at 1.22 V and pinned X to VSS (`powerdown` bench on a copy of the schematics, `tclsh scripts/sim.tcl` at ff, bcs, 1.32 V, -40 C). The pull-up's source is now pcas, which sits within a threshold of ncas while the bias runs at every corner and near VDD without it, so xoff is at VSS while the bias runs and follows pcas once it is off.
-- **The pcas pull-up slowed the taps after EN.** With pcas at VDD while the bias is off, the PMOS cascodes start fully off at wake-up, and XMPCOFF holds pcas up until ncas rises far enough to pull xoff low. Meanwhile the fold nodes are pulled close to VSS, and they swing back by about 0.8 V when pcas falls, which disturbs the taps through the input pairs. The taps came within 0.1% 130, 210 and 90 ns after EN at tt, slow and fast, against 56, 116 and 77 ns without the pull-up (`signoff sim signoff/krait.toml startup --corner tt,slow,fast --schematic` on 966a942 and on 1bf64bb). A pull-up ten times weaker (0.15/5 um), a 5 um XMXOFFP and an xon inverter pulled up from IBP each left the settling over 100 ns at tt (copies of the startup deck, tt). The pull-up stays, since the taps still settle within a fifth of the 1.02 us wake-up.
+- **The first X hold held X low while the bias ran.** Its xoff inverter had a pull-up from VDD and a minimum-length pull-down, both gated by ncas. At ff, 1.32 V, -40 C ncas sits at 0.46 V with the bias running, under the short device's threshold, so xoff stood at 1.22 V and pinned X to VSS (`powerdown` bench on a copy of the schematics, `tclsh scripts/sim.tcl` at ff, bcs, 1.32 V, -40 C). The pull-up's source was moved to pcas, which sits within a threshold of ncas while the bias runs and near VDD without it. That hold latched once pcas was also held at VDD (below), and EN drives it now.
+- **The pcas pull-up slowed the taps after EN.** With pcas at VDD while the bias was off, the PMOS cascodes started fully off at wake-up, and XMPCOFF held pcas up until ncas rose far enough to pull xoff low. Meanwhile the fold nodes were pulled close to VSS, and they swung back by about 0.8 V when pcas fell, which disturbed the taps through the input pairs. The taps came within 0.1% 130, 210 and 90 ns after EN at tt, slow and fast, against 56, 116 and 77 ns without the pull-up (`signoff sim signoff/krait.toml startup --corner tt,slow,fast --schematic` on 966a942 and on 1bf64bb). A pull-up ten times weaker (0.15/5 um), a 5 um XMXOFFP and an xon inverter pulled up from IBP each left the settling over 100 ns at tt (copies of the startup deck, tt). The pull-up was kept, since the taps still settled within a fifth of the 1.02 us wake-up. It is gated by EN now (below), and the taps settle in 81, 141 and 74 ns at tt, slow and fast (`make crossings GRID=full BENCHES=startup` on 1b99444, schematics).
+- **The bias-off holds latched after EN when cold.** xoff, which clamps X, was made by an inverter on ncas supplied from pcas, and xon, its inverse, pulled pcas to VDD while the bias was off. With pcas at VDD the inverter's PMOS had about 0.7 V of drive over ncas, so once the bias ran cold (ncas near 0.5 V) it held xoff high against its NMOS, xon stayed low and pcas stayed at VDD. From power-down with CX at 0 V, HI and LO never rose after EN at 1.32 V, -40 C with typical, slow and fast transistors, and in 8 of 10 mismatch samples at tt, 1.2 V, -40 C (`wake` bench, `signoff sim` on the extracted core of 1cbeb99). A whole conversion at tt, 1.32 V, -40 C and 10 kOhm ended in FAULT at 9.39 us with no interval (`make sim` on 1cbeb99). The operating point with EN high finds the working state, so the ratio, shift and comparator benches, which start there, never saw it, and the benches that start from 0 V ran only at the sign-off corners. EN now enters each comparator. An inverter on EN makes xoff and EN gates the pcas pull-up itself, so neither hold depends on the bias. The same `wake` runs on 1d05cf0 rise within 35 to 136 ns, the mismatch samples within 59 to 87 ns, and the conversion completes with a count-ratio error of 0.111% (`make sim` on a28d3e9). The first attempt held.
 
 ## Bias
 
@@ -24,7 +25,7 @@ Each failure met while building krait, with its cause and the fix that went in. 
 
 - **Precharge too slow at the slow corner.** With a 40 um thick-oxide PMOS, CX was 1.75 mV short of VDD after 128 ns (`switch` bench, slow), because the device is current-limited for the first 80 ns and its time constant alone understated the settling. The device is now 64 um wide (7 uV short, settled by 88 ns), which raised the fast-corner leakage from 4.5 to 6.7 nA (`switch` bench, fast).
 - **Driver skew reversed.** In the first sizing, turn-off at half VDD was slower than turn-on (`switch` bench, tt), so break-before-make inside the block failed. The last driver stages were reskewed (turn-off about 0.15 ns, turn-on about 0.5 ns).
-- **Power-down current at fast over 2 uA.** With the ladder and summing-node holds in place the macro still drew 4.10 uA with EN low at fast, against 0.020 uA at tt (`powerdown` bench, `.ci/run` of a43b774). An operating point of the blocks with EN low at ff, 1.32 V, 125 C (a scratch deck of the schematics, run once) put 3.19 uA in krait_switch, of which the two T-switches' lower devices took 2.1 uA, because each middle node was pulled to VDD while the switch was off, and the release line's inverters 0.81 uA, then 0.41 uA in each comparator, where pcas sat 0.18 V below VDD and left the PMOS cascodes near conduction. EN now enters the switch network, and a PMOS header that ENB opens feeds each middle-node pull-up, so with EN low no lower device has the supply across it. Each comparator pulls pcas to VDD while its bias is off. The `powerdown` bench read 2.05 uA at fast with the header alone and 1.72 uA with both (`signoff sim signoff/krait.toml powerdown --corner fast,tt,slow` on 511b482 and 4773034). The release line's 0.81 uA is left, since gating it would move the release steps.
+- **Power-down current at fast over 2 uA.** With the ladder and summing-node holds in place the macro still drew 4.10 uA with EN low at fast, against 0.020 uA at tt (`powerdown` bench, `.ci/run` of a43b774). An operating point of the blocks with EN low at ff, 1.32 V, 125 C (a scratch deck of the schematics, run once) put 3.19 uA in krait_switch, of which the two T-switches' lower devices took 2.1 uA, because each middle node was pulled to VDD while the switch was off, and the release line's inverters 0.81 uA, then 0.41 uA in each comparator, where pcas sat 0.18 V below VDD and left the PMOS cascodes near conduction. EN now enters the switch network, and a PMOS header that ENB opens feeds each middle-node pull-up, so with EN low no lower device has the supply across it. Each comparator pulls pcas to VDD while EN is low. The `powerdown` bench read 2.05 uA at fast with the header alone and 1.72 uA with both (`signoff sim signoff/krait.toml powerdown --corner fast,tt,slow` on 511b482 and 4773034). The release line's 0.81 uA is left, since gating it would move the release steps.
 
 ## Release delay
 

@@ -1,6 +1,6 @@
 # Results
 
-The sign-off runs simulate krait_core as extracted from its layout (capacitance only), with the bias, ladder and capacitor still schematic and carrying their estimated wire loads. Runs named `make test` are the `signoff run signoff/krait.toml` and `signoff run signoff/krait_core.toml` of `.ci/run` in a fresh clone of a43b774 with nothing else running (Run times), whose logs are under build/signoff/NAME/spec/BENCH/POINT/. Runs named `make review-*` are recorded runs outside CI, one bench at one corner each through `scripts/sim.tcl`, on the schematics of the commit named with them.
+The sign-off runs simulate krait_core as extracted from its layout (capacitance only), with the bias, ladder and capacitor still schematic and carrying their estimated wire loads. Runs named `make test` are the `signoff run signoff/krait.toml` and `signoff run signoff/krait_core.toml` of `.ci/run` in a fresh clone of 7287e4d with nothing else running (Run times), whose logs are under build/signoff/NAME/spec/BENCH/POINT/. Runs named `make review-*` are recorded runs outside CI, one bench at one corner each through `scripts/sim.tcl`, on the schematics of the commit named with them.
 
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs).
 
@@ -11,12 +11,12 @@ Signed ratio error of one sensor and one reference interval, timed from the HI a
 | Corner | 10 kOhm | 30 kOhm | 75 kOhm |
 |---|---|---|---|
 | tt | +0.192% | -0.073% | -0.189% |
-| slow | +0.214% | -0.084% | -0.223% |
-| fast | +0.229% | -0.075% | -0.167% |
+| slow | +0.215% | -0.085% | -0.222% |
+| fast | +0.229% | -0.075% | -0.168% |
 
 The error changes sign between 10 and 75 kOhm, as the budget expects, since every term vanishes at Rsens = Rref. At 10 kOhm most of it is series resistance: the select switch and the pins' 10 Ohm add to the sensor's 10 kOhm a larger share than to the reference's 20 kOhm.
 
-Mismatch, 20 fixed-seed samples at tt and 10 kOhm (`make test`): 0.151% to 0.231% (sample 20), limit 1.2%.
+Mismatch, 20 fixed-seed samples at tt and 10 kOhm (`make test`): 0.142% to 0.230% (sample 4), limit 1.2%.
 
 Supply shift, ratio at 1.32 V against 1.08 V, tt process (`make test`):
 
@@ -25,7 +25,7 @@ Supply shift, ratio at 1.32 V against 1.08 V, tt process (`make test`):
 | -40 C | 0.042% | 0.016% | 0.037% |
 | 125 C | 0.023% | 0.009% | 0.016% |
 
-The ratio and shift benches start at the operating point with EN high and CX at 0 V, and precharge 20 ns later, since the `startup` and `conversion` benches show the bias waking (design review E2). Each run prints the supply current at its start and its drift until the first precharge, which shows that the operating point converged: 144.10, 94.18 and 234.99 uA at tt, slow and fast at 10 kOhm, drifting by at most 0.010% (`make test`), against 144.10, 94.18 and 234.28 uA a microsecond after a wake-up from 0 V (copies of the ratio bench, run once). The largest time step, tmax, is 2 ns, where it was 0.5 ns. At tt and 10 kOhm, with the operating-point start, the error read +0.19302% at 2 ns, +0.19632% at 0.5 ns and +0.19539% at 0.1 ns, and at 75 kOhm -0.18965% at 2 ns against -0.19085% at 0.5 ns (`signoff sim` on copies of the bench, run once each), so the 2 ns step costs under 0.003%. The signed errors above moved by 0.005% or less from those of the `.ci/run` of 63ba44e at 0.5 ns with the wake-up (+0.196%, -0.075% and -0.191% at tt, +0.219% at slow and 10 kOhm), with the comparators' power-down hold (under 0.002%) included. Both benches run with trtol=1, since the comparators' edges stopped some runs at the default (doc/failures.md).
+The ratio and shift benches start at the operating point with EN high and CX at 0 V, and precharge 20 ns later, since the `startup` and `conversion` benches show the bias waking (design review E2). Each run prints the supply current at its start and its drift until the first precharge, which shows that the operating point converged: 144.10, 94.18 and 235.00 uA at tt, slow and fast at 10 kOhm, drifting by at most 0.010% (`make test`), against 144.10, 94.18 and 234.28 uA a microsecond after a wake-up from 0 V (copies of the ratio bench, run once). The largest time step, tmax, is 2 ns, where it was 0.5 ns. At tt and 10 kOhm, with the operating-point start, the error read +0.19302% at 2 ns, +0.19632% at 0.5 ns and +0.19539% at 0.1 ns, and at 75 kOhm -0.18965% at 2 ns against -0.19085% at 0.5 ns (`signoff sim` on copies of the bench, run once each), so the 2 ns step costs under 0.003%. The signed errors above moved by 0.005% or less from those of the `.ci/run` of 63ba44e at 0.5 ns with the wake-up (+0.196%, -0.075% and -0.191% at tt, +0.219% at slow and 10 kOhm), with the comparators' power-down hold (under 0.002%) included. Both benches run with trtol=1, since the comparators' edges stopped some runs at the default (doc/failures.md).
 
 ## Whole circuit
 
@@ -33,11 +33,13 @@ krait_macro with krait_control in d_cosim, sixteen intervals at 10 kOhm (`conver
 
 | Corner | Ratio error (edges) | Count-ratio error | COUNT_S / COUNT_R | Worst count against edges | Supply current | Energy | DONE at |
 |---|---|---|---|---|---|---|---|
-| tt | 0.195% | 0.221% | 453 / 904 | 0.59 clock | 173.7 uA | 2.16 nJ | 10.43 us |
-| slow | 0.217% | 0.200% | 500 / 998 | 0.79 clock | 122.3 uA | 1.47 nJ | 11.21 us |
-| fast | 0.229% | 0.124% | 405 / 809 | 0.76 clock | 257.3 uA | 3.25 nJ | 9.64 us |
+| tt | 0.195% | 0.332% | 453 / 903 | 0.98 clock | 173.6 uA | 2.16 nJ | 10.43 us |
+| slow | 0.218% | 0.200% | 500 / 998 | 0.81 clock | 122.2 uA | 1.47 nJ | 11.21 us |
+| fast | 0.229% | 0.124% | 405 / 809 | 0.75 clock | 257.4 uA | 3.26 nJ | 9.64 us |
 
-The bench now runs its analog part at the trtol of 1 that ngspice sets where XSPICE parts are present, in place of 7 (design review D3). At slow the reference sum moved from 999 to 998 and the count-ratio error from 0.100% to 0.200%, against the `.ci/run` of 63ba44e at trtol 7, and the other figures moved by under 0.002% or 0.01 clock. The count-ratio row of the project's own (0.6%) holds with room at every corner, where the two release phases of an earlier landing read 0.000%, 0.402% and 0.990% (design review C1). At tt the average current is 173.7 uA against 165.8 uA in the last landing, over a conversion that the shorter wake-up makes 3.0 us shorter (DONE at 10.43 us against 13.48 us). The supply-current row is set at tt (240 uA). At the fast corner the constant-gm bias runs at 8.35 uA against 5.15 uA at tt, and the average is 257 uA (design review W5).
+At tt the tenth interval, a reference interval of 112.98 clocks by its edges, counted 112, and COUNT_R read 903 where the `.ci/run` of ec4133a read 904. Each interval's count lies within one clock of its edges by construction, and the sum within the bound that the datasheet gives (1.31 counts at tt), so an edge this close to a count boundary moves the count-ratio error by about 0.1% at 10 kOhm. The EN line to the comparators adds 2.8 fF to CX (Core loads), which lengthens each interval by about 0.014%.
+
+The bench now runs its analog part at the trtol of 1 that ngspice sets where XSPICE parts are present, in place of 7 (design review D3). At slow the reference sum moved from 999 to 998 and the count-ratio error from 0.100% to 0.200%, against the `.ci/run` of 63ba44e at trtol 7, and the other figures moved by under 0.002% or 0.01 clock. The count-ratio row of the project's own (0.6%) holds with room at every corner, where the two release phases of an earlier landing read 0.000%, 0.402% and 0.990% (design review C1). At tt the average current is 173.6 uA against 165.8 uA in an earlier landing, over a conversion that the shorter wake-up makes 3.0 us shorter (DONE at 10.43 us against 13.48 us). The supply-current row is set at tt (240 uA). At the fast corner the constant-gm bias runs at 8.35 uA against 5.15 uA at tt, and the average is 257 uA (design review W5).
 
 ### Precharge
 
@@ -106,13 +108,13 @@ HI and LO inside krait_core, on the real bias and ladder with the 10 kOhm discha
 
 | Corner | d_HI | d_LO | d_LO - d_HI | VL at rest / at crossing | Supply current |
 |---|---|---|---|---|---|
-| tt | 5.51 ns | 5.04 ns | -0.47 ns | 302.1 / 301.7 mV | 141.4 uA |
-| slow | 7.72 ns | 9.27 ns | +1.55 ns | 271.9 / 271.6 mV | 94.0 uA |
+| tt | 5.51 ns | 5.05 ns | -0.47 ns | 302.1 / 301.7 mV | 141.4 uA |
+| slow | 7.72 ns | 9.28 ns | +1.55 ns | 271.9 / 271.6 mV | 94.0 uA |
 | fast | 2.15 ns | 0.44 ns | -1.71 ns | 333.3 / 332.8 mV | 221.1 uA |
 
 The summing node's power-down hold (Power-down, below) adds its drain and wiring to X, and the delays grew by 20 to 46 ps, alike in HI and LO, against the `.ci/run` of 63ba44e. The bench starts at its operating point and precharges 20 ns later, where it waited 2.5 us for the bias before.
 
-The same bench in signoff/krait_core.toml (row core_delay, `make test`) runs on the same extraction, with the flip-flop loads extracted too, and its delays agree within 0.01 ns (worst 9.28 ns, LO at slow, same run).
+The same bench in signoff/krait_core.toml (row core_delay, `make test`) runs on the same extraction, with the flip-flop loads extracted too, and its delays agree within 0.01 ns (worst 9.29 ns, LO at slow, same run).
 
 With the 75 kOhm slope (`signoff sim signoff/krait.toml comparator --corner tt,slow,fast --at rsens=75k` on commit b03c90d, with the bench's earlier 0.2 ns step, extracted core, outside CI), where the slope at VL is 0.2 mV/ns and 1 mV of offset moves an edge by 5 ns:
 
@@ -172,31 +174,31 @@ The model takes the four noise figures at each corner from the `enob` bench. At 
 
 ## Bias and ladder
 
-From a 10 us supply ramp with every node at 0 V, and from an EN step at steady supply, with krait_core as load (`startup` bench, `.ci/run` of ec4133a).
+From a 10 us supply ramp with every node at 0 V, and from an EN step at steady supply, with krait_core as load and its EN the bias's own (`startup` bench, `make test`).
 
 | Corner | Settling (ramp, EN step) | Taps within 0.1% after EN | Reference current | Start-up device, settled | VH / VL |
 |---|---|---|---|---|---|
-| tt | 0, 0.19 us | 151 ns | 5.15 uA | 3.4e-17 A | 0.897 / 0.302 V |
-| slow | 0, 0.23 us | 246 ns | 3.39 uA | 7.7e-24 A | 0.807 / 0.272 V |
-| fast | 0, 0.17 us | 95 ns | 8.35 uA | 5.4e-13 A | 0.988 / 0.333 V |
+| tt | 0, 0.19 us | 91 ns | 5.15 uA | 3.4e-17 A | 0.897 / 0.302 V |
+| slow | 0, 0.25 us | 157 ns | 3.39 uA | 7.7e-24 A | 0.807 / 0.272 V |
+| fast | 0, 0.17 us | 77 ns | 8.35 uA | 5.4e-13 A | 0.988 / 0.333 V |
 
-The bias current tracks the 10 us ramp and is inside its 2% band when the ramp ends, so the ramp's settling reads 0. The worst settling, 0.23 us at slow, is under the 0.5 us of the project's own row bias_settling and a quarter of the 256-cycle wake-up (design review B1). The release delay draws nothing from IBN and IBP, so the bias's load is unchanged. With EN low the ladder's bottom is held at VSS, so both taps start from 0 V at wake-up, and they are within 0.1% of their final values 246 ns after EN at the worst corner, a quarter of the wake-up. They took 60, 103 and 75 ns at tt, slow and fast before each comparator held its PMOS cascode bias at VDD with the bias off (`.ci/run` of a43b774). The hold releases only once ncas has risen, and the fold nodes swing back by about 0.8 V when it does, which disturbs the taps through the input pairs (doc/failures.md).
+The bias current tracks the 10 us ramp and is inside its 2% band when the ramp ends, so the ramp's settling reads 0. The worst settling, 0.25 us at slow, is under the 0.5 us of the project's own row bias_settling and a quarter of the 256-cycle wake-up (design review B1). The release delay draws nothing from IBN and IBP, so the bias's load is unchanged. With EN low the ladder's bottom is held at VSS, so both taps start from 0 V at wake-up, and they are within 0.1% of their final values 157 ns after EN at the worst corner, under a sixth of the wake-up. Until 1b99444 the bench tied the comparators' EN to VDD, and the EN step now also releases their holds and the switch network's header, which moved the settling at slow from 0.23 to 0.25 us.
 
 ## Power-down
 
-With EN low the ladder was opened at both ends, so its tap capacitors shared their charge through the string and both taps settled near VDD/2, the switching point of each comparator's pair-select inverter, and each comparator's summing node floated up until HI and LO read high (design review D2). An NMOS on ENB (0.3/0.13 um) now holds the ladder's bottom at VSS, and each comparator holds its summing node at VSS while the bias is off: an inverter supplied from the PMOS cascode bias and driven by the NMOS one turns on a small pull-down on X once ncas falls, and while the bias runs pcas sits less than a threshold above ncas, so the hold is off at every corner.
+With EN low the ladder was opened at both ends, so its tap capacitors shared their charge through the string and both taps settled near VDD/2, the switching point of each comparator's pair-select inverter, and each comparator's summing node floated up until HI and LO read high (design review D2). An NMOS on ENB (0.3/0.13 um) now holds the ladder's bottom at VSS, and each comparator holds its summing node at VSS while EN is low, through a small pull-down on X driven by an inverter on EN.
 
-That left 4.10 uA at fast (`.ci/run` of a43b774). An operating point of the blocks with EN low at ff, 1.32 V, 125 C (a scratch deck of the schematics, run once) put 2.1 uA in the lower devices of the two T-switches, whose middle nodes were pulled to VDD while off, so each 80 um device had the supply across it, 0.81 uA in the release line's inverters, and 0.41 uA in each comparator, where pcas sat 0.18 V below VDD with the bias off and left the PMOS cascodes near conduction. EN now enters the switch network: a PMOS header (2/0.13 um) that ENB opens feeds each middle-node pull-up, so with EN low the middle nodes float down to VSS. Each comparator inverts xoff and pulls pcas to VDD (0.3/1 um) while the bias is off, which brings it to 0.25 uA in the same deck. The release line's inverters are left as they are, since gating them would move the release steps.
+That left 4.10 uA at fast (`.ci/run` of a43b774). An operating point of the blocks with EN low at ff, 1.32 V, 125 C (a scratch deck of the schematics, run once) put 2.1 uA in the lower devices of the two T-switches, whose middle nodes were pulled to VDD while off, so each 80 um device had the supply across it, 0.81 uA in the release line's inverters, and 0.41 uA in each comparator, where pcas sat 0.18 V below VDD with the bias off and left the PMOS cascodes near conduction. EN now enters the switch network: a PMOS header (2/0.13 um) that ENB opens feeds each middle-node pull-up, so with EN low the middle nodes float down to VSS. Each comparator pulls pcas to VDD (0.3/1 um) while EN is low, which brings it to 0.25 uA in the same deck. The release line's inverters are left as they are, since gating them would move the release steps.
 
-The `powerdown` bench (bench/powerdown.sp) precharges CX, runs one sensor interval with EN high, and lets EN and SEL_S fall together, as at the end of a conversion. It averages the supply current over the last 100 us of the 200 us after EN falls and reads HI and LO there. It ran once on the schematics of 63ba44e, before the repair (`tclsh scripts/sim.tcl bench/powerdown.sp` with the deck of 39a6e24), in the `.ci/run` of a43b774 with the ladder and summing-node holds, and in the `.ci/run` of ec4133a with the switch header and the pcas hold as well, each time on the extracted core:
+The `powerdown` bench (bench/powerdown.sp) precharges CX, runs one sensor interval with EN high, and lets EN and SEL_S fall together, as at the end of a conversion. It averages the supply current over the last 100 us of the 200 us after EN falls and reads HI and LO there. It ran once on the schematics of 63ba44e, before the repair (`tclsh scripts/sim.tcl bench/powerdown.sp` with the deck of 39a6e24), in the `.ci/run` of a43b774 with the ladder and summing-node holds, in the `.ci/run` of ec4133a with the switch header and the pcas hold as well, and in `make test` with the comparators' holds on EN, each time on the extracted core:
 
-| Corner | Before: current, HI and LO, taps | Ladder and X holds (a43b774) | All holds (ec4133a) | HI, LO | Taps |
-|---|---|---|---|---|---|
-| tt | 7.29 uA, both high, 0.607 V | 0.020 uA | 0.009 uA | both low | 0.01 mV |
-| slow | 1.12 uA, both high, 0.537 V | 0.027 uA | 0.027 uA | both low | 0.00 mV |
-| fast | 5.78 uA, both high, 1.271 V | 4.100 uA | 1.719 uA | both low | 3.9 mV |
+| Corner | Before: current, HI and LO, taps | Ladder and X holds (a43b774) | All holds (ec4133a) | Holds on EN (7287e4d) | HI, LO | Taps |
+|---|---|---|---|---|---|---|
+| tt | 7.29 uA, both high, 0.607 V | 0.020 uA | 0.009 uA | 0.009 uA | both low | 0.01 mV |
+| slow | 1.12 uA, both high, 0.537 V | 0.027 uA | 0.027 uA | 0.029 uA | both low | 0.00 mV |
+| fast | 5.78 uA, both high, 1.271 V | 4.100 uA | 1.719 uA | 1.709 uA | both low | 3.9 mV |
 
-The row powerdown_current of the project's own holds the current to 2 uA at every corner, the ceiling that we hold a power-down to, since twice the worst corner (3.4 uA) is higher. The row powerdown_outputs holds HI and LO low. The release line's 0.81 uA is now most of what is left at fast. HI and LO fall 0.05, 0.63 and 0.03 us after EN at tt, slow and fast (ec4133a, 0.47 us at slow on a43b774), where the timed model drops them at once.
+The row powerdown_current of the project's own holds the current to 2 uA at every corner, the ceiling that we hold a power-down to, since twice the worst corner (3.4 uA) is higher. The holds on EN left the current within 0.002 uA of the ec4133a figures. The row powerdown_outputs holds HI and LO low. The release line's 0.81 uA is now most of what is left at fast. HI and LO fall 0.05, 0.63 and 0.03 us after EN at tt, slow and fast (ec4133a, 0.47 us at slow on a43b774), where the timed model drops them at once.
 
 At the crossings of the specification's ranges (`make crossings BENCHES=powerdown`, schematics, four runs at a time), in a fresh clone of 39a6e24 with the crossings script of 64bb542 (ladder and X holds, 49 s) and in the fresh clone of ec4133a (all holds, 36 s):
 
@@ -212,15 +214,39 @@ At the crossings of the specification's ranges (`make crossings BENCHES=powerdow
 
 HI and LO are low at every crossing. The current is highest with fast transistors at 125 C, as at the fast corner, and stays under 2 uA at every crossing. At ff, 1.32 V, -40 C, where the review found 20.6 uA before the repair, it is 13 nA.
 
+## Wake-up
+
+The `wake` bench (bench/wake.sp) ramps the supply from 0 V in 50 ns, holds EN low for 250 ns and raises it through a logic buffer, with PRE, the selects and DLY low from buffers of their own, so CX stays at 0 V below both taps. HI and LO load a flip-flop each. Its figure is the last instant after EN with HI or LO below VDD/2, and an output that never rises reads the 1200 ns record. Rows of the project's own hold it under the 256-cycle (1.02 us) wake-up at every corner, with typical and fast transistors at -40 C and 1.2 and 1.32 V, with typical transistors at 1.08 and 1.32 V and -40 and 125 C, and over 10 mismatch samples at tt, 1.2 V, -40 C (`make test`, extracted core):
+
+| Condition | Before, 1cbeb99 | With the holds on EN, 7287e4d |
+|---|---|---|
+| tt | 120.4 ns | 63.8 ns |
+| slow | 216.9 ns | 135.5 ns |
+| fast | 73.5 ns | 35.4 ns |
+| tt, 1.2 V, -40 C | 194.9 ns | 69.4 ns |
+| tt, 1.32 V, -40 C | never | 54.1 ns |
+| ff, 1.2 V, -40 C (fast passives) | 193.7 ns | 52.8 ns |
+| ff, 1.32 V, -40 C (fast passives) | never | 42.7 ns |
+| tt, 1.08 V, -40 C | 178.2 ns | 94.5 ns |
+| tt, 1.08 V, 125 C | 108.7 ns | 66.5 ns |
+| tt, 1.32 V, 125 C | 85.6 ns | 45.4 ns |
+| 10 mismatch samples, tt, 1.2 V, -40 C | 8 never, two within 168.7 ns | 59.3 to 86.7 ns |
+
+"Never" means that HI and LO both stayed low to the end of the record. The before column comes from `signoff sim signoff/krait.toml wake` on the extracted core of 1cbeb99, whose comparators sensed their bias-off holds from the cascode bias and latched cold (doc/failures.md). The same runs also put ss at 1.32 V, -40 C among the stuck cases. With the holds on EN, `signoff sim` on 1d05cf0 read 46.2 to 62.7 ns over 10 mismatch samples at tt, 1.32 V, 0 C and 42.2 ns at ff, 1.32 V, -20 C, and the bench at tt, 1.32 V, -40 C with 20 us of power-down before EN read 46.3 ns (`tclsh scripts/sim.tcl ... tdown=20u`, schematics of a28d3e9). At the 45 crossings of the ranges the longest is 121.1 ns (Crossings, below).
+
+The whole circuit from power-down at tt, 1.32 V, -40 C and 10 kOhm (`make sim CORNER=tt VDD=1.32 TEMP=-40 RSENS=10k`, schematics) ended in FAULT at 9.39 us with no interval on 1cbeb99 (3 min 22 s). With the holds on EN (a28d3e9, 5 min 37 s) it ended with DONE at 10.38 us and no FAULT, COUNT_S / COUNT_R 450 / 899, a count-ratio error of 0.111%, an edge-timed error of 0.169%, every count within 0.701 clock of its edges, and 163.8 uA.
+
 ## Core loads
 
-Capacitance on CX, RSNS and RREF with every switch off, extracted core (`loads` bench, bench/core_loads.sp, in `signoff run signoff/krait_core.toml` of the `.ci/run` of ec4133a). Each node is ramped over the range it sees in a conversion while the others are held. A plain 100 fF capacitor on the same ramp read 100.0 fF at every corner.
+Capacitance on CX, RSNS and RREF with every switch off, extracted core (`loads` bench, bench/core_loads.sp, in `signoff run signoff/krait_core.toml`, `make test`). Each node is ramped over the range it sees in a conversion while the others are held. A plain 100 fF capacitor on the same ramp read 100.0 fF at every corner.
 
 | Corner | CX | RSNS | RREF | RREF - RSNS |
 |---|---|---|---|---|
-| tt | 160.6 fF | 50.57 fF | 50.60 fF | 0.024 fF |
-| slow | 162.1 fF | 51.33 fF | 51.35 fF | 0.024 fF |
-| fast | 157.9 fF | 49.97 fF | 50.00 fF | 0.024 fF |
+| tt | 163.4 fF | 50.57 fF | 50.60 fF | 0.024 fF |
+| slow | 164.7 fF | 51.33 fF | 51.35 fF | 0.024 fF |
+| fast | 160.5 fF | 49.97 fF | 50.00 fF | 0.024 fF |
+
+The Metal5 line that takes EN from the switch network to both comparators runs along the top edge, beside the CX strap, and adds 2.8 fF to CX against the `.ci/run` of ec4133a. EN is static during a conversion, so this is a fixed load common to both intervals. RSNS and RREF are unchanged.
 
 RSNS and RREF now leave the core as mirror images (design review C3), and the row core_pin_difference of the project's own holds their difference under 5 fF at every corner (C4). The last landing's core, whose RREF left through a Via2 and Via3 stack and Metal4 while RSNS left on Metal3, read 0.84 fF. The release cell sits 8 um from the reference channel, beyond the extraction's coupling halo, and CX carries 21 fF more than before, from the select tracks and the longer CX strap over the wider core.
 
@@ -258,8 +284,8 @@ The `model` bench characterises the blocks at its corner through the sign-off's 
 | Corner | 10 kOhm, transistors / model | 30 kOhm | 75 kOhm | 10 kOhm, RSNS route 0.2 pF | Worst difference |
 |---|---|---|---|---|---|
 | tt | +0.192% / +0.203% | -0.073% / -0.072% | -0.189% / -0.185% | -0.778% / -0.769% | 0.0103% |
-| slow | +0.214% / +0.239% | -0.084% / -0.084% | -0.223% / -0.206% | -0.668% / -0.646% | 0.0247% |
-| fast | +0.229% / +0.227% | -0.075% / -0.075% | -0.167% / -0.160% | -0.846% / -0.849% | 0.0077% |
+| slow | +0.215% / +0.240% | -0.085% / -0.084% | -0.222% / -0.207% | -0.670% / -0.645% | 0.0250% |
+| fast | +0.229% / +0.228% | -0.075% / -0.075% | -0.168% / -0.160% | -0.845% / -0.848% | 0.0080% |
 
 The unequal route moves the ratio by about -1%, the -dC/C of 0.2 pF on 20 pF, and the model follows the transistors within 0.02% there.
 
@@ -291,9 +317,9 @@ The `enob` bench at slow characterises the blocks as the `model` bench does, est
 
 | Figure | Value |
 |---|---|
-| ENOB | 8.61 bit (limit 7.0, stretch 8.0) |
-| RMS error after the best-fit line | 48.0 Ohm |
-| Worst count-ratio error over the 200 values | 0.400% |
+| ENOB | 8.67 bit (limit 7.0, stretch 8.0) |
+| RMS error after the best-fit line | 45.8 Ohm |
+| Worst count-ratio error over the 200 values | 0.370% |
 | Comparator noise, rms, HI and LO at the 10 kOhm slope | 0.390 and 0.205 mV |
 
 The ENOB is now set by the comparator noise. With the same parameters and the noise set to zero (bench/model_enob_tb.sv compiled once with the control of 919c829, outside the sign-off), the record gives 10.35 bit and 14.3 Ohm rms, and with the two release phases of the last landing (its control, given a dly output held at 0) 9.15 bit noiseless and 8.50 bit with the noise. The eight phases are worth 1.2 bit of quantisation, and the noise, about twice the last landing's estimate, takes most of it back: an edge within the jitter of a clock edge flips a whole count, and with eight phases some edge of every sum sits near one.
@@ -386,11 +412,11 @@ So a difference of 20 fF between the two routes costs about 0.1%, which is why t
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI (`make crossings`, 2026-12-20, on the netlists and benches of commit 1ce4a37, 42 runs in 15 minutes, four at a time, under build/crossings/). The crossings are each transistor extreme with the opposite passives, ss hot, ff at low supply and hot, ff at high supply and cold, and sf and fs at 1.2 V and 27 C, since HI works on its NMOS pair and LO on its PMOS pair. A crossing is named by its MOS corner, its passive corner (res, cap and hbt alike), the supply and the temperature. The diodes take dio_tt at sf and fs, as in the sign-off.
+Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI (`make crossings`, 2026-12-20, on the netlists and benches of commit 1ce4a37, 42 runs in 15 minutes, four at a time, under build/crossings/, where `make crossings` now writes build/crossings-extremes/). The crossings are each transistor extreme with the opposite passives, ss hot, ff at low supply and hot, ff at high supply and cold, and sf and fs at 1.2 V and 27 C, since HI works on its NMOS pair and LO on its PMOS pair. A crossing is named by its MOS corner, its passive corner (res, cap and hbt alike), the supply and the temperature. The diodes take dio_tt at sf and fs, as in the sign-off.
 
 These figures are from the schematics, with no estimated wire loads in krait_core. Its comparators and switch network carry none any more, because the drawn layout will supply them. The macro's own wiring outside the core and the benches' pin models are in place.
 
-Every row and budget that we hold at the sign-off corners also holds at every crossing:
+In that run every row and budget that we hold at the sign-off corners held at every one of the seven crossings:
 
 | Row or budget | Limit | Worst at the crossings | Where |
 |---|---|---|---|
@@ -401,6 +427,23 @@ Every row and budget that we hold at the sign-off corners also holds at every cr
 | Select Ron | 40 Ohm at slow | 26.7 Ohm | ss_wcs_1.08V_125C |
 | Net off leakage on CX | 20 nA at fast | 7.6 nA | ff_bcs_1.08V_125C |
 | CX precharged to VDD | within the 128 ns precharge | 75 ns to 1 mV | ss_wcs_1.08V_125C |
+
+### Full grid with the comparators' EN holds
+
+Since the comparators changed, the `wake`, `startup`, `comparator` and `ratio` benches ran once more at all 45 crossings of tt, ss, ff, sf and fs with 1.08, 1.2 and 1.32 V and -40, 27 and 125 C, passives following the transistors (`make crossings GRID=full JOBS=6 BENCHES="wake startup comparator ratio"` in a fresh clone of 1b99444, schematics, 270 runs in 13 min 58 s with two layout runs beside it, every run with its figures, under build/crossings-full/). The worst of each figure:
+
+| Figure | Limit | Worst at the 45 crossings | Where |
+|---|---|---|---|
+| HI and LO high after EN from power-down, CX at 0 V | 1020 ns | 121.1 ns | ss_wcs_1.08V_-40C |
+| Interval-ratio error, 10 kOhm | 1.0% | 0.223% | sf_typ_1.08V_-40C |
+| Interval-ratio error, 75 kOhm | 1.0% | 0.212% | sf_typ_1.08V_-40C |
+| Ratio shift between 1.08 and 1.32 V at one transistor corner and temperature | 0.4% | 0.048% | ss, -40 C, 10 kOhm |
+| Comparator delay, 10 kOhm slope | 12 ns | 7.48 ns | ss_wcs_1.08V_-40C, LO |
+| Bias settling after an EN step | 0.5 us | 0.228 us | ss_wcs_1.08V_-40C |
+| Taps within 0.1% after EN | | 141.3 ns | ss_wcs_1.08V_-40C |
+| HI falls after PRE, CX from 0 V | 32 cycles (128 ns) | 53.7 ns | ss_wcs_1.08V_-40C |
+
+Every wake-up run raised both outputs, in 26.4 to 121.1 ns. The shift is taken from the `ratio` runs at 1.32 and 1.08 V of one transistor corner and temperature, not from the `shift` bench, and at tt it reads 0.042% at -40 C and 0.018% at 125 C with 10 kOhm, as the `shift` bench does. The comparator delays with the 75 kOhm slope reach 27.5 ns at ss_wcs_1.08V_-40C, mostly offset over slope, which cancels in the ratio. These are schematic figures. On the extracted core the `wake` rows of `make test` cover the sign-off corners, tt and fast at -40 C with 1.2 and 1.32 V, tt at 1.08 and 1.32 V with -40 and 125 C, and 10 mismatch samples at tt, 1.2 V, -40 C (Wake-up, above). The mismatch run was not repeated at every crossing.
 
 ### Release delay and interval ratio on the release delay
 
@@ -486,28 +529,29 @@ At the end of precharge CX was within 1 uV of VDD at every crossing, and every s
 
 ### make test
 
-Each bench's minutes are summed over its runs in `.ci/run`, from the time each run's command was written (run.log.cmd or command.log.cmd) to the last write of its log, a fault's build counting as one run. Both rows of figures come from `.ci/run` in a fresh clone with shared/ beside it, HOME unset and nothing else running on 8 cores: before the changes on 63ba44e (43 min 42 s), after them on a43b774 (28 min 36 s), and on ec4133a (27 min 7 s) with the switch network's power-down header and the comparators' pcas hold. A run inside `make test` takes longer than alone, since the two configurations run side by side.
+Each bench's minutes are summed over its runs in `.ci/run`, from the time each run's command was written (run.log.cmd or command.log.cmd) to the last write of its log, a fault's build counting as one run. Both rows of figures come from `.ci/run` in a fresh clone with shared/ beside it, HOME unset and nothing else running on 8 cores: before the changes on 63ba44e (43 min 42 s), after them on a43b774 (28 min 36 s), and on ec4133a (27 min 7 s) with the switch network's power-down header and the comparators' pcas hold. The last column is from 7287e4d (13 min 50 s), with the `wake` bench added, on a day when the machine ran every bench in about half its earlier time: the conversion bench, which did not change, summed 25.6 minutes against 56.1 on ec4133a. That column is therefore not comparable with the others. A run inside `make test` takes longer than alone, since the two configurations run side by side.
 
-| Bench | Holds | Runs before / after | Minutes before | Minutes after | Minutes, ec4133a |
-|---|---|---|---|---|---|
-| ratio | Three sensors at three corners and 20 mismatch samples at tt | 29 / 29 | 68.9 | 33.0 | 27.2 |
-| conversion | Sixteen intervals with the control, three corners | 3 / 3 | 64.4 | 52.5 | 56.1 |
-| model | Characterisation and four ratio points on transistors, three corners | 3 / 3 | 33.9 | 19.3 | 19.4 |
-| shift | Two macros, two temperatures, three sensors | 6 / 6 | 29.7 | 16.6 | 12.0 |
-| comparator, krait_core.toml | One discharge on the extracted core, three corners | 3 / 3 | 16.9 | 4.6 | 4.1 |
-| enob | Characterisation, .noise and 200 model conversions at slow | 1 / 1 | 13.3 | 9.8 | 10.3 |
-| comparator | One discharge, three corners | 3 / 3 | 11.2 | 3.6 | 2.6 |
-| flow | The OpenROAD flow of krait_control | 1 / 1 | 6.6 | 4.1 | 4.1 |
-| startup | Supply ramp and EN step, three corners | 3 / 3 | 4.0 | 3.0 | 3.1 |
-| powerdown | One interval, then 200 us with EN low, three corners | 0 / 3 | 0 | 1.6 | 2.2 |
-| loads | Each pin ramped, three corners | 3 / 3 | 1.7 | 1.0 | 0.7 |
-| logic | The control's testbench and reset test | 1 / 1 | 0.6 | 1.2 | 1.1 |
-| Fault pmos_tail_one_unit | Build and the comparator bench at three corners | 4 / 4 | 10.1 | 3.0 | 2.3 |
-| Fault narrow_sensor_switch | Build and the ratio bench at tt, three sensors | 4 / 4 | 6.0 | 2.7 | 2.0 |
-| Layout fault (long_reference_route, then reference_exit_beside_cx) | Build and the loads bench at three corners | 4 / 4 | 1.3 | 1.7 | 1.2 |
-| Fault short_precharge | The logic bench | 1 / 1 | 0.3 | 1.1 | 1.0 |
-| Fault swapped_taps | Build and LVS | 1 / 1 | 0.2 | 0.3 | 0.1 |
-| Sum | | 74 / 77 | 269.1 | 159.2 | 149.5 |
+| Bench | Holds | Runs before / after | Minutes before | Minutes after | Minutes, ec4133a | Minutes, 7287e4d |
+|---|---|---|---|---|---|---|
+| ratio | Three sensors at three corners and 20 mismatch samples at tt | 29 / 29 | 68.9 | 33.0 | 27.2 | 14.5 |
+| conversion | Sixteen intervals with the control, three corners | 3 / 3 | 64.4 | 52.5 | 56.1 | 25.6 |
+| model | Characterisation and four ratio points on transistors, three corners | 3 / 3 | 33.9 | 19.3 | 19.4 | 8.9 |
+| shift | Two macros, two temperatures, three sensors | 6 / 6 | 29.7 | 16.6 | 12.0 | 8.8 |
+| comparator, krait_core.toml | One discharge on the extracted core, three corners | 3 / 3 | 16.9 | 4.6 | 4.1 | 1.9 |
+| enob | Characterisation, .noise and 200 model conversions at slow | 1 / 1 | 13.3 | 9.8 | 10.3 | 4.8 |
+| comparator | One discharge, three corners | 3 / 3 | 11.2 | 3.6 | 2.6 | 1.7 |
+| flow | The OpenROAD flow of krait_control | 1 / 1 | 6.6 | 4.1 | 4.1 | 1.7 |
+| startup | Supply ramp and EN step, three corners | 3 / 3 | 4.0 | 3.0 | 3.1 | 1.4 |
+| powerdown | One interval, then 200 us with EN low, three corners | 0 / 3 | 0 | 1.6 | 2.2 | 0.7 |
+| loads | Each pin ramped, three corners | 3 / 3 | 1.7 | 1.0 | 0.7 | 0.5 |
+| logic | The control's testbench and reset test | 1 / 1 | 0.6 | 1.2 | 1.1 | 0.5 |
+| Fault pmos_tail_one_unit | Build and the comparator bench at three corners | 4 / 4 | 10.1 | 3.0 | 2.3 | 1.4 |
+| Fault narrow_sensor_switch | Build and the ratio bench at tt, three sensors | 4 / 4 | 6.0 | 2.7 | 2.0 | 1.2 |
+| Layout fault (long_reference_route, then reference_exit_beside_cx) | Build and the loads bench at three corners | 4 / 4 | 1.3 | 1.7 | 1.2 | 0.7 |
+| Fault short_precharge | The logic bench | 1 / 1 | 0.3 | 1.1 | 1.0 | 0.5 |
+| Fault swapped_taps | Build and LVS | 1 / 1 | 0.2 | 0.3 | 0.1 | 0.1 |
+| wake | From a supply ramp, EN after 250 ns, 20 runs for 21 conditions (tt at 1.2 V, -40 C serves two rows) | 0 / 0 | 0 | 0 | 0 | 4.2 |
+| Sum | | 74 / 77 | 269.1 | 159.2 | 149.5 | 79.1 |
 
 The sum fell to 59% of the first table's on a43b774, and to 56% on ec4133a, with every row, figure, corner, mismatch sample and fault kept, and three power-down runs added. The cuts (design review D4 and E2):
 
@@ -524,6 +568,10 @@ Recorded in fresh clones on 8 cores unless said otherwise.
 
 | Run | Commit | Time | Ended |
 |---|---|---|---|
+| `.ci/run`, HOME unset, shared/ beside the clone, nothing else running | 7287e4d | 13 min 50 s | exit 0, both configurations SIGNOFF PASS, signoff/pending empty, five faults caught |
+| `make crossings GRID=full JOBS=6 BENCHES="wake startup comparator ratio"` | 1b99444 | 13 min 58 s, two layout runs beside it | 270 runs, every one with its figures (Crossings) |
+| `make sim CORNER=tt VDD=1.32 TEMP=-40 RSENS=10k` | 1cbeb99 | 3 min 22 s, work tree | FAULT at 9.39 us, no interval (Wake-up) |
+| `make sim CORNER=tt VDD=1.32 TEMP=-40 RSENS=10k` | a28d3e9 | 5 min 37 s, work tree, other runs beside it | DONE at 10.38 us, no FAULT, 450 / 899, count-ratio error 0.111% (Wake-up) |
 | `.ci/run`, HOME unset, shared/ beside the clone, nothing else running | 8c38f92 | 24 min 32 s | exit 0, both configurations SIGNOFF PASS, signoff/pending empty, five faults caught, the datasheet as committed but for its commit |
 | `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` | 8c38f92 | 19 min 38 s, the runs below beside it | DONE at 27.56 us, no FAULT, 3719 / 993, count-ratio error 0.128%, edge-timed 0.195%, every count within 0.919 clock, 104.1 uA |
 | `make sim CORNER=tt VDD=1.2 TEMP=27 RSENS=10k` | 8c38f92 | 9 min 9 s | DONE at 10.37 us, no FAULT, 450 / 898, count-ratio error 0.223%, edge-timed 0.184%, every count within 0.716 clock, 173.6 uA |
