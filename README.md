@@ -167,4 +167,4 @@ Outside the sign-off:
 - The flow's extraction corners are nominal rules scaled in capacitance only.
 - The core has no guard rings yet (design review C6), and the ladder, bias and capacitor are not drawn.
 - `make resolution` misses the 9 bit of ENOB and the 2.8 pJ a conversion step that we aim at, because of the comparator noise (doc/results.md).
-- The specification's `make sim` line at ss, 75 kOhm completes in 19 min 38 s with other runs beside it (fresh clone of 8c38f92), over the 15 minutes that we aim at.
+- The specification's `make sim` line at ss, 75 kOhm took 19 min 38 s on 8c38f92, over the 15 minutes that we aim at, and 10 min 59 s on 7ff442e on a day when the machine ran twice as fast (Run times).
