@@ -153,7 +153,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayou
 | signoff/krait.toml | models | Every row of the specification with krait_core extracted from its layout, the rows of the project's own on bias settling, count ratio, power-down and wake-up, and three planted faults |
 | signoff/krait_core.toml | analog | DRC, LVS and extraction of krait_core, its row core_delay, the row core_pin_difference of the project's own, and two layout faults |
 
-Rows of the project's own are never locked. CI (`.ci/run`) installs its Debian packages, builds the logic with `TEMP=-40` on make's command line, runs `make test` and then `make datasheet`. It fails on SIGNOFF FAIL, SIGNOFF ERROR and any test that can't run. `.ci/run` took 13 min 50 s on 8 cores in a fresh clone of 7287e4d with shared/ beside it, HOME unset and nothing else running, on a day when the machine ran the unchanged conversion bench in half its earlier time (doc/results.md, Run times).
+Rows of the project's own are never locked. CI (`.ci/run`) installs its Debian packages, builds the logic with `TEMP=-40` on make's command line, runs `make test` and then `make datasheet`. It fails on SIGNOFF FAIL, SIGNOFF ERROR and any test that can't run. `.ci/run` took 13 min 19 s on 8 cores in a fresh clone of 7ff442e with shared/ beside it, HOME unset and nothing else running, on a day when the machine ran twice as fast (doc/results.md, Run times).
 
 ## Open items
 
