@@ -244,31 +244,30 @@ if {abs([dict get $conversion tt idd_ua] - $judged) > 1e-3} {
     fail "conversion at tt: idd_ua [dict get $conversion tt idd_ua] does not match $judged in $values_file"
 }
 
-# Power-down, the last 100 us of 200 us with EN low
-set powerdown [dict create]
-foreach corner $corners {
-    set run [file join $krait spec powerdown $corner]
-    set figures [attempt {records::read_log [input [file join $run run.log]] {current_ua outputs_high hi_off_mv lo_off_mv}}]
-    set judged [attempt {records::value $values $values_file powerdown_current $corner}]
-    if {abs([dict get $figures current_ua] - $judged) > 1e-4 * max($judged, 1e-3)} {
-        fail "$run/run.log: current_ua [dict get $figures current_ua] does not match $judged in $values_file"
+# Figures of one bench at each corner, its judged figure checked against the
+# row's value
+proc corner_figures {bench row names} {
+    global corners krait values values_file netlists
+    set judged_name [lindex $names 0]
+    set result [dict create]
+    foreach corner $corners {
+        set run [file join $krait spec $bench $corner]
+        set figures [attempt {records::read_log [input [file join $run run.log]] $names}]
+        set judged [attempt {records::value $values $values_file $row $corner}]
+        if {abs([dict get $figures $judged_name] - $judged) > 1e-4 * max($judged, 1e-3)} {
+            fail "$run/run.log: $judged_name [dict get $figures $judged_name] does not match $judged in $values_file"
+        }
+        dict set result $corner $figures
+        lappend netlists [netlist $run]
     }
-    dict set powerdown $corner $figures
-    lappend netlists [netlist $run]
+    return $result
 }
 
+# Power-down, the last 100 us of 200 us with EN low
+set powerdown [corner_figures powerdown powerdown_current {current_ua outputs_high hi_off_mv lo_off_mv}]
+
 # Wake-up from power-down, every condition of the wake rows
-set wake [dict create]
-foreach corner $corners {
-    set run [file join $krait spec wake $corner]
-    set figures [attempt {records::read_log [input [file join $run run.log]] {wake_ns outputs_low}}]
-    set judged [attempt {records::value $values $values_file wake $corner}]
-    if {abs([dict get $figures wake_ns] - $judged) > 1e-4 * max($judged, 1e-3)} {
-        fail "$run/run.log: wake_ns [dict get $figures wake_ns] does not match $judged in $values_file"
-    }
-    dict set wake $corner $figures
-    lappend netlists [netlist $run]
-}
+set wake [corner_figures wake wake {wake_ns outputs_low}]
 set wake_points [list]
 foreach row {wake wake_cold wake_supply wake_mismatch} {
     set places [records::places $values $row]
@@ -280,9 +279,12 @@ foreach row {wake wake_cold wake_supply wake_mismatch} {
     }
 }
 set wake_points [lsort -real -decreasing -index 0 $wake_points]
-set wake_late [lmap point $wake_points {
-    expr {[lindex $point 0] > [own_limit wake] ? [lindex $point 1] : [continue]}
-}]
+set wake_late [list]
+foreach point $wake_points {
+    if {[lindex $point 0] > [own_limit wake]} {
+        lappend wake_late [lindex $point 1]
+    }
+}
 
 set netlists [lsort -unique $netlists]
 if {$netlists ne {{extracted core}}} {
