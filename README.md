@@ -69,7 +69,7 @@ Every output is defined in reset. The chip's logic must drive `start` and releas
 - The capacitance on RSNS and RREF enters the ratio as (C_RREF - C_RSNS)/C. Keep the two routes within 20 fF of each other (0.2 pF moves the ratio by about 1%), and each under 0.2 pF at each end.
 - A 10 mV supply ramp across a 10 kOhm conversion moves the ratio by about +0.02%, because the thresholds follow VDD. A drift common to both resistors, such as the capacitor's, cancels in the order S R R S.
 - The clock must have a 50% duty, because half of the release phases come from the falling edge.
-- With EN low the macro draws leakage only and HI and LO are low (Results). After EN rises the taps settle within 0.1% in 157 ns and HI and LO rise with CX at 0 V in 136 ns at slow, the worst corner, inside the 1.02 us wake-up.
+- With EN low the macro draws leakage only and HI and LO are low (Results). After EN rises the taps settle within 0.1% in 157 ns and HI and LO rise with CX at 0 V in 136 ns at slow (the worst corner), inside the 1.02 us wake-up (`.ci/run` of 7287e4d).
 
 ## Layout
 
@@ -153,7 +153,7 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayou
 | signoff/krait.toml | models | Every row of the specification with krait_core extracted from its layout, the rows of the project's own on bias settling, count ratio, power-down and wake-up, and three planted faults |
 | signoff/krait_core.toml | analog | DRC, LVS and extraction of krait_core, its row core_delay, the row core_pin_difference of the project's own, and two layout faults |
 
-Rows of the project's own are never locked. CI (`.ci/run`) installs its Debian packages, builds the logic with `TEMP=-40` on make's command line, runs `make test` and then `make datasheet`. It fails on SIGNOFF FAIL, SIGNOFF ERROR and any test that can't run. `.ci/run` took 13 min 19 s on 8 cores in a fresh clone of 7ff442e with shared/ beside it, HOME unset and nothing else running, on a day when the machine ran twice as fast (doc/results.md, Run times).
+Rows of the project's own are never locked. CI (`.ci/run`) installs its Debian packages, builds the logic with `TEMP=-40` on make's command line, runs `make test` and then `make datasheet`. It fails on SIGNOFF FAIL, SIGNOFF ERROR and any test that can't run. `.ci/run` took 13 min 19 s on 8 cores in a fresh clone of 7ff442e with shared/ beside it, HOME unset and nothing else running, on a day when the machine ran benches twice as fast (doc/results.md, Run times).
 
 ## Open items
 
@@ -167,4 +167,4 @@ Outside the sign-off:
 - The flow's extraction corners are nominal rules scaled in capacitance only.
 - The core has no guard rings yet (design review C6), and the ladder, bias and capacitor are not drawn.
 - `make resolution` misses the 9 bit of ENOB and the 2.8 pJ a conversion step that we aim at, because of the comparator noise (doc/results.md).
-- The specification's `make sim` line at ss, 75 kOhm took 19 min 38 s on 8c38f92, over the 15 minutes that we aim at, and 10 min 59 s on 7ff442e on a day when the machine ran twice as fast (Run times).
+- The specification's `make sim` line at ss, 75 kOhm took 19 min 38 s on 8c38f92, over the 15 minutes that we aim at, and 10 min 59 s on 7ff442e on that faster day (Run times).

@@ -137,7 +137,7 @@ The summing nodes were read once at tt and 10 kOhm on the extracted core of the 
 
 X rests below the trip point, passes it a few ns after CX crosses its tap, and OUT follows once the second stage reaches the inverter's threshold. In the same run, at the HI crossing of the sensor interval, the idle RREF pin stood 21.5 mV above CX, the lag of its node's capacitance charged through the 20 kOhm reference, and the selected RSNS stood 1.57 mV above VSS, the drop across the select switch. The select gate rose 4.39 ns after the precharge gate turned off.
 
-With the power-down hold on X, the nodes were read once more at tt and 10 kOhm on the schematics of a37bc3e (a copy of the `ratio` bench saving X, the taps, the idle pin and the switch gates, `tclsh scripts/sim.tcl`, not kept): X stood at 0.448 V (HI) and 0.443 V (LO) when each output crossed VDD/2, VL at 301.9 mV at the LO crossing, the idle RREF pin 19.7 mV above CX at the HI edge, and the select gate rose 4.74 ns after the precharge gate turned off. The hold leaves the crossing as it was. With the switch network's power-down header and the comparators' pcas hold, the nodes of the switch were read at tt and 10 kOhm on the schematics of 7214b7a (a copy of the `ratio` bench saving them, `tclsh scripts/sim.tcl`, not kept): the idle reference channel's middle node stood at 1.1999 V through the sensor interval, the sensor's middle node crossed VDD/2 0.68 ns after its gate fell and reached 90% of VDD in 1.17 ns, with its header's drain dipping to 1.05 V meanwhile, ENB sat at 0 V, and each comparator's xon stood at VDD with pcas at 0.604 V, where it sits without the hold.
+With the power-down hold on X, the nodes were read once more at tt and 10 kOhm on the schematics of a37bc3e (a copy of the `ratio` bench saving X, the taps, the idle pin and the switch gates, `tclsh scripts/sim.tcl`, not kept): X stood at 0.448 V (HI) and 0.443 V (LO) when each output crossed VDD/2, VL at 301.9 mV at the LO crossing, the idle RREF pin 19.7 mV above CX at the HI edge, and the select gate rose 4.74 ns after the precharge gate turned off. The hold leaves the crossing as it was. With the holds on EN, the same reading on the schematics of 062f038 (a copy of the `ratio` bench, not kept) gave X at 0.448 V (HI) and 0.443 V (LO) at each output edge, VL at 301.9 mV at the LO crossing, the idle RREF pin 19.7 mV above CX and the selected RSNS 1.54 mV above VSS at the HI edge, pcas at 0.604 V and xoff under 20 uV throughout. With the switch network's power-down header and the comparators' pcas hold, the nodes of the switch were read at tt and 10 kOhm on the schematics of 7214b7a (a copy of the `ratio` bench saving them, `tclsh scripts/sim.tcl`, not kept): the idle reference channel's middle node stood at 1.1999 V through the sensor interval, the sensor's middle node crossed VDD/2 0.68 ns after its gate fell and reached 90% of VDD in 1.17 ns, with its header's drain dipping to 1.05 V meanwhile, ENB sat at 0 V, and each comparator's xon stood at VDD with pcas at 0.604 V, where it sits without the hold.
 
 Design review R1, both comparators at tt process with 1.32 V and 125 C (`make review-comparator`, schematic):
 
@@ -233,6 +233,8 @@ The `wake` bench (bench/wake.sp) ramps the supply from 0 V in 50 ns, holds EN lo
 | 10 mismatch samples, tt, 1.2 V, -40 C | 8 never, two within 168.7 ns | 59.3 to 86.7 ns |
 
 "Never" means that HI and LO both stayed low to the end of the record. The before column comes from `signoff sim signoff/krait.toml wake` on the extracted core of 1cbeb99, whose comparators sensed their bias-off holds from the cascode bias and latched cold (doc/failures.md). The same runs also put ss at 1.32 V, -40 C among the stuck cases. With the holds on EN, `signoff sim` on 1d05cf0 read 46.2 to 62.7 ns over 10 mismatch samples at tt, 1.32 V, 0 C and 42.2 ns at ff, 1.32 V, -20 C, and the bench at tt, 1.32 V, -40 C with 20 us of power-down before EN read 46.3 ns (`tclsh scripts/sim.tcl ... tdown=20u`, schematics of a28d3e9). At the 45 crossings of the ranges the longest is 121.1 ns (Crossings, below).
+
+The HI comparator's nodes were read once through the wake-up at tt, 1.32 V, -40 C and at ss, 1.08 V, -40 C (a copy of the `wake` bench saving them, `tclsh scripts/sim.tcl` on the schematics of 062f038, not kept). 10 ns before EN, xoff and pcas stand at VDD and X at 0 V. 10 ns after EN, xoff is at 0 V and pcas has stepped 42 mV (tt) and 38 mV (ss) above VDD, the EN edge coupled through XMPCOFF's gate, before the bias pulls it down. IBN passes 0.2 V 7.7 and 17.9 ns after EN and pcas falls through 0.9 V 39.5 and 59.8 ns after EN. At the end of the record ncas sits at 0.50 and 0.52 V, pcas at 0.73 and 0.48 V and xoff within 2 nV of VSS, and X of both comparators is above 1 V with y near VSS, so HI and LO are high with CX below both taps, the working state that the operating point finds.
 
 The whole circuit from power-down at tt, 1.32 V, -40 C and 10 kOhm (`make sim CORNER=tt VDD=1.32 TEMP=-40 RSENS=10k`, schematics) ended in FAULT at 9.39 us with no interval on 1cbeb99 (3 min 22 s). With the holds on EN (a28d3e9, 5 min 37 s) it ended with DONE at 10.38 us and no FAULT, COUNT_S / COUNT_R 450 / 899, a count-ratio error of 0.111%, an edge-timed error of 0.169%, every count within 0.701 clock of its edges, and 163.8 uA.
 
@@ -443,7 +445,7 @@ Since the comparators changed, the `wake`, `startup`, `comparator` and `ratio` b
 | Taps within 0.1% after EN | | 141.3 ns | ss_wcs_1.08V_-40C |
 | HI falls after PRE, CX from 0 V | 32 cycles (128 ns) | 53.7 ns | ss_wcs_1.08V_-40C |
 
-Every wake-up run raised both outputs, in 26.4 to 121.1 ns. The shift is taken from the `ratio` runs at 1.32 and 1.08 V of one transistor corner and temperature, not from the `shift` bench, and at tt it reads 0.042% at -40 C and 0.018% at 125 C with 10 kOhm, as the `shift` bench does. The comparator delays with the 75 kOhm slope reach 27.5 ns at ss_wcs_1.08V_-40C, mostly offset over slope, which cancels in the ratio. These are schematic figures. On the extracted core the `wake` rows of `make test` cover the sign-off corners, tt and fast at -40 C with 1.2 and 1.32 V, tt at 1.08 and 1.32 V with -40 and 125 C, and 10 mismatch samples at tt, 1.2 V, -40 C (Wake-up, above). The mismatch run was not repeated at every crossing.
+Every wake-up run raised both outputs, in 26.4 to 121.1 ns. The shift is taken from the `ratio` runs at 1.32 and 1.08 V of one transistor corner and temperature, not from the `shift` bench, and at tt it reads 0.042% at -40 C and 0.018% at 125 C with 10 kOhm, where the `shift` bench reads 0.042% and 0.023%. The comparator delays with the 75 kOhm slope reach 27.5 ns at ss_wcs_1.08V_-40C, mostly offset over slope, which cancels in the ratio. These are schematic figures. On the extracted core the `wake` rows of `make test` cover the sign-off corners, tt and fast at -40 C with 1.2 and 1.32 V, tt at 1.08 and 1.32 V with -40 and 125 C, and 10 mismatch samples at tt, 1.2 V, -40 C (Wake-up, above). The mismatch run was not repeated at every crossing.
 
 ### Release delay and interval ratio on the release delay
 
