@@ -575,6 +575,7 @@ Recorded in fresh clones on 8 cores unless said otherwise.
 | `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` | 7ff442e | 10 min 59 s, the tt line beside it for 5 minutes | DONE at 27.56 us, no FAULT, 3719 / 993, count-ratio error 0.128%, edge-timed 0.195%, every count within 0.919 clock, 104.1 uA |
 | `make sim CORNER=tt VDD=1.2 TEMP=27 RSENS=10k` | 7ff442e | 5 min 10 s | DONE at 10.37 us, no FAULT, 450 / 898, count-ratio error 0.223%, edge-timed 0.184%, every count within 0.716 clock, 173.6 uA |
 | `make datasheet` before `make test`, `make layout`, `make pex CORNER=ff`, `make model`, `make check`, `make logic`, `make flow`, `make layout-plot` | 7ff442e | 0 s, 12 s, 28 s, 14 s, 0 s, 40 s, 1 min 54 s, 2 s | stops with "build/signoff.commit is missing (make test writes it)"; SIGNOFF PARTIAL with DRC and LVS clean at 7433.6 um2; 0.229%, 0.075% and 0.168%; no failure; every test passes; no failure; slack 0.218 and 0.064 ns, no violation; doc/krait_core.png unchanged |
+| `make crossings` (the seven extreme crossings, every bench), then `make rc-paths` | 062f038 | 5 min 11 s, 57 s | 63 runs, every one with its figures: worst ratio error 0.221% (ff_bcs_1.08V_125C, 10 kOhm), comparator delay 6.19 ns at 10 kOhm, power-down 1.714 uA with HI and LO low, wake-up 115.5 ns (ss_bcs_1.08V_-40C); paths within 0.001 Ohm (27.949, 30.275 and 30.232 Ohm at tt, slow and fast) |
 | `make crossings GRID=full JOBS=6 BENCHES="wake startup comparator ratio"` | 1b99444 | 13 min 58 s, two layout runs beside it | 270 runs, every one with its figures (Crossings) |
 | `make sim CORNER=tt VDD=1.32 TEMP=-40 RSENS=10k` | 1cbeb99 | 3 min 22 s, work tree | FAULT at 9.39 us, no interval (Wake-up) |
 | `make sim CORNER=tt VDD=1.32 TEMP=-40 RSENS=10k` | a28d3e9 | 5 min 37 s, work tree, other runs beside it | DONE at 10.38 us, no FAULT, 450 / 899, count-ratio error 0.111% (Wake-up) |
