@@ -571,6 +571,7 @@ Recorded in fresh clones on 8 cores unless said otherwise.
 | Run | Commit | Time | Ended |
 |---|---|---|---|
 | `.ci/run`, HOME unset, shared/ beside the clone, nothing else running | 7287e4d | 13 min 50 s | exit 0, both configurations SIGNOFF PASS, signoff/pending empty, five faults caught |
+| `.ci/run`, HOME unset, shared/ beside the clone, nothing else running | 773020d | 18 min 21 s | exit 0, both configurations SIGNOFF PASS, signoff/pending empty, five faults caught, the datasheet as committed but for its commit. The machine was slower than for 7ff442e an hour earlier (the faults took 83 and 43 s against 56 and 30 s) |
 | `.ci/run`, HOME unset, shared/ beside the clone, nothing else running | 7ff442e | 13 min 19 s | exit 0, both configurations SIGNOFF PASS, signoff/pending empty, five faults caught, the datasheet as committed but for its commit |
 | `make sim CORNER=ss VDD=1.08 TEMP=-40 RSENS=75k` | 7ff442e | 10 min 59 s, the tt line beside it for 5 minutes | DONE at 27.56 us, no FAULT, 3719 / 993, count-ratio error 0.128%, edge-timed 0.195%, every count within 0.919 clock, 104.1 uA |
 | `make sim CORNER=tt VDD=1.2 TEMP=27 RSENS=10k` | 7ff442e | 5 min 10 s | DONE at 10.37 us, no FAULT, 450 / 898, count-ratio error 0.223%, edge-timed 0.184%, every count within 0.716 clock, 173.6 uA |
